@@ -1,0 +1,1 @@
+CELLS = ("stup_bias",)

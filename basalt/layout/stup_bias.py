@@ -1,0 +1,404 @@
+from __future__ import annotations
+
+import dataclasses
+from pathlib import Path
+
+import gdstk
+
+from . import primitives as P
+from .netlist import Cell, Mos, NetlistError, Res, read
+
+NAME = "stup_bias"
+
+# Rows by instance-name prefix, in order along x. A key ending in "_" takes every device of that
+# prefix; any other key names one device. A tuple ("centroid", sides, centre) spreads the side
+# kinds symmetrically about the centre kinds.
+PMOS_ROW = [["xmxp", "xmip"], ("centroid", ["xmp1_", "xmp2_"], ["xmpd_", "xmpt_"]), ["xmc2_"], ["xmcd_"]]
+NMOS_ROW = [["xmin", "xmxn", "xmxs", "xms"], ["xmns_"], ("centroid", ["xm1_", "xm3_"], ["xm2_"]), ["xmnp_"]]
+STARTUP = "xmps_"
+RESISTOR = "xr_"
+
+ISLAND_GAP = 600
+TRACK_PITCH = P.M2_WIRE + P.M2_SPACE
+PAD_Y = -1300  # via stacks of the NMOS pins, in the NMOS row's frame
+EDGE_MARGIN = 500
+# NMOS pins rise in met3, PMOS pins drop in met1.
+NMOS_PIN_PITCH = P.M3_WIRE + P.M3_SPACE
+# A top pin's met1 keeps its own width and the spacing from every other.
+PIN_CLEAR = P.M1_WIRE + P.M1_SPACE
+RES_PITCH = 1200
+RES_BOTTOM = 1200
+RES_X0 = 1000
+# From the PMOS row's poly ends to the start-up block's bottom stack, room for two met1 jogs.
+STARTUP_GAP = 2400
+
+
+def _claims(key: str, name: str) -> bool:
+    return name.lower().startswith(key.lower()) if key.endswith("_") else name.lower() == key.lower()
+
+
+def _unit(device: Mos) -> P.Unit:
+    return P.Unit(device.name, device.d, device.g, device.s, P.nm(device.w), P.nm(device.l))
+
+
+def centroid(sides: list[list[P.Unit]], centre: list[P.Unit]) -> list[P.Unit]:
+    """Each side kind's first half spread evenly in pairs over the left, its second half mirrored on
+    the right, the odd ones and the centre kinds in the middle."""
+    tokens, rights, middle = [], [], []
+    kind_of = {}
+    for order, units in enumerate(sides):
+        half = len(units) // 2
+        left, right = units[:half], units[half:2 * half]
+        middle += units[2 * half:]
+        pairs = [left[n:n + 2] for n in range(0, half, 2)]
+        tokens += [((n + 0.5) / len(pairs), order, pair) for n, pair in enumerate(pairs)]
+        rights.append(right)
+        kind_of.update({unit.name: order for unit in units})
+    tokens.sort(key=lambda token: token[:2])
+    left_side = [unit for *_, pair in tokens for unit in pair]
+    taken = [0] * len(sides)
+    right_side = []
+    for unit in reversed(left_side):
+        order = kind_of[unit.name]
+        right_side.append(rights[order][taken[order]])
+        taken[order] += 1
+    return left_side + middle + centre + right_side
+
+
+@dataclasses.dataclass
+class Plan:
+    pmos: list
+    nmos: list
+    startup: list
+    resistors: list
+    ports: list
+    supply: str
+    ground: str
+
+
+def plan(cell: Cell) -> Plan:
+    """The netlist's devices in their rows; every device is claimed by exactly one key."""
+    claimed: dict[str, str] = {}
+
+    def take(key: str) -> list:
+        found = [d for d in cell.devices if _claims(key, d.name)]
+        if key.endswith("_"):
+            found.sort(key=lambda d: int(d.name[len(key):]) if d.name[len(key):].isdigit() else -1)
+        for device in found:
+            if device.name in claimed:
+                raise NetlistError(f"{device.name} is claimed by both {claimed[device.name]} and {key}")
+            claimed[device.name] = key
+        return found
+
+    def row(spec, kind):
+        units = []
+        for part in spec:
+            if isinstance(part, tuple):
+                _, sides, centre = part
+                units += centroid([[_unit(d) for d in take(k)] for k in sides], [_unit(d) for k in centre for d in take(k)])
+            else:
+                units += [_unit(d) for k in part for d in take(k)]
+        for unit in units:
+            device = next(d for d in cell.devices if d.name == unit.name)
+            if not isinstance(device, Mos) or device.kind != kind:
+                raise NetlistError(f"{unit.name} belongs in the {'PMOS' if kind == 'p' else 'NMOS'} row but is a {device.model}")
+        return units
+
+    pmos, nmos = row(PMOS_ROW, "p"), row(NMOS_ROW, "n")
+    startup = take(STARTUP)
+    resistors = take(RESISTOR)
+    if unplaced := [d.name for d in cell.devices if d.name not in claimed]:
+        raise NetlistError(f"{cell.name}: the layout has no place for {', '.join(unplaced)}")
+    if any(not isinstance(d, Mos) or d.kind != "p" for d in startup):
+        raise NetlistError(f"the start-up chain ({STARTUP}) must be PMOS")
+    if any(not isinstance(d, Res) for d in resistors):
+        raise NetlistError(f"a device under the resistor prefix {RESISTOR} is no resistor")
+    if not pmos or not nmos or not resistors:
+        raise NetlistError(f"{cell.name} needs PMOS, NMOS and resistor devices")
+    bodies = {"p": {d.b for d in cell.mos if d.kind == "p"}, "n": {d.b for d in cell.mos if d.kind == "n"}}
+    if len(bodies["p"]) != 1 or len(bodies["n"]) != 1:
+        raise NetlistError("all PMOS bodies must be on one net (the nwell's tie) and all NMOS bodies on one (the substrate's)")
+    supply, ground = bodies["p"].pop(), bodies["n"].pop()
+    if any(r.sub != ground for r in resistors):
+        raise NetlistError(f"a resistor's substrate terminal is not {ground}, the net of the substrate ties")
+    return Plan(pmos, nmos, [_unit(d) for d in startup], resistors, cell.ports, supply, ground)
+
+
+def resistor_chain(resistors: list[Res], ground: str) -> list[tuple[Res, str]]:
+    """The segments in series from the free end to ground, each with the net it is entered from."""
+    count: dict[str, int] = {}
+    for r in resistors:
+        for net in (r.a, r.b):
+            count[net] = count.get(net, 0) + 1
+    ends = [net for net, n in count.items() if n == 1]
+    if len(ends) != 2 or ground not in ends or any(n > 2 for n in count.values()):
+        raise NetlistError(f"the resistor segments must form one series chain that ends on {ground}")
+    net, left, order = next(e for e in ends if e != ground), list(resistors), []
+    while left:
+        segment = next(r for r in left if net in (r.a, r.b))
+        left.remove(segment)
+        order.append((segment, net))
+        net = segment.a if segment.b == net else segment.b
+    return order
+
+
+def free_x(want: int, taken: list[int], clear: int) -> int:
+    """The x nearest to want that keeps clear from every x in taken."""
+    blocked = sorted((x - clear, x + clear) for x in taken)
+    candidates = [want] + [edge for a, b in blocked for edge in (a - P.GRID, b + P.GRID)]
+    for x in sorted(candidates, key=lambda x: (abs(x - want), x)):
+        if all(not a < x < b for a, b in blocked):
+            return P.snap(x)
+    raise P.LayoutError("no free place for a pin")
+
+
+@dataclasses.dataclass
+class Drawn:
+    canvas: P.Canvas
+    tracks: dict  # net: (y, x0, x1)
+    plan: Plan
+    per_stack: int
+
+
+def _resistors(canvas: P.Canvas, plan_: Plan, right: int):
+    """The resistor segments in serpentine rows from the top row down. Returns the free end's
+    pad and y, the ground end's pad and y, and the top of the resistor area."""
+    chain = resistor_chain(plan_.resistors, plan_.ground)
+    lengths = [P.nm(r.l) for r, _ in chain]
+    widths = {r.w for r in plan_.resistors}
+    if len(widths) != 1:
+        raise NetlistError("the resistor segments must share one width")
+    width = P.nm(widths.pop())
+    room = right - 2 * RES_X0
+    rows: list[list[int]] = [[]]
+    used = 0
+    for index, length in enumerate(lengths):
+        need = P.res_length(length) + (P.RES_GAP if rows[-1] else 0)
+        if rows[-1] and used + need > room:
+            rows.append([])
+            need = P.res_length(length)
+            used = 0
+        if need > room:
+            raise P.LayoutError(f"a resistor segment of {length / 1000} um is longer than the row of {room / 1000} um")
+        rows[-1].append(index)
+        used += need
+    top = RES_BOTTOM + (len(rows) - 1) * RES_PITCH
+    heads = {}
+    for r, indices in enumerate(rows):
+        y = top - r * RES_PITCH
+        rightward = r % 2 == 0
+        total = sum(P.res_length(lengths[i]) for i in indices) + P.RES_GAP * (len(indices) - 1)
+        x = RES_X0 if rightward else RES_X0 + room - total
+        along = indices if rightward else indices[::-1]
+        for i in along:
+            met1 = (i == 0 and rightward, i == 0 and not rightward)
+            left, right_pad = P.res_xhigh_po(canvas, x + P.RES_HEAD, y, lengths[i], width, heads_met1=met1, implants=False)
+            heads[i] = (left, right_pad, y) if rightward else (right_pad, left, y)  # (entry pad, exit pad, y)
+            x += P.res_length(lengths[i]) + P.RES_GAP
+        for a, b in zip(along, along[1:]):
+            canvas.rect(P.LI, heads[a][1 if rightward else 0][1], y - width // 2, heads[b][0 if rightward else 1][0], y + width // 2)
+    # turns between rows, through the gap between them
+    h = P.CONT // 2
+    for i in range(len(lengths) - 1):
+        (_, exit_pad, ya), (entry_pad, _, yb) = heads[i], heads[i + 1]
+        if ya != yb:
+            xa, xb = P.snap(sum(exit_pad) / 2), P.snap(sum(entry_pad) / 2)
+            middle = P.snap((ya + yb) / 2)
+            canvas.rect(P.LI, xa - h, middle - h, xa + h, ya)
+            canvas.rect(P.LI, min(xa, xb) - h, middle - h, max(xa, xb) + h, middle + h)
+            canvas.rect(P.LI, xb - h, yb, xb + h, middle + h)
+    x0 = min(pad[0] for left, right_pad, _ in heads.values() for pad in (left, right_pad))
+    x1 = max(pad[1] for left, right_pad, _ in heads.values() for pad in (left, right_pad))
+    P.res_implants(canvas, x0, RES_BOTTOM, x1, width, top)
+    entry, _, y_free = heads[0]
+    _, exit_pad, y_ground = heads[len(lengths) - 1]
+    return (chain[0][1], entry, y_free), (exit_pad, y_ground), top + width // 2
+
+
+def _startup_place(row: P.Row, units: list[P.Unit], band: int, row_width: int):
+    """Gates a stack and the start-up block's x and the height of the row under it. The block
+    takes the most gates a stack that still fit over a low stretch of the PMOS row without
+    raising the band, else the widest block the row allows over its lowest stretch."""
+    w, l = units[0].w, units[0].l
+    skyline = [(x0, x1, top + P.ENDCAP) for x0, _, x1, top in row.diffusion]
+    most = max(1, (max(row_width, 2 * P.SD + l) - 2 * P.SD + P.STACK_SD) // (l + P.STACK_SD))
+    most = min(most, len(units))
+
+    def size(per_stack):
+        count = -(-len(units) // per_stack)
+        return 2 * P.SD + per_stack * l + (per_stack - 1) * P.STACK_SD, count * w + (count - 1) * P.DIFF_SPACE
+
+    def lowest(width):
+        best = None
+        last = max(row_width - width, 0)
+        starts = {0, last} | {x0 for x0, _, _ in skyline} | {x1 + P.POLY_SPACE for _, x1, _ in skyline}
+        for x in sorted(start for start in starts if 0 <= start <= last):
+            under = max([top for x0, x1, top in skyline if x0 < x + width + 1000 and x1 > x - 1000] or [0])
+            if best is None or under < best[1]:
+                best = (x, under)
+        return best
+
+    for per_stack in range(most, 0, -1):
+        width, height = size(per_stack)
+        x, under = lowest(width)
+        if under + STARTUP_GAP + height <= band:
+            return per_stack, x, under
+    x, under = lowest(size(most)[0])
+    return most, x, under
+
+
+def _startup_jogs(pins: list[P.Pin], block_x: int, block_y: int, taken: list[int]):
+    """Each start-up pin's met1 path above the PMOS row: down from the block, across to an x clear
+    of the row's pins, and on down from there. Returns (net, x, clear x, y of the jog) a pin."""
+    jogs = []
+    for k, pin in enumerate(pins):
+        x = block_x + pin.x
+        jogs.append((pin.net, x, free_x(x, taken + [jog[2] for jog in jogs], PIN_CLEAR), block_y + pin.y - 400 - k * 700))
+    paths = []
+    for net, x, x_clear, y_jog in jogs:
+        down = (x, y_jog, x, block_y)
+        across = (min(x, x_clear), y_jog, max(x, x_clear), y_jog)
+        on = (x_clear, -P.RING_GAP - P.TAP_WIDTH, x_clear, y_jog)
+        paths.append((net, [down, across, on]))
+    for (net_a, a), (net_b, b) in ((a, b) for a in paths for b in paths if a[0] != b[0]):
+        if any(p[0] - PIN_CLEAR < q[2] and q[0] < p[2] + PIN_CLEAR and p[1] - PIN_CLEAR < q[3] and q[1] < p[3] + PIN_CLEAR
+               for p in a for q in b):
+            raise P.LayoutError(f"the start-up block's pins {net_a} and {net_b} cross")
+    return jogs
+
+
+def draw(cell: Cell) -> Drawn:
+    layout = plan(cell)
+    canvas = P.Canvas()
+    top_pins: list[tuple[str, int, int]] = []  # met1 that drops into the channel: (net, x, lowest y)
+    bottom_pins: list[tuple[str, int, int]] = []  # met1 that rises to a via stack: (net, x, highest y)
+
+    # NMOS row size
+    nmos_probe = P.mos_row(P.Canvas(), layout.nmos, ISLAND_GAP, pin_pitch=NMOS_PIN_PITCH)
+    nmos_width = max(box[2] for box in nmos_probe.diffusion)
+    nmos_height = max(box[3] for box in nmos_probe.diffusion)
+    free_end_x = RES_X0 + 600
+    nmos_x = free_end_x + 500
+    longest = max(P.res_length(P.nm(r.l)) for r in layout.resistors)
+    inner_right = max(nmos_x + nmos_width + EDGE_MARGIN, longest + 2 * RES_X0)
+
+    # resistor
+    (free_net, free_pad, y_free), (ground_pad, y_ground), resistor_top = _resistors(canvas, layout, inner_right)
+    if not free_pad[0] + 200 <= free_end_x <= free_pad[1] - 200:
+        raise P.LayoutError("the resistor's free end is not under its pin")
+
+    # NMOS row and guard ring
+    nmos_bottom = resistor_top + P.RES_TO_DIFF
+    y_n = nmos_bottom + nmos_height
+    nmos = P.mos_row(canvas.at(nmos_x, y_n, mirror_y=True), layout.nmos, ISLAND_GAP, pin_pitch=NMOS_PIN_PITCH)
+    guard = P.ptap_ring(canvas, (0, 0, inner_right, y_n + P.RING_GAP))
+    x = ground_pad[0] + 300
+    canvas.rect(P.LI, x, guard.li_centre[2], x + P.CONT, y_ground)
+    x0 = nmos_x + min(box[0] for box in nmos.diffusion)
+    x1 = nmos_x + max(box[2] for box in nmos.diffusion)
+    canvas.rect(P.NSDM, x0 - P.IMPLANT_OVER, nmos_bottom - P.IMPLANT_OVER, x1 + P.IMPLANT_OVER, y_n + P.IMPLANT_OVER)
+    canvas.rect(P.HVNTM, x0 - P.HVNTM_OVER, nmos_bottom - P.HVNTM_OVER, x1 + P.HVNTM_OVER, y_n + P.HVNTM_OVER)
+    bottom_pins += [(pin.net, nmos_x + pin.x, y_n - pin.y) for pin in nmos.pins]
+    bottom_pins.append((free_net, free_end_x, y_free))
+    corner = guard.li_centre[1], guard.li_centre[3]
+    P.mcon_pad(canvas, *corner)
+    bottom_pins.append((layout.ground, *corner))
+    pad_y = y_n - PAD_Y
+    first_track = pad_y + P.VIA2_W // 2 + P.M2_OVER_VIA2_DIR + P.M2_SPACE + P.M2_WIRE // 2
+
+    # PMOS row size and the start-up block's place
+    pmos_probe = P.mos_row(P.Canvas(), layout.pmos, ISLAND_GAP)
+    pmos_width = max(box[2] for box in pmos_probe.diffusion)
+    band = max(box[3] for box in pmos_probe.diffusion)
+    pmos_x = P.TAP_TO_DIFF
+    right = max(inner_right, pmos_x + pmos_width + P.TAP_TO_DIFF)
+    ring_tie_x = -P.TAP_WIDTH + P.snap((P.TAP_WIDTH - P.CONT) / 2) + P.CONT // 2
+    jogs = []
+    if layout.startup:
+        per_stack, block_x, under = _startup_place(pmos_probe, layout.startup, band, pmos_width)
+        block = P.stack_block(P.Canvas(), layout.startup, per_stack, first_net=layout.supply)
+        block_x += pmos_x
+        block_y = under + STARTUP_GAP
+        band = max(band, block_y + block.height)
+        right = max(right, block_x + block.width + P.TAP_TO_DIFF)
+        jogs = _startup_jogs(block.pins, block_x, block_y, [pmos_x + pin.x for pin in pmos_probe.pins] + [ring_tie_x])
+
+    # tracks, one a net, packed from the left
+    spans: dict[str, list[int]] = {}
+    for net, x, _ in bottom_pins:
+        spans.setdefault(net, []).append(x)
+    for pin in pmos_probe.pins:
+        spans.setdefault(pin.net, []).append(pmos_x + pin.x)
+    for net, _, x, _ in jogs:
+        spans.setdefault(net, []).append(x)
+    spans.setdefault(layout.supply, []).append(ring_tie_x)
+    if missing := [port for port in layout.ports if port not in spans]:
+        raise NetlistError(f"the ports {', '.join(missing)} reach no device")
+    ends: list[int] = []
+    tracks = {}
+    for x0, x1, net in sorted((min(xs) - 400, max(xs) + 400, net) for net, xs in spans.items()):
+        index = next((t for t, end in enumerate(ends) if end + 400 <= x0), len(ends))
+        ends[index:index + 1] = [x1]
+        y = first_track + index * TRACK_PITCH
+        tracks[net] = (y, x0, x1)
+        P.wire(canvas, P.MET2, x0, y, x1, y, P.M2_WIRE)
+    top_track = first_track + (len(ends) - 1) * TRACK_PITCH
+    y_p = top_track + P.M2_WIRE // 2 + 300 + P.NWELL_OVER_DIFF + P.TAP_WIDTH + P.RING_GAP
+
+    # PMOS row, start-up block and the nwell's ring
+    pmos = P.mos_row(canvas.at(pmos_x, y_p), layout.pmos, ISLAND_GAP)
+    top_pins += [(pin.net, pmos_x + pin.x, y_p + pin.y) for pin in pmos.pins]
+    tie = P.ntap_ring(canvas, (0, y_p - P.RING_GAP, right, y_p + band + P.TAP_TO_DIFF))
+    if layout.startup:
+        block = P.stack_block(canvas.at(block_x, y_p + block_y), layout.startup, per_stack, first_net=layout.supply)
+        for (net, x, x_clear, y_jog), pin in zip(jogs, block.pins):
+            P.wire(canvas, P.MET1, x, y_p + y_jog - P.M1_WIRE // 2, x, y_p + block_y + pin.y, P.M1_WIRE)
+            P.wire(canvas, P.MET1, min(x, x_clear) - P.M1_WIRE // 2, y_p + y_jog, max(x, x_clear) + P.M1_WIRE // 2, y_p + y_jog, P.M1_WIRE)
+            top_pins.append((net, x_clear, y_p + y_jog))
+        net, x, li_top = block.start
+        if net != layout.supply:
+            raise P.LayoutError(f"the start-up chain starts on {net}, not on {layout.supply}")
+        canvas.rect(P.LI, block_x + x, y_p + block_y + li_top - P.CONT, block_x + x + P.CONT, tie.li_centre[3] + P.CONT // 2)
+    if tie.outer[1] - P.NWELL_OVER_DIFF - guard.outer[3] < P.NWELL_TO_PTAP or tie.outer[1] - guard.outer[3] < P.INWELL_TO_PTAP:
+        raise P.LayoutError("the channel leaves too little room between the nwell and the guard ring")
+    P.mcon_pad(canvas, tie.li_centre[0], tie.li_centre[2])
+    top_pins.append((layout.supply, tie.li_centre[0], tie.li_centre[2]))
+    x0, y0, x1, y1 = tie.inner
+    canvas.rect(P.PSDM, x0 + P.IMPLANT_OVER, y0 + P.IMPLANT_OVER, x1 - P.IMPLANT_OVER, y1 - P.IMPLANT_OVER)
+
+    # drops and rises onto the tracks
+    for net, x, y_end in top_pins:
+        y = tracks[net][0]
+        P.via1(canvas, x, y, met1=False, met2=False)
+        P.wire(canvas, P.MET1, x, y - P.VIA1_W // 2 - P.VIA1_OVER_DIR, x, y_end, P.M1_WIRE)
+    for net, x, y_end in bottom_pins:
+        y = tracks[net][0]
+        P.wire(canvas, P.MET1, x, min(y_end, pad_y), x, pad_y + P.VIA1_W // 2 + P.VIA1_OVER_DIR, P.M1_WIRE)
+        P.via1(canvas, x, pad_y, met1=False)
+        P.via2(canvas, x, pad_y)
+        P.wire(canvas, P.MET3, x, pad_y - P.VIA2_W // 2 - P.M3_OVER_VIA2, x, y + P.VIA2_W // 2 + P.M3_OVER_VIA2, P.M3_WIRE)
+        P.via2(canvas, x, y, met2=False)
+
+    # port labels and the thick-oxide marker
+    for port in layout.ports:
+        y, x0, x1 = tracks[port]
+        canvas.label(P.MET2, port, P.snap((x0 + x1) / 2), y)
+    box = canvas.bbox()
+    canvas.rect(P.HVI, box[0] - P.HVI_OVER, box[1] - P.HVI_OVER, box[2] + P.HVI_OVER, box[3] + P.HVI_OVER)
+    return Drawn(canvas, tracks, layout, per_stack if layout.startup else 0)
+
+
+def build(cell: Cell) -> gdstk.Library:
+    library = gdstk.Library(NAME, unit=1e-6, precision=1e-9)
+    library.add(draw(cell).canvas.cell(NAME))
+    return library
+
+
+def write(netlist: str | Path, gds: str | Path) -> Path:
+    cell = read(netlist)
+    if cell.name != NAME:
+        raise NetlistError(f"{netlist} holds .subckt {cell.name}, not {NAME}")
+    gds = Path(gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    build(cell).write_gds(str(gds))
+    return gds

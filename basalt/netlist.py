@@ -1,0 +1,58 @@
+import json
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+CELLS = ("stup_bias",)
+BENCHES = ("bias", "bias_startup")
+SETTLE_US = 200
+
+
+def environment():
+    templates = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                   keep_trailing_newline=True)
+    templates.filters["um"] = lambda value: f"{value:g}" if isinstance(value, (int, float)) else value
+    return templates
+
+
+class NetlistError(Exception):
+    pass
+
+
+def _render(template, **values):
+    try:
+        return environment().get_template(template).render(**values)
+    except (jinja2.UndefinedError, TypeError, KeyError) as error:
+        raise NetlistError(f"{template}: the sizes lack a value ({error})") from None
+
+
+def cell(name, sizes, sizes_path="build/stup/sizes.json"):
+    return _render(f"cells/{name}.spice.j2", bias=sizes.get("bias"), sizes_path=sizes_path)
+
+
+def bench(name, sizes, sizes_path="build/stup/sizes.json"):
+    try:
+        level = sizes["bias"]["output_voltage"]
+    except (KeyError, TypeError):
+        raise NetlistError(f"benches/{name}.sp.j2: the sizes lack bias.output_voltage") from None
+    return _render(f"benches/{name}.sp.j2", sizes_path=sizes_path, output_voltage=level, settle_us=SETTLE_US)
+
+
+def read_sizes(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise FileNotFoundError(f"sizes file {path} is missing; run make size first") from None
+
+
+def write(sizes_path, cells_folder, benches_folder):
+    sizes = read_sizes(sizes_path)
+    written = []
+    for folder, names, render, suffix in ((cells_folder, CELLS, cell, ".spice"), (benches_folder, BENCHES, bench, ".sp")):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        for name in names:
+            path = Path(folder, name + suffix)
+            path.write_text(render(name, sizes, str(sizes_path)))
+            written.append(path)
+    return written

@@ -1,0 +1,128 @@
+import re
+import tomllib
+from pathlib import Path
+
+PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
+QUANTITY = re.compile(r"^\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*([fpnumkMG]?)(A|V|m|ohm|F|Hz|s)\s*$")
+
+
+class SpecError(Exception):
+    pass
+
+
+def quantity(key, text, unit):
+    if not isinstance(text, str):
+        raise SpecError(f"{key}: expected a value in {unit}, such as '1 {unit}', got {text!r}")
+    match = QUANTITY.match(text)
+    if not match:
+        raise SpecError(f"{key}: cannot read {text!r} as a value in {unit}")
+    if match[3] != unit:
+        raise SpecError(f"{key}: {text!r} is in {match[3]}, expected {unit}")
+    return float(match[1]) * PREFIX[match[2]]
+
+
+def format_quantity(value, unit):
+    if not unit:
+        return f"{value:g}"
+    for prefix in ("G", "M", "k", "", "m", "u", "n", "p", "f"):
+        if abs(value) >= PREFIX[prefix] * 0.999999 or prefix == "f":
+            return f"{value / PREFIX[prefix]:g} {prefix}{unit}"
+
+
+class Field:
+    def __init__(self, unit=None, low=None, high=None, kind=float, choices=None):
+        self.unit, self.low, self.high, self.kind, self.choices = unit, low, high, kind, choices
+
+    def read(self, key, raw):
+        if self.choices is not None:
+            if raw not in self.choices:
+                raise SpecError(f"{key}: {raw!r} is not one of {', '.join(map(str, self.choices))}")
+            return raw
+        if self.unit:
+            value = quantity(key, raw, self.unit)
+        elif self.kind is int:
+            if not isinstance(raw, int) or isinstance(raw, bool):
+                raise SpecError(f"{key}: expected a whole number, got {raw!r}")
+            value = raw
+        else:
+            if not isinstance(raw, (int, float)) or isinstance(raw, bool):
+                raise SpecError(f"{key}: expected a number, got {raw!r}")
+            value = float(raw)
+        slack = 1e-9 * max(abs(value), abs(self.low or 0), abs(self.high or 0))
+        if self.low is not None and value < self.low - slack:
+            raise SpecError(f"{key}: {raw!r} is below the allowed {format_quantity(self.low, self.unit)}")
+        if self.high is not None and value > self.high + slack:
+            raise SpecError(f"{key}: {raw!r} is above the allowed {format_quantity(self.high, self.unit)}")
+        return value
+
+
+def device(count=False, low_w=0.42e-6):
+    fields = {"w": Field("m", low_w, 100e-6), "l": Field("m", 0.5e-6, 20e-6)}
+    if count:
+        fields["count"] = Field(kind=int, low=1, high=64)
+    return fields
+
+
+SCHEMA = {
+    "kit": Field(choices=["sky130A"]),
+    "bias": {
+        "iref": Field("A", 40e-9, 160e-9),
+        "vdd": Field("V", 1.8, 3.6),
+        "temp": Field(low=-40, high=125),
+        "m": Field(kind=int, low=2, high=16),
+        "e": Field(kind=int, low=0, high=4),
+        "reference_units": Field(kind=int, low=1, high=8),
+        "diode_units": Field(kind=int, low=1, high=8),
+        "tail_units": Field(kind=int, low=1, high=8),
+        "ptat_units": Field(kind=int, low=1, high=16),
+        "output_voltage": Field("V", 0.3, 1.5),
+        "prediction_tolerance": Field(low=0.01, high=0.10),
+        "nmos": device(),
+        "pmos": device(),
+        "cascode": device(),
+        "startup_pull_up": device(count=True),
+        "startup_sense": device(count=True),
+        "startup_kick": device(),
+        "switch": device(),
+        "resistor": {"w": Field("m", 0.35e-6, 0.35e-6), "segments": Field(kind=int, low=1, high=16),
+                     "length_max": Field("m", 1e-6, 200e-6)},
+        "headroom_corners": Field(kind=list),
+    },
+}
+
+
+def _read(table, schema, where):
+    if not isinstance(table, dict):
+        raise SpecError(f"{where or 'the file'}: expected a table")
+    unknown = sorted(set(table) - set(schema))
+    if unknown:
+        raise SpecError(f"{where + '.' if where else ''}{unknown[0]}: unknown key")
+    missing = sorted(set(schema) - set(table))
+    if missing:
+        raise SpecError(f"{where + '.' if where else ''}{missing[0]}: missing key")
+    result = {}
+    for key, rule in schema.items():
+        name = f"{where}.{key}" if where else key
+        if isinstance(rule, dict):
+            result[key] = _read(table[key], rule, name)
+        elif rule.kind is list:
+            if not isinstance(table[key], list) or not all(isinstance(item, str) for item in table[key]):
+                raise SpecError(f"{name}: expected a list of corner names")
+            result[key] = list(table[key])
+        else:
+            result[key] = rule.read(name, table[key])
+    return result
+
+
+def load(path):
+    path = Path(path)
+    try:
+        raw = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(f"specification file {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: {error}") from None
+    spec = _read(raw, SCHEMA, "")
+    if spec["bias"]["resistor"]["segments"] % 2:
+        raise SpecError("bias.resistor.segments: must be even, so that both ends of the resistor lie on one side")
+    return spec

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The table carries the findings of the plan's design review under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 26 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR1
+     - high
+     - A resistor on top of a diode gives a small-signal feedback factor near 0.07, not 0.5, so a Miller capacitor sized with 0.5 puts the UGF near 2.6 kHz, under the 5 kHz row, and a quartered Miller capacitor no longer fails pm.
+     - Resistive divider with R1/R2 = 0.3 and a PTAT current sunk at the tap, small-signal factor 0.77, used by every loop formula.
+     - Not built yet. The divider (stup_divider) and the loop sizing will carry an AC run of the divider against the sizing's factor within 10%, the Tian UGF at tt against the prediction within 25%, and the Miller-quartered fault failing pm.
+     - open
+   * - DR2
+     - high
+     - With the compensated diode divider the output moves 13 to 18 mV per mV of offset, and 30 samples leave the 1.2 to 1.8 V window at sf_cold and at fs, 125 C.
+     - The resistive divider has an offset gain of 1.3, and the window budget counts every matched pair at its real gain.
+     - Not built yet. The DC sizing of the whole block will print dVout/dVos from a 1 mV source beside ngspice, and the vout_mc row runs at all six corners.
+     - open
+   * - DR3
+     - high
+     - A Tian probe cannot be cut into a net inside the flat extracted netlist.
+     - The cell gets the sense pin vsense at the top of the divider, and the probe sits between vout and vsense.
+     - Not built yet. The loop bench on the schematic will compare the vsense probe with a probe at the internal feedback node, within 1% in UGF and 1 degree in PM.
+     - open
+   * - DR4
+     - high
+     - ngspice keeps res_xhigh_po flat over temperature, so bias_iref can pass in simulation and fail on silicon at ff_hot.
+     - The reference current is centred at 77.5 nA at tt, so that bias_iref holds with the resistor flat and with the model card's TC. The limitation lies in the models and stays listed as a miss.
+     - ``make resistor-tc`` writes ``doc/resistor_tc.md``: the segment reads the same at -40, 27 and 125 C, and the bias bench with a stand-in resistor that carries the TC stays inside 40 to 160 nA at ss_cold and ff_hot. The iddq and loop benches get the same stand-in runs with the top cell.
+     - bias done, top open
+   * - DR5
+     - high
+     - At ss_cold and 1.8 V the OTA's input pair leaves its tail with no headroom.
+     - Headroom sized at the cold corners with a body bias that falls with temperature or a native level shift.
+     - Not built yet (stup_ota). The bias cell's own mirror is checked by the sizing step, which prints the mirror and output VSD at ss_cold and sf_cold against 4 VT.
+     - open
+   * - DR6
+     - medium
+     - R sized from n VT ln(m) / R misses the kit's devices by a large factor.
+     - R comes from an ngspice sweep of the actual core at tt, and the sizing holds its prediction within 10% of ngspice. The formula's value is printed beside, 1.51 times the simulated current.
+     - ``tests/test_sizing.py`` runs the committed core at tt and reproduces the sized current within 5%, and checks the sized resistor against the model card's expressions within 1%.
+     - done
+   * - DR7
+     - medium
+     - Monte Carlo at tt only, a ramp row that followed the corner's supply, and no fast PMOS with high resistance on the ramp.
+     - Monte Carlo at all six corners, ramp to 3.6 V everywhere, fs_cold with high-resistance passives, fixed in the locked limits.
+     - The lock check of every sign-off run. The crossing study (``make crossings``) is not built yet.
+     - limits done, study open
+   * - DR8
+     - medium
+     - An uncascoded bias copy moves 5 to 10% from 1.8 to 3.6 V, which gives about 6 mV/V of line regulation against the 3.22 mV/V stretch row.
+     - The reference branch and the copy that feeds the reference diode are cascoded. The PTAT sink sits at the divider tap, whose voltage does not follow VDD. The core itself still moves 3% from 1.8 to 3.6 V at tt, because the drain of the m-times device follows VDD, and that is listed as a miss with its remedy.
+     - The bias bench prints iref_na and iptat_na at 1.8 and 3.6 V at every corner. The line bench against the sizing's prediction within 25% comes with the top cell.
+     - open
+   * - DR9
+     - medium
+     - With the start-up device removed, a dead bias still leaves Vout inside the window at 1.8 V.
+     - vout_startup ramps to 3.6 V as well, over 100 us.
+     - The fault ``bias_startup_removed`` fails bias_startup on the extracted bias cell. The fault on vout_startup comes with the top cell.
+     - bias done, top open
+   * - DR10
+     - low
+     - A short device leaks up to 2.5 nA per um at 3.6 V and 125 C, and ``mult=`` on a kit device multiplies only its mismatch.
+     - Devices that hold VDD in power-down have L of 1 um or more, and multiples are repeated instances.
+     - ``tests/test_netlist.py`` finds no ``m=`` or ``mult=`` on any instance of the committed netlists and benches. The pd bench at ff_hot comes with the top cell.
+     - netlists done, pd open
+   * - R2-1
+     - high
+     - From dropout at 1.35 V the gate is near 0 V, so a step of VDD to 3.6 V leaves VSG at 1.35 V whatever the coupling, and the output passes 2.0 V in under 2 us. The ramp row starts only from 0 V.
+     - The ramp bench of the top cell also starts from intermediate levels and after interruptions, prints the highest peak over all of them, and the pass gate gets a pull-up that works from dropout.
+     - Not built yet (top cell and its ramp bench).
+     - open
+   * - R2-2
+     - medium
+     - vout_startup has no time limit, and a loop slewing a 2.5 pF Miller capacitor from a 40 nA tail needs about 95 us to reach 1.5 V.
+     - The start-up bench reads vout at a stated time after the ramp, and the sizing carries a slewing budget or a start-up boost that meets it.
+     - Not built yet (top cell, start-up bench).
+     - open
+   * - R2-3
+     - medium
+     - A complex pole pair near the UGF can lift the loop gain above one again at a frequency where the phase is -180 degrees, while the first crossing shows a large margin.
+     - pm is the smallest margin over all unity crossings, and the step bench fails when ringing does not decay.
+     - Not built yet (loop and step benches).
+     - open
+   * - R2-4
+     - medium
+     - In power-down the feedback divider still draws about 66 nA from vout, which the ipd row, measured from VDD, never sees.
+     - A power-down switch at the foot of the divider, and a pd bench that drives vout from 1.8 V and adds that current to ipd_na.
+     - Not built yet (stup_divider and the pd bench).
+     - open

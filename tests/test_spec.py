@@ -1,0 +1,100 @@
+import re
+import shutil
+
+import pytest
+
+from basalt import spec
+
+DEFAULT = "specs/stup.toml"
+
+
+def edited(tmp_path, old, new):
+    text = open(DEFAULT).read()
+    assert re.search(old, text, re.M), old
+    path = tmp_path / "stup.toml"
+    path.write_text(re.sub(old, new, text, count=1, flags=re.M))
+    return path
+
+
+def test_default_file_loads():
+    loaded = spec.load(DEFAULT)
+    assert loaded["bias"]["iref"] == pytest.approx(77.5e-9)
+    assert loaded["bias"]["nmos"]["l"] == pytest.approx(4e-6)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(spec.SpecError, match="missing"):
+        spec.load(tmp_path / "none.toml")
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "stup.toml"
+    path.write_text("kit = \n[bias\n")
+    with pytest.raises(spec.SpecError):
+        spec.load(path)
+
+
+def test_missing_key(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"bias\.ptat_units: missing key"):
+        spec.load(edited(tmp_path, r"^ptat_units = 3\n", ""))
+
+
+def test_unknown_key(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"bias\.gain: unknown key"):
+        spec.load(edited(tmp_path, r"^m = 4$", "m = 4\ngain = 3"))
+
+
+def test_wrong_unit(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"bias\.iref: .* is in V, expected A"):
+        spec.load(edited(tmp_path, r'^iref = .*$', 'iref = "77.5 mV"'))
+
+
+def test_unreadable_quantity(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"bias\.vdd: cannot read"):
+        spec.load(edited(tmp_path, r'^vdd = .*$', 'vdd = "two volts"'))
+
+
+def test_bare_number_for_a_quantity(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"bias\.vdd: expected a value in V"):
+        spec.load(edited(tmp_path, r'^vdd = .*$', 'vdd = 2.7'))
+
+
+@pytest.mark.parametrize("value, good", [("160 nA", True), ("160.1 nA", False), ("40 nA", True), ("39.9 nA", False)])
+def test_reference_current_range(tmp_path, value, good):
+    path = edited(tmp_path, r'^iref = .*$', f'iref = "{value}"')
+    if good:
+        spec.load(path)
+    else:
+        with pytest.raises(spec.SpecError, match=r"bias\.iref: .* (below|above) the allowed"):
+            spec.load(path)
+
+
+@pytest.mark.parametrize("length, good", [("20 um", True), ("20.01 um", False), ("0.5 um", True), ("0.49 um", False)])
+def test_model_bin_length(tmp_path, length, good):
+    path = edited(tmp_path, r'^nmos = .*$', f'nmos = {{w = "10 um", l = "{length}"}}')
+    if good:
+        spec.load(path)
+    else:
+        with pytest.raises(spec.SpecError, match=r"bias\.nmos\.l"):
+            spec.load(path)
+
+
+def test_narrowest_device(tmp_path):
+    spec.load(edited(tmp_path, r'^switch = .*$', 'switch = {w = "0.42 um", l = "1 um"}'))
+    with pytest.raises(spec.SpecError, match=r"bias\.switch\.w: .* below the allowed 420 nm"):
+        spec.load(edited(tmp_path, r'^switch = .*$', 'switch = {w = "0.41 um", l = "1 um"}'))
+
+
+def test_odd_resistor_segments(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"bias\.resistor\.segments: must be even"):
+        spec.load(edited(tmp_path, r"segments = 2", "segments = 3"))
+
+
+def test_wrong_kit(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"kit: 'nokit' is not one of"):
+        spec.load(edited(tmp_path, r'^kit = .*$', 'kit = "nokit"'))
+
+
+def test_count_must_be_whole(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"bias\.m: expected a whole number"):
+        spec.load(edited(tmp_path, r"^m = 4$", "m = 4.5"))

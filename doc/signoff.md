@@ -1,0 +1,21 @@
+# Sign-off
+
+Sign-off is the `signoff` command with the configuration `signoff/stup.toml`, which includes the locked limits `signoff/stup.limits.toml`. `make test` runs it whole after the tests. Only a last line of `SIGNOFF PASS` is signed off. While parts of the regulator are missing, the run ends `SIGNOFF OPEN`, and `signoff/pending` lists every row, cell, fault, view and study that is not met or not built yet.
+
+## Run time
+
+The first whole run took 73 s on the 8 cores of the development machine, with the command
+
+    signoff run -j 8 signoff/stup.toml
+
+It covered drc, lvs and pex of stup_bias, the bias and bias_startup rows at the six corners (36 simulations of the extracted cell), the rebuilt views and the three faults. The runs of the later cells add to this figure, and each new cell should record the whole run's time here again.
+
+## Faults
+
+| Fault | Patch | Must fail |
+| --- | --- | --- |
+| bias_resistor_shorted_lvs | a met1 strap shorts the bias resistor in the layout | lvs |
+| bias_resistor_shorted_iref | the same patch | the bias_iref row |
+| bias_startup_removed | the start-up kick device is taken out of the bias netlist, and so out of the layout drawn from it | the bias_startup row |
+
+Each patch lies in `tests/faults/`, and signoff applies it to a copy of the project, rebuilds the layout with `make layout` and runs the named check there.
