@@ -1,6 +1,6 @@
 SPEC ?= specs/stup.toml
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 SIGNOFF = signoff/stup.toml
 
 .PHONY: all setup size netlist benches update layout signoff test studies resistor-tc clean

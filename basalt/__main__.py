@@ -3,8 +3,11 @@ import json
 import sys
 from pathlib import Path
 
-from . import netlist, spec
+from . import corners, kit, netlist, spec, spice
 from .sizing import bias
+
+FAILURES = (spec.SpecError, bias.SizingError, spice.SimulationError, kit.KitError, corners.CornerError,
+            netlist.NetlistError, FileNotFoundError)
 
 
 def main(argv=None):
@@ -18,7 +21,15 @@ def main(argv=None):
     views.add_argument("--cells", default="build/cells")
     views.add_argument("--benches", default="build/benches")
     arguments = parser.parse_args(argv)
+    try:
+        run(arguments)
+    except FAILURES as error:
+        print(f"basalt {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
 
+
+def run(arguments):
     if arguments.command == "size":
         folder = Path(arguments.out)
         sizes, report = bias.size(spec.load(arguments.spec), folder / "runs")
@@ -26,7 +37,6 @@ def main(argv=None):
     elif arguments.command == "netlist":
         for path in netlist.write(arguments.sizes, arguments.cells, arguments.benches):
             print(f"wrote {path}")
-    return 0
 
 
 if __name__ == "__main__":
