@@ -80,6 +80,8 @@ SCHEMA = {
         "nmos": device(),
         "pmos": device(),
         "cascode": device(),
+        "pair_cascode": device(count=True),
+        "cascode_bias": device(),
         "startup_pull_up": device(count=True),
         "startup_sense": device(count=True),
         "startup_kick": device(),

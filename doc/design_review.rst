@@ -34,7 +34,7 @@ The table carries the findings of the plan's design review under their identifie
    * - DR4
      - high
      - ngspice keeps res_xhigh_po flat over temperature, so bias_iref can pass in simulation and fail on silicon at ff_hot.
-     - The reference current is centred at 77.5 nA at tt, so that bias_iref holds with the resistor flat and with the model card's TC. The limitation lies in the models and stays listed as a miss.
+     - The reference current is centred at 77 nA at tt, so that bias_iref holds with the resistor flat and with the model card's TC. The limitation lies in the models and stays listed as a miss.
      - ``make resistor-tc`` writes ``doc/resistor_tc.md``: the segment reads the same at -40, 27 and 125 C, and the bias bench with a stand-in resistor that carries the TC stays inside 40 to 160 nA at ss_cold and ff_hot. The iddq and loop benches get the same stand-in runs with the top cell.
      - bias done, top open
    * - DR5
@@ -46,7 +46,7 @@ The table carries the findings of the plan's design review under their identifie
    * - DR6
      - medium
      - R sized from n VT ln(m) / R misses the kit's devices by a large factor.
-     - R comes from an ngspice sweep of the actual core at tt, and the sizing holds its prediction within 10% of ngspice. The formula's value is printed beside, 1.51 times the simulated current.
+     - R comes from an ngspice sweep of the actual core at tt, and the sizing holds its prediction within 10% of ngspice. The formula's value is printed beside, 1.62 times the simulated current.
      - ``tests/test_sizing.py`` runs the committed core at tt and reproduces the sized current within 5%, and checks the sized resistor against the model card's expressions within 1%.
      - done
    * - DR7
@@ -58,9 +58,9 @@ The table carries the findings of the plan's design review under their identifie
    * - DR8
      - medium
      - An uncascoded bias copy moves 5 to 10% from 1.8 to 3.6 V, which gives about 6 mV/V of line regulation against the 3.22 mV/V stretch row.
-     - The reference branch and the copy that feeds the reference diode are cascoded. The PTAT sink sits at the divider tap, whose voltage does not follow VDD. The core itself still moves 3% from 1.8 to 3.6 V at tt, because the drain of the m-times device follows VDD, and that is listed as a miss with its remedy.
-     - The bias bench prints iref_na and iptat_na at 1.8 and 3.6 V at every corner. The line bench against the sizing's prediction within 25% comes with the top cell.
-     - open
+     - The reference branch of the mirror, the copy that feeds the reference diode and the drain of the m-times device M1 are cascoded. Without the last one the core moved 3% from 1.8 to 3.6 V at tt. The PTAT sink sits at the divider tap, whose voltage does not follow VDD.
+     - The bias bench on the extracted cell prints iptat_na at 1.8 and 3.6 V at every corner, and it moves less than 0.5% at each. The line bench against the sizing's prediction within 25% comes with the top cell.
+     - bias done, top open
    * - DR9
      - medium
      - With the start-up device removed, a dead bias still leaves Vout inside the window at 1.8 V.

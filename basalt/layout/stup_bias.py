@@ -13,8 +13,8 @@ NAME = "stup_bias"
 # Rows by instance-name prefix, in order along x. A key ending in "_" takes every device of that
 # prefix; any other key names one device. A tuple ("centroid", sides, centre) spreads the side
 # kinds symmetrically about the centre kinds.
-PMOS_ROW = [["xmxp", "xmip"], ("centroid", ["xmp1_", "xmp2_"], ["xmpd_", "xmpt_"]), ["xmc2_"], ["xmcd_"]]
-NMOS_ROW = [["xmin", "xmxn", "xmxs", "xms"], ["xmns_"], ("centroid", ["xm1_", "xm3_"], ["xm2_"]), ["xmnp_"]]
+PMOS_ROW = [["xmxp", "xmip"], ("centroid", ["xmp1_", "xmp2_"], ["xmpd_", "xmpt_", "xmpc_"]), ["xmc2_"], ["xmcd_"]]
+NMOS_ROW = [["xmin", "xmxn", "xmxs", "xms"], ["xmns_"], ["xmnc"], ["xmc1_"], ("centroid", ["xm1_", "xm3_"], ["xm2_"]), ["xmnp_"]]
 STARTUP = "xmps_"
 RESISTOR = "xr_"
 

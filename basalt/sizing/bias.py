@@ -32,7 +32,8 @@ def device(entry):
 def unit_sizes(spec):
     bias = spec["bias"]
     sizes = {key: bias[key] for key in ("m", "e", "reference_units", "diode_units", "tail_units", "ptat_units")}
-    for key in ("nmos", "pmos", "cascode", "startup_pull_up", "startup_sense", "startup_kick", "switch"):
+    for key in ("nmos", "pmos", "cascode", "pair_cascode", "cascode_bias", "startup_pull_up", "startup_sense",
+                "startup_kick", "switch"):
         sizes[key] = device(bias[key])
     sizes["resistor"] = {"w": micron(bias["resistor"]["w"]), "segments": bias["resistor"]["segments"], "l": None}
     sizes["output_voltage"] = bias["output_voltage"]
@@ -146,7 +147,8 @@ def size(spec, folder, limits=corner_table.LIMITS, log=print):
     formula = slope * thermal_voltage(bias["temp"]) * math.log(sizes["m"]) / ((1 + sizes["e"]) * facts["resistance"])
 
     # headroom at the cold corners, 1.8 V
-    probes = {"mirror": "v(vdd) - v(xdut.vbnc)", "output": "v(vdd) - v(xdut.idc)", "pair": "v(xdut.vbp) - v(xdut.rs)"}
+    probes = {"mirror": "v(vdd) - v(xdut.vbnc)", "output": "v(vdd) - v(xdut.idc)", "pair": "v(xdut.m1d) - v(xdut.rs)",
+              "pair_cascode": "v(xdut.vbp) - v(xdut.m1d)"}
     headroom = []
     for corner in corner_table.pick(corner_table.load(limits), bias["headroom_corners"]):
         values = spice.run(_op_deck(corner, sizes, probes), folder, f"bias_headroom_{corner['name']}", list(probes))
@@ -176,6 +178,6 @@ def table(sizes, report):
         f"(n VT ln m / ((1 + e) R), n = {report['slope_factor']:.2f})",
         "  headroom (4 VT bound)",
     ]
-    rows += [f"    {row['corner']:8s} {row['vdd']:.1f} V  {row['device']:7s} {row['vds_v'] * 1e3:6.0f} mV  "
+    rows += [f"    {row['corner']:8s} {row['vdd']:.1f} V  {row['device']:12s} {row['vds_v'] * 1e3:6.0f} mV  "
              f"bound {row['bound_v'] * 1e3:4.0f} mV  margin {row['margin_v'] * 1e3:5.0f} mV" for row in report["headroom"]]
     return "\n".join(rows)

@@ -1,6 +1,6 @@
 # stup_bias
 
-stup_bias is the current reference of the start-up regulator. It is a beta multiplier in weak inversion after the start-up regulators thesis (sections 4.1 and 4.2), drawn in the SKY130 5 V devices, with a start-up circuit, cascoded outputs and power-down switches. Every other cell of the regulator takes its bias current from it.
+stup_bias is the current reference of the start-up regulator. It is a beta multiplier in weak inversion after the start-up regulators thesis (sections 4.1 and 4.2), drawn in the SKY130 5 V devices, with a start-up circuit, cascodes and power-down switches. Every other cell of the regulator takes its bias current from it.
 
 ## Circuit
 
@@ -10,45 +10,47 @@ The NMOS pair works in weak inversion. The diode-connected device M2 has `refere
 
 in the textbook form. This form misses the kit's devices, because M1's source sits above the substrate that holds its body, so R is sized from an ngspice sweep of the actual core (see Sizing).
 
-The reference branch of the mirror is cascoded by a wide PMOS whose gate is the mirror's own gate. Its drain-source voltage is the difference of the two gate-source voltages, about 130 mV at ss_cold and sf_cold at 1.8 V, and it no longer follows VDD. The output that feeds the reference diode has the same cascode. The output that feeds the OTA tail is a plain long copy, because the tail node sits close to VDD at 1.8 V.
+Three cascodes keep the current off the supply. The reference branch of the PMOS mirror is cascoded by a wide PMOS whose gate is the mirror's own gate, so that the mirror's drain-source voltage is the difference of the two gate-source voltages, about 135 mV at the cold corners. The output that feeds the reference diode has the same cascode. M1's drain is cascoded by two wide NMOS devices whose gate is biased by one more PMOS copy into a long NMOS diode. Without this cascode the drain of M1 follows VDD, and the core's current moved 3% from 1.8 to 3.6 V at tt. The output that feeds the OTA tail is a plain long copy, because the tail node sits close to VDD at 1.8 V.
 
 ### Start-up
 
-A beta multiplier also rests in a state with no current. The start-up circuit of thesis section 4.1.4 removes it. A long chain of narrow PMOS devices (24 devices of 0.42/20 um in series, gates on pd) pulls the node vstart up whenever the bias sleeps. vstart turns on the kick device, which pulls the PMOS gates down and injects current into both branches. Once M2 conducts, four wide NMOS devices on M2's gate pull vstart down far harder than the chain can pull it up, and the kick device turns off. The chain draws about 35 nA at tt and 2.7 V. Its gate is driven by pd instead of a resistor to ground, which keeps the thesis's reason (no path from VDD into M2's gate through the chain's gate capacitance) and also switches the chain off in power-down.
+A beta multiplier also rests in a state with no current. The start-up circuit of thesis section 4.1.4 removes it. A chain of narrow PMOS devices (24 devices of 0.42/20 um in series, gates on pd) pulls the node vstart up whenever the bias sleeps. vstart turns on the kick device, which pulls the PMOS gates down and injects current into both branches. Once M2 conducts, four wide NMOS devices on M2's gate pull vstart down far harder than the chain can pull it up, and the kick device turns off. The chain draws about 40 nA at tt and 2.7 V. Its gate is driven by pd instead of a resistor to ground. This keeps the thesis's reason (no path from VDD into M2's gate through the chain's gate capacitance) and also switches the chain off in power-down.
 
 ### Power-down
 
-With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD, and NMOS switches pull M2's gate and vstart to ground. Every branch is then off, and the outputs float. Every switch has L = 1 um.
+With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD, and NMOS switches pull M2's gate and vstart to ground. Every branch is then off, the cascode bias decays through its diode, and the outputs float. Every switch has L = 1 um.
 
 ## Pins
 
 | Pin | Direction | Current at tt, 27 C, 2.7 V | Use |
 | --- | --- | --- | --- |
-| vdd | supply | 347 nA | 1.8 to 3.6 V |
+| vdd | supply | 389 nA | 1.8 to 3.6 V |
 | vss | ground | | substrate |
 | pd | input | none | high (vdd) switches the cell off |
-| idiode | output, sources current | I_ref / 2, 37.4 nA, PTAT | reference diode of stup_divider, cascoded |
-| itail | output, sources current | I_ref / 2, 40.1 nA, PTAT | tail of the OTA input pair |
-| iptat | output, sinks current | 1.5 I_ref by device ratio, 112.5 nA, PTAT | correction current at the divider tap |
+| idiode | output, sources current | I_ref / 2, 37.2 nA, PTAT | reference diode of stup_divider, cascoded |
+| itail | output, sources current | I_ref / 2, 39.8 nA, PTAT | tail of the OTA input pair |
+| iptat | output, sinks current | 1.5 I_ref by device ratio, 111.7 nA, PTAT | correction current at the divider tap |
 
-The currents come from an operating point of the schematic with every output held at 0.75 V (`signoff sim signoff/stup.toml bias --schematic --corner tt --at vdd=2.7`, and the supply current from the same deck). The supply current holds the three branches of the core, the two PMOS outputs and about 37 nA of the start-up chain. The sink current of iptat is drawn from the divider, not from vdd.
+The currents come from an operating point of the schematic with every output held at 0.75 V, the deck of the `bias` bench at tt and 2.7 V. The supply current holds the three branches of the core, the two PMOS outputs, the cascode bias and the start-up chain. The sink current of iptat is drawn from the divider, not from vdd.
 
 The push-pull stage of the OTA takes no current from this cell. It mirrors the OTA's NMOS loads with the ratio m = 4, as in thesis figure 6.3.
 
 ## Sizing
 
-`make size` reads `specs/stup.toml` and writes `build/stup/sizes.json`. The unit devices and counts come from the specification file. The step sweeps the resistor length at tt, 27 C and 2.7 V in one ngspice run, interpolates the length for the target I_ref, and confirms it with a second run. It also prints the textbook formula's value and the headroom of the mirror, the cascoded output and M1 at the cold corners at 1.8 V against 4 VT.
+`make size` reads `specs/stup.toml` and writes `build/stup/sizes.json`. The unit devices and counts come from the specification file. The step sweeps the resistor length at tt, 27 C and 2.7 V in one ngspice run, interpolates the length for the target I_ref, and confirms it with a second run. It also prints the textbook formula's value, 1.62 times the simulated current, and the headroom of the PMOS mirror, the cascoded output, M1 and M1's cascode at the cold corners at 1.8 V against 4 VT.
 
 | Item | Value |
 | --- | --- |
 | NMOS unit (M1, M2, M3, PTAT sink) | nfet_g5v0d10v5, W/L = 10/4 um |
-| PMOS unit (mirror and outputs) | pfet_g5v0d10v5, W/L = 1/16 um |
-| cascode | pfet_g5v0d10v5, W/L = 20/1 um |
+| PMOS unit (mirror, outputs, cascode bias) | pfet_g5v0d10v5, W/L = 1/16 um |
+| PMOS cascode | pfet_g5v0d10v5, W/L = 20/1 um |
+| M1 cascode | two nfet_g5v0d10v5, W/L = 10/1 um |
+| cascode bias diode | nfet_g5v0d10v5, W/L = 1/16 um |
 | M2, M1, M3 | 2, 8 and 8 units |
-| R | two segments of res_xhigh_po_0p35, 22.58 um each, 333 kohm |
-| target I_ref at tt | 77.5 nA |
+| R | two segments of res_xhigh_po_0p35, 21.19 um each, 312 kohm |
+| target I_ref at tt | 77 nA |
 
-The target lies above the thesis's 75 nA because the kit's resistor has a temperature coefficient that ngspice does not apply (see [resistor_tc.md](resistor_tc.md)). With the model card's coefficient the current at ss_cold falls to 41.5 nA and at ff_hot rises to 156 nA, both inside the 40 to 160 nA row. The target centres these two figures in the row.
+The target lies above the thesis's 75 nA because the kit's resistor has a temperature coefficient that ngspice does not apply (see [resistor_tc.md](resistor_tc.md)). With the model card's coefficient the current at ss_cold falls to 40.9 nA and at ff_hot rises to 157.1 nA, both inside the 40 to 160 nA row. The target centres these two figures in the row.
 
 ## Benches
 
@@ -59,26 +61,24 @@ The target lies above the thesis's 75 nA because the kit's resistor has a temper
 
 ## Results
 
-The rows below come from the whole sign-off run of `make test` on the extracted layout (`build/signoff/stup/spec/table.md` and `values.csv`). Each row runs at the six corners at VDD of 1.8 and 3.6 V, the start-up row also at ramps of 1 ns and 100 us.
+The rows below come from the whole sign-off run of `make test` on the extracted layout (`build/signoff/stup/spec/values.csv`). Each row runs at the six corners at VDD of 1.8 and 3.6 V, the start-up row also at ramps of 1 ns and 100 us.
 
 | Row | Limit | Least | Greatest | Worst at |
 | --- | --- | --- | --- | --- |
-| bias_iref | 40 to 160 nA | 48.2 nA | 122.9 nA | sf_cold, 1.8 V |
-| bias_startup | at least 40 nA | 48.2 nA | 122.9 nA | sf_cold, 1.8 V, 1 ns ramp |
+| bias_iref | 40 to 160 nA | 48.0 nA | 123.4 nA | ss_cold, 1.8 V |
+| bias_startup | at least 40 nA | 48.0 nA | 123.4 nA | ss_cold, 1.8 V, 1 ns ramp |
 
-| Corner | I_ref at 1.8 V (nA) | I_ref at 3.6 V (nA) |
-| --- | --- | --- |
-| tt | 75.2 | 79.4 |
-| ss_cold | 48.5 | 52.4 |
-| ff_hot | 118.1 | 122.9 |
-| sf_cold | 48.2 | 52.2 |
-| sf_hot | 86.6 | 90.5 |
-| fs_cold | 50.1 | 53.8 |
+| Corner | I_ref at 1.8 V (nA) | I_ref at 3.6 V (nA) | iptat at 1.8 V (nA) | iptat at 3.6 V (nA) |
+| --- | --- | --- | --- | --- |
+| tt | 76.1 | 77.9 | 111.8 | 111.6 |
+| ss_cold | 48.0 | 49.9 | 69.0 | 69.3 |
+| ff_hot | 121.8 | 123.4 | 181.5 | 180.8 |
+| sf_cold | 48.5 | 50.4 | 69.8 | 70.0 |
+| sf_hot | 89.7 | 91.1 | 133.5 | 133.0 |
+| fs_cold | 48.8 | 50.7 | 70.6 | 70.8 |
 
-The start-up row reads the same currents after both ramps at every corner, so the cell leaves no zero-current state. With the kick device removed (fault `bias_startup_removed`), 16 of the 24 start-up runs of the extracted cell end below 1 nA in the same run.
+The iptat columns come from `signoff sim signoff/stup.toml bias` on the same extracted netlist. iptat moves less than 0.5% from 1.8 to 3.6 V at every corner. I_ref moves about 2.5%, because the tail output is not cascoded.
 
-The layout measures 111.5 by 41.5 um (4633 um2). DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same run.
+The start-up row reads the same currents after both ramps at every corner, so the cell leaves no zero-current state. With the kick device removed (fault `bias_startup_removed`), 18 of the 24 start-up runs of the extracted cell end below 1 nA in the same run.
 
-## Known limits
-
-The core's current moves about 3% from 1.8 to 3.6 V at tt, because the drain of M1 follows VDD. Through the divider's correction drop this alone would give about 9 mV/V of line regulation. A cascode on M1 removes it in a probe. It is listed in `signoff/pending`.
+The layout measures 131.1 by 42.4 um (5562 um2). DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same run.
