@@ -79,7 +79,7 @@ SCHEMA = {
         "prediction_tolerance": Field(low=0.01, high=0.10),
         "nmos": device(),
         "pmos": device(),
-        "cascode": device(),
+        "cascode": device(count=True),
         "pair_cascode": device(count=True),
         "cascode_bias": device(),
         "startup_pull_up": device(count=True),

@@ -47,7 +47,7 @@ def test_missing_sizes_file(tmp_path):
 
 
 def test_device_counts_follow_the_sizes():
-    sizes = {"bias": {"nmos": {"w": 10, "l": 4}, "pmos": {"w": 1, "l": 16}, "cascode": {"w": 20, "l": 1},
+    sizes = {"bias": {"nmos": {"w": 10, "l": 4}, "pmos": {"w": 1, "l": 16}, "cascode": {"w": 10, "l": 1, "count": 2},
                       "pair_cascode": {"w": 10, "l": 1, "count": 2}, "cascode_bias": {"w": 1, "l": 16},
                       "reference_units": 2, "m": 4, "e": 1, "diode_units": 1, "tail_units": 1, "ptat_units": 3,
                       "resistor": {"w": 0.35, "l": 20.0, "segments": 4},

@@ -8,7 +8,7 @@ The first whole run took 73 s on the 8 cores of the development machine, with th
 
     signoff run -j 8 signoff/stup.toml
 
-It covered drc, lvs and pex of stup_bias, the bias and bias_startup rows at the six corners (36 simulations of the extracted cell), the rebuilt views and the three faults. The same run after the cascode on M1 was added took 83 s. The runs of the later cells add to this figure, and each new cell should record the whole run's time here again.
+It covered drc, lvs and pex of stup_bias, the bias and bias_startup rows at the six corners (36 simulations of the extracted cell), the rebuilt views and the three faults. The same run after the cascode on M1 was added took 81 to 83 s. The runs of the later cells add to this figure, and each new cell should record the whole run's time here again.
 
 ## Faults
 

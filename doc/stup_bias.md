@@ -10,7 +10,7 @@ The NMOS pair works in weak inversion. The diode-connected device M2 has `refere
 
 in the textbook form. This form misses the kit's devices, because M1's source sits above the substrate that holds its body, so R is sized from an ngspice sweep of the actual core (see Sizing).
 
-Three cascodes keep the current off the supply. The reference branch of the PMOS mirror is cascoded by a wide PMOS whose gate is the mirror's own gate, so that the mirror's drain-source voltage is the difference of the two gate-source voltages, about 135 mV at the cold corners. The output that feeds the reference diode has the same cascode. M1's drain is cascoded by two wide NMOS devices whose gate is biased by one more PMOS copy into a long NMOS diode. Without this cascode the drain of M1 follows VDD, and the core's current moved 3% from 1.8 to 3.6 V at tt. The output that feeds the OTA tail is a plain long copy, because the tail node sits close to VDD at 1.8 V.
+Three cascodes keep the current off the supply. The reference branch of the PMOS mirror is cascoded by a wide PMOS whose gate is the mirror's own gate, so that the mirror's drain-source voltage is the difference of the two gate-source voltages, about 145 mV at the cold corners. The output that feeds the reference diode has the same cascode. M1's drain is cascoded by two wide NMOS devices whose gate is biased by one more PMOS copy into a long NMOS diode. Without this cascode the drain of M1 follows VDD, and the core's current moved 3% from 1.8 to 3.6 V at tt. The output that feeds the OTA tail is a plain long copy, because the tail node sits close to VDD at 1.8 V.
 
 ### Start-up
 
@@ -29,7 +29,7 @@ With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD,
 | pd | input | none | high (vdd) switches the cell off |
 | idiode | output, sources current | I_ref / 2, 37.2 nA, PTAT | reference diode of stup_divider, cascoded |
 | itail | output, sources current | I_ref / 2, 39.8 nA, PTAT | tail of the OTA input pair |
-| iptat | output, sinks current | 1.5 I_ref by device ratio, 111.7 nA, PTAT | correction current at the divider tap |
+| iptat | output, sinks current | 1.5 I_ref by device ratio, 111.9 nA, PTAT | correction current at the divider tap |
 
 The currents come from an operating point of the schematic with every output held at 0.75 V, the deck of the `bias` bench at tt and 2.7 V. The supply current holds the three branches of the core, the two PMOS outputs, the cascode bias and the start-up chain. The sink current of iptat is drawn from the divider, not from vdd.
 
@@ -43,14 +43,14 @@ The push-pull stage of the OTA takes no current from this cell. It mirrors the O
 | --- | --- |
 | NMOS unit (M1, M2, M3, PTAT sink) | nfet_g5v0d10v5, W/L = 10/4 um |
 | PMOS unit (mirror, outputs, cascode bias) | pfet_g5v0d10v5, W/L = 1/16 um |
-| PMOS cascode | pfet_g5v0d10v5, W/L = 20/1 um |
+| PMOS cascode | two pfet_g5v0d10v5 of W/L = 10/1 um for each mirror unit |
 | M1 cascode | two nfet_g5v0d10v5, W/L = 10/1 um |
 | cascode bias diode | nfet_g5v0d10v5, W/L = 1/16 um |
 | M2, M1, M3 | 2, 8 and 8 units |
-| R | two segments of res_xhigh_po_0p35, 21.19 um each, 312 kohm |
+| R | two segments of res_xhigh_po_0p35, 21.27 um each, 313 kohm |
 | target I_ref at tt | 77 nA |
 
-The target lies above the thesis's 75 nA because the kit's resistor has a temperature coefficient that ngspice does not apply (see [resistor_tc.md](resistor_tc.md)). With the model card's coefficient the current at ss_cold falls to 40.9 nA and at ff_hot rises to 157.1 nA, both inside the 40 to 160 nA row. The target centres these two figures in the row.
+The target lies above the thesis's 75 nA because the kit's resistor has a temperature coefficient that ngspice does not apply (see [resistor_tc.md](resistor_tc.md)). With the model card's coefficient the current at ss_cold falls to 41.2 nA and at ff_hot rises to 156.8 nA, both inside the 40 to 160 nA row. The target centres these two figures in the row.
 
 ## Benches
 
@@ -65,20 +65,20 @@ The rows below come from the whole sign-off run of `make test` on the extracted 
 
 | Row | Limit | Least | Greatest | Worst at |
 | --- | --- | --- | --- | --- |
-| bias_iref | 40 to 160 nA | 48.0 nA | 123.4 nA | ss_cold, 1.8 V |
-| bias_startup | at least 40 nA | 48.0 nA | 123.4 nA | ss_cold, 1.8 V, 1 ns ramp |
+| bias_iref | 40 to 160 nA | 48.3 nA | 123.2 nA | ss_cold, 1.8 V |
+| bias_startup | at least 40 nA | 48.3 nA | 123.2 nA | ss_cold, 1.8 V, 1 ns ramp |
 
 | Corner | I_ref at 1.8 V (nA) | I_ref at 3.6 V (nA) | iptat at 1.8 V (nA) | iptat at 3.6 V (nA) |
 | --- | --- | --- | --- | --- |
-| tt | 76.1 | 77.9 | 111.8 | 111.6 |
-| ss_cold | 48.0 | 49.9 | 69.0 | 69.3 |
-| ff_hot | 121.8 | 123.4 | 181.5 | 180.8 |
-| sf_cold | 48.5 | 50.4 | 69.8 | 70.0 |
-| sf_hot | 89.7 | 91.1 | 133.5 | 133.0 |
-| fs_cold | 48.8 | 50.7 | 70.6 | 70.8 |
+| tt | 76.1 | 77.9 | 112.1 | 111.8 |
+| ss_cold | 48.3 | 50.2 | 69.7 | 69.9 |
+| ff_hot | 121.6 | 123.2 | 181.3 | 180.5 |
+| sf_cold | 48.8 | 50.7 | 70.6 | 70.7 |
+| sf_hot | 89.5 | 90.9 | 133.4 | 132.9 |
+| fs_cold | 48.9 | 50.8 | 71.0 | 71.1 |
 
 The iptat columns come from `signoff sim signoff/stup.toml bias` on the same extracted netlist. iptat moves less than 0.5% from 1.8 to 3.6 V at every corner. I_ref moves about 2.5%, because the tail output is not cascoded.
 
 The start-up row reads the same currents after both ramps at every corner, so the cell leaves no zero-current state. With the kick device removed (fault `bias_startup_removed`), 18 of the 24 start-up runs of the extracted cell end below 1 nA in the same run.
 
-The layout measures 131.1 by 42.4 um (5562 um2). DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same run.
+The layout measures 132.6 by 32.4 um (4298 um2). DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same run.
