@@ -32,9 +32,9 @@ def device(entry):
 def unit_sizes(spec):
     bias = spec["bias"]
     sizes = {key: bias[key] for key in ("m", "e", "reference_units", "diode_units", "tail_units", "ptat_units")}
-    for key in ("nmos", "pmos", "cascode", "pair_cascode", "cascode_bias", "startup_pull_up", "startup_sense",
-                "startup_kick", "switch"):
-        sizes[key] = device(bias[key])
+    for key, entry in bias.items():
+        if isinstance(entry, dict) and "l" in entry:
+            sizes[key] = device(entry)
     sizes["resistor"] = {"w": micron(bias["resistor"]["w"]), "segments": bias["resistor"]["segments"], "l": None}
     sizes["output_voltage"] = bias["output_voltage"]
     return sizes
