@@ -56,6 +56,25 @@ class Field:
         return value
 
 
+class Values(Field):
+    def __init__(self, unit=None, low=None, high=None, kind=float, choices=None, least=1):
+        super().__init__(unit, low, high, kind, choices)
+        self.least = least
+
+    def read(self, key, raw):
+        if not isinstance(raw, list) or len(raw) < self.least:
+            raise SpecError(f"{key}: expected a list of at least {self.least} values")
+        values = [Field.read(self, f"{key}[{index}]", item) for index, item in enumerate(raw)]
+        if len(set(values)) != len(values) or (self.choices is None and values != sorted(values)):
+            raise SpecError(f"{key}: the values must be distinct and in rising order")
+        return values
+
+
+class Named:
+    def __init__(self, pattern, schema):
+        self.pattern, self.schema = re.compile(pattern), schema
+
+
 def device(count=False, low_w=0.42e-6):
     fields = {"w": Field("m", low_w, 100e-6), "l": Field("m", 0.5e-6, 20e-6)}
     if count:
@@ -90,6 +109,19 @@ SCHEMA = {
                      "length_max": Field("m", 1e-6, 200e-6)},
         "headroom_corners": Field(kind=list),
     },
+    "characterisation": {
+        "processes": Values(choices=["tt", "ss", "ff", "sf", "fs"]),
+        "temperatures": Values(low=-40, high=125),
+        "vds": Values("V", 0.05, 3.6),
+        "vgs_step": Field("V", 0.005, 0.2),
+        "vgs_span": Field("V", 0.5, 3.6),
+        "reference": {"vds": Field("V", 0.05, 3.6), "vsb": Field("V", -0.6, 1.8)},
+        "devices": Named(r"^[np]fet_\w+$", {"w": Field("m", 0.42e-6, 100e-6),
+                                              "lengths": Values("m", 0.15e-6, 20e-6),
+                                              "reference_length": Field("m", 0.15e-6, 20e-6),
+                                              "vsb": Values("V", -0.6, 1.8),
+                                              "vgs_start": Field("V", -1.5, 1.0)}),
+    },
 }
 
 
@@ -107,6 +139,14 @@ def _read(table, schema, where):
         name = f"{where}.{key}" if where else key
         if isinstance(rule, dict):
             result[key] = _read(table[key], rule, name)
+        elif isinstance(rule, Named):
+            if not isinstance(table[key], dict) or not table[key]:
+                raise SpecError(f"{name}: expected a table with at least one entry")
+            result[key] = {}
+            for entry, value in table[key].items():
+                if not rule.pattern.match(entry):
+                    raise SpecError(f"{name}.{entry}: not a name this table takes")
+                result[key][entry] = _read(value, rule.schema, f"{name}.{entry}")
         elif rule.kind is list:
             if not isinstance(table[key], list) or not all(isinstance(item, str) for item in table[key]):
                 raise SpecError(f"{name}: expected a list of corner names")
@@ -127,4 +167,13 @@ def load(path):
     spec = _read(raw, SCHEMA, "")
     if spec["bias"]["resistor"]["segments"] % 2:
         raise SpecError("bias.resistor.segments: must be even, so that both ends of the resistor lie on one side")
+    sweeps = spec["characterisation"]
+    for name, entry in sweeps["devices"].items():
+        if entry["reference_length"] not in entry["lengths"]:
+            raise SpecError(f"characterisation.devices.{name}.reference_length: not one of the lengths")
+    if sweeps["reference"]["vds"] not in sweeps["vds"]:
+        raise SpecError("characterisation.reference.vds: not one of characterisation.vds")
+    for name, entry in sweeps["devices"].items():
+        if sweeps["reference"]["vsb"] not in entry["vsb"]:
+            raise SpecError(f"characterisation.devices.{name}.vsb: lacks the reference vsb")
     return spec

@@ -35,7 +35,7 @@ The table carries the findings of the plan's design review under their identifie
      - high
      - ngspice keeps res_xhigh_po flat over temperature, so bias_iref can pass in simulation and fail on silicon at ff_hot.
      - The reference current is centred at 77 nA at tt, so that bias_iref holds with the resistor flat and with the model card's TC. The limitation lies in the models and stays listed as a miss.
-     - ``make resistor-tc`` writes ``doc/resistor_tc.md``: the segment reads the same at -40, 27 and 125 C, and the bias bench with a stand-in resistor that carries the TC stays inside 40 to 160 nA at ss_cold and ff_hot. The iddq and loop benches get the same stand-in runs with the top cell.
+     - ``make resistor-tc`` writes ``doc/resistor_tc.md``: the segment reads the same at -40, 27 and 125 C, and the bias bench with a stand-in resistor that carries the card's TC for the corner's resistor corner stays inside 40 to 160 nA at ss_cold (40.8 nA) and ff_hot (153.8 nA). ``make char`` gives the segment and the card's figures at all three resistor corners. The iddq and loop benches get the same stand-in runs with the top cell.
      - bias done, top open
    * - DR5
      - high

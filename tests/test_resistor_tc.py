@@ -1,5 +1,7 @@
 import pytest
 
+from basalt import corners
+from basalt.char import passives
 from basalt.studies import resistor_tc
 
 NETLIST = """.subckt cell a b
@@ -9,13 +11,20 @@ xr_1 rm1 b b sky130_fd_pr__res_xhigh_po_0p35 l=10
 """
 
 
-def test_card_value_at_the_reference_temperature():
-    assert resistor_tc.card_value(1000.0, 25.0) == pytest.approx(1000.0)
+def test_card_follows_the_corner_sheet_resistance():
+    table = corners.load()
+    typical, high, low = (resistor_tc.card(table[name]) for name in ("tt", "ss_cold", "ff_hot"))
+
+    # tc1 = -1.47e-3 - 5e-7 rs with rs = 2000, 2300 and 1700 ohm per square
+    assert typical["tc1_body"] == pytest.approx(-2.47e-3, rel=1e-6)
+    assert high["tc1_body"] == pytest.approx(-2.62e-3, rel=1e-6)
+    assert low["tc1_body"] == pytest.approx(-2.32e-3, rel=1e-6)
 
 
-def test_card_value_hot_and_cold():
-    assert resistor_tc.card_value(1000.0, 125.0) == pytest.approx(1000.0 * (1 - 0.247 + 0.027))
-    assert resistor_tc.card_value(1000.0, -40.0) == pytest.approx(1000.0 * (1 + 0.16055 + 2.7e-6 * 4225))
+def test_card_segment_hot_against_hand_calculation():
+    typical = resistor_tc.card(corners.load()["tt"])
+    hot = passives.card_segment(1000.0, 10.0, 125.0, typical)
+    assert hot == pytest.approx(1000.0 * (1 - 0.247 + 0.027) + 10.0 * (1 - 0.043 - 0.13), rel=1e-6)
 
 
 def test_stand_in_replaces_each_segment():

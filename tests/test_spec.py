@@ -98,3 +98,48 @@ def test_wrong_kit(tmp_path):
 def test_count_must_be_whole(tmp_path):
     with pytest.raises(spec.SpecError, match=r"bias\.m: expected a whole number"):
         spec.load(edited(tmp_path, r"^m = 4$", "m = 4.5"))
+
+
+def test_characterisation_reads():
+    sweeps = spec.load(DEFAULT)["characterisation"]
+    assert sweeps["temperatures"] == [-40.0, 27.0, 125.0]
+    assert sweeps["devices"]["pfet_g5v0d10v5"]["vsb"] == pytest.approx([-0.3, 0.0, 0.3])
+    assert sweeps["devices"]["nfet_03v3_nvt"]["lengths"] == pytest.approx([0.5e-6, 0.7e-6, 0.9e-6])
+
+
+def test_characterisation_unknown_process(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"characterisation\.processes\[1\]: 'nokit' is not one of"):
+        spec.load(edited(tmp_path, r'^processes = .*$', 'processes = ["tt", "nokit"]'))
+
+
+def test_characterisation_lengths_must_rise(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"lengths: the values must be distinct and in rising order"):
+        spec.load(edited(tmp_path, r'^lengths = \["0.5 um", "1 um"', 'lengths = ["1 um", "0.5 um"'))
+
+
+def test_characterisation_length_just_past_the_bins(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"lengths\[5\]: '20.1 um' is above the allowed 20 um"):
+        spec.load(edited(tmp_path, r'"8 um", "20 um"\]', '"8 um", "20.1 um"]'))
+
+
+def test_characterisation_device_name(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"devices\.resistor: not a name this table takes"):
+        spec.load(edited(tmp_path, r'^\[characterisation\.devices\.nfet_03v3_nvt\]', '[characterisation.devices.resistor]'))
+
+
+def test_characterisation_reference_length(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"reference_length: not one of the lengths"):
+        spec.load(edited(tmp_path, r'^reference_length = "4 um"', 'reference_length = "3 um"'))
+
+
+def test_characterisation_reference_vsb(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"nfet_g5v0d10v5\.vsb: lacks the reference vsb"):
+        spec.load(edited(tmp_path, r'^vsb = \["0 V", "0.3 V", "0.6 V"\]', 'vsb = ["0.3 V", "0.6 V"]'))
+
+
+def test_characterisation_needs_a_device(tmp_path):
+    text = open(DEFAULT).read().split("\n# The PMOS device")[0]
+    path = tmp_path / "stup.toml"
+    path.write_text(text + "\n[characterisation.devices]\n")
+    with pytest.raises(spec.SpecError, match=r"characterisation\.devices: expected a table with at least one entry"):
+        spec.load(path)

@@ -4,10 +4,11 @@ import numpy as np
 
 from .. import corners as corner_table
 from .. import netlist, spice
+from ..char import lookup
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 SWEEP_POINTS = 9
-SLOPE_CURRENTS = (10e-9, 100e-9)
+TABLES = "char"
 
 
 class SizingError(Exception):
@@ -105,22 +106,26 @@ def _op_deck(corner, sizes, probes):
             f"{bench}.control\nop\n" + "\n".join(lines) + f"\nprint {' '.join(probes)}\n.endc\n.end\n")
 
 
-def _formula_deck(spec, sizes):
-    unit = sizes["nmos"]
+def _resistance_deck(spec, sizes):
     resistor = sizes["resistor"]
     count = resistor["segments"]
     chain = "\n".join(f"xr{i} r{i} {'0' if i == count - 1 else f'r{i + 1}'} 0 sky130_fd_pr__res_xhigh_po_0p35 "
                       f"l={resistor['l']}" for i in range(count))
-    low, high = SLOPE_CURRENTS
-    return (f"* resistor and weak-inversion slope\n{spice.header(sizing_corner(spec))}"
-            f"vr r0 0 0.1\n{chain}\n"
-            f"xlow gl gl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={unit['w']} l={unit['l']}\nilow 0 gl {low}\n"
-            f"xhigh gh gh 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={unit['w']} l={unit['l']}\nihigh 0 gh {high}\n"
-            f".control\nop\nlet resistance = -0.1 / i(vr)\nlet vgs_low = v(gl)\nlet vgs_high = v(gh)\n"
-            f"print resistance vgs_low vgs_high\n.endc\n.end\n")
+    return (f"* resistor\n{spice.header(sizing_corner(spec))}vr r0 0 0.1\n{chain}\n"
+            f".control\nop\nlet resistance = -0.1 / i(vr)\nprint resistance\n.endc\n.end\n")
 
 
-def size(spec, folder, limits=corner_table.LIMITS, log=print):
+def slope_factor(spec, sizes, tables):
+    # The diode sets its own VDS, so the table is read a second time at the VGS found first.
+    unit = sizes["nmos"]
+    bias = spec["bias"]
+    density = bias["iref"] / unit["w"]
+    reference = spec["characterisation"]["reference"]
+    first = tables.point("nfet_g5v0d10v5", "tt", bias["temp"], unit["l"], reference["vds"], 0.0, id_w=density)
+    return tables.point("nfet_g5v0d10v5", "tt", bias["temp"], unit["l"], first["vgs"], 0.0, id_w=density)["n"]
+
+
+def size(spec, folder, limits=corner_table.LIMITS, log=print, tables=TABLES):
     sizes = unit_sizes(spec)
     bias = spec["bias"]
     target = bias["iref"]
@@ -141,9 +146,9 @@ def size(spec, folder, limits=corner_table.LIMITS, log=print):
                           "bias_confirm", ["iref"])["iref"]
     ratio = check_prediction(predicted, simulated, bias["prediction_tolerance"])
 
-    # textbook formula beside it
-    facts = spice.run(_formula_deck(spec, sizes), folder, "bias_formula", ["resistance", "vgs_low", "vgs_high"])
-    slope = (facts["vgs_high"] - facts["vgs_low"]) / (thermal_voltage(bias["temp"]) * math.log(SLOPE_CURRENTS[1] / SLOPE_CURRENTS[0]))
+    # textbook formula beside it, n from the tables
+    facts = spice.run(_resistance_deck(spec, sizes), folder, "bias_resistance", ["resistance"])
+    slope = slope_factor(spec, sizes, lookup.Tables(tables))
     formula = slope * thermal_voltage(bias["temp"]) * math.log(sizes["m"]) / ((1 + sizes["e"]) * facts["resistance"])
 
     # headroom at the cold corners, 1.8 V
@@ -175,7 +180,7 @@ def table(sizes, report):
         f"  predicted     {report['iref_predicted_na']:7.2f} nA  (sweep interpolation)",
         f"  ngspice       {report['iref_ngspice_na']:7.2f} nA  ratio {report['prediction_ratio']:.3f}",
         f"  formula       {report['iref_formula_na']:7.2f} nA  ratio {report['formula_ratio']:.3f}  "
-        f"(n VT ln m / ((1 + e) R), n = {report['slope_factor']:.2f})",
+        f"(n VT ln m / ((1 + e) R), n = {report['slope_factor']:.2f} from the tables)",
         "  headroom (4 VT bound)",
     ]
     rows += [f"    {row['corner']:8s} {row['vdd']:.1f} V  {row['device']:12s} {row['vds_v'] * 1e3:6.0f} mV  "

@@ -2,7 +2,7 @@
 
 basalt-sizer sizes, draws and signs off a sub-microampere start-up regulator (STUP) on the SkyWater SKY130 process with its 5 V devices. A STUP powers an SoC for its first microseconds, until the band-gap and the main regulator have settled. The tool turns a specification file into sized netlists, ngspice benches, gdstk layouts and sign-off results. The circuit follows the new regulator of the start-up regulators thesis ("Design and verification of low quiescent current, general purpose, start-up regulators for SoC", chapter 6).
 
-The first cell is the bias reference `stup_bias`, a beta multiplier with its start-up circuit and power-down switches. Its data sheet is [doc/stup_bias.md](doc/stup_bias.md).
+The first cell is the bias reference `stup_bias`, a beta multiplier with its start-up circuit and power-down switches. Its data sheet is [doc/stup_bias.md](doc/stup_bias.md). The sizing reads device tables that the tool builds from the kit's models, described in [doc/characterisation.md](doc/characterisation.md).
 
 ## Requirements
 
@@ -22,13 +22,15 @@ The first cell is the bias reference `stup_bias`, a beta multiplier with its sta
 
 Two commands do everything.
 
-    make        # install what is missing, then size, write netlists and benches, and draw the layout
+    make        # install what is missing, then characterise, size, write netlists and benches, and draw the layout
     make test   # run the tests and the whole sign-off
 
 The default specification is `specs/stup.toml`. Another one is chosen with `make SPEC=specs/other.toml`.
 
 | Target | Result |
 | --- | --- |
+| `make char` | the device tables in `char/` and `doc/characterisation.md`, all corners in parallel |
+| `make char-benchmark` | the run-time comparison of `doc/characterisation.md` |
 | `make size` | `build/stup/sizes.json` and the sizing table on the terminal |
 | `make netlist` | `build/cells/*.spice` and `build/benches/*.sp` from the Jinja2 templates |
 | `make update` | copies the netlists and benches just written over the committed ones in `cells/` and `benches/` |
@@ -36,7 +38,7 @@ The default specification is `specs/stup.toml`. Another one is chosen with `make
 | `make signoff` | `signoff run -j N signoff/stup.toml`, report in `build/signoff/stup/` |
 | `make resistor-tc` | `doc/resistor_tc.md`, the bias current with a resistor that carries the model card's TC |
 
-The committed netlists and benches in `cells/` and `benches/` are generated files. Sign-off compares them with the ones that `make netlist` writes, so a change of the specification or of a template is followed by `make update`.
+The committed netlists and benches in `cells/` and `benches/` are generated files. Sign-off compares them with the ones that `make netlist` writes, so a change of the specification or of a template is followed by `make update`. The tables in `char/` and the characterisation report are generated too. `make test` builds them again under `build/char/`, and sign-off compares them with the committed ones, so a change of the characterisation is followed by `make char`.
 
 ## Layout of the repository
 
@@ -45,6 +47,7 @@ The committed netlists and benches in `cells/` and `benches/` are generated file
 | `basalt/` | the Python package: specification reader, sizing, netlists, layout, studies |
 | `templates/` | Jinja2 templates of cells and benches |
 | `specs/` | specification files |
+| `char/` | device tables and weak-inversion fits, generated |
 | `cells/`, `benches/` | generated SPICE, committed |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `tests/cases/` for the project's inputs, `tests/fixtures/` for files from elsewhere and `tests/faults/` for planted faults |

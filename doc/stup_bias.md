@@ -37,7 +37,7 @@ The push-pull stage of the OTA takes no current from this cell. It mirrors the O
 
 ## Sizing
 
-`make size` reads `specs/stup.toml` and writes `build/stup/sizes.json`. The unit devices and counts come from the specification file. The step sweeps the resistor length at tt, 27 C and 2.7 V in one ngspice run, interpolates the length for the target I_ref, and confirms it with a second run. It also prints the textbook formula's value, 1.62 times the simulated current, and the headroom of the PMOS mirror, the cascoded output, M1 and M1's cascode at the cold corners at 1.8 V against 4 VT.
+`make size` reads `specs/stup.toml` and writes `build/stup/sizes.json`. The unit devices and counts come from the specification file. The step sweeps the resistor length at tt, 27 C and 2.7 V in one ngspice run, interpolates the length for the target I_ref, and confirms it with a second run. It also prints the textbook formula's value, 1.62 times the simulated current with the slope factor n = 2.18 read from the characterisation tables, and the headroom of the PMOS mirror, the cascoded output, M1 and M1's cascode at the cold corners at 1.8 V against 4 VT.
 
 | Item | Value |
 | --- | --- |
@@ -50,7 +50,7 @@ The push-pull stage of the OTA takes no current from this cell. It mirrors the O
 | R | two segments of res_xhigh_po_0p35, 21.27 um each, 313 kohm |
 | target I_ref at tt | 77 nA |
 
-The target lies above the thesis's 75 nA because the kit's resistor has a temperature coefficient that ngspice does not apply (see [resistor_tc.md](resistor_tc.md)). With the model card's coefficient the current at ss_cold falls to 41.2 nA and at ff_hot rises to 156.8 nA, both inside the 40 to 160 nA row. The target centres these two figures in the row.
+The target lies above the thesis's 75 nA because the kit's resistor has a temperature coefficient that ngspice does not apply (see [resistor_tc.md](resistor_tc.md)). With the model card's coefficients, read for each corner's resistor corner, `make resistor-tc` gives 40.8 nA at ss_cold and 153.8 nA at ff_hot. Both lie inside the 40 to 160 nA row, with 2% to spare at ss_cold and 4% at ff_hot.
 
 ## Benches
 
