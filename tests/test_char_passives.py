@@ -74,10 +74,10 @@ def test_load_failures(tmp_path):
     text = good.read_text()
     with pytest.raises(passives.PassiveError, match="missing"):
         passives.load(tmp_path / "absent.csv")
-    cases = {"empty": ("", ":1:"),
-             "garbled": (text.replace(",1.25,", ",1.2x5,", 1), ":3:"),
-             "short": (text.replace(",1.25\n", "\n", 1), ":3:"),
-             "cut": (text[:-8], ":4:")}
+    cases = {"empty": ("", ": the first line"),
+             "garbled": (text.replace(",1.25,", ",1.2x5,", 1), ", line 3:"),
+             "short": (text.replace(",1.25\n", "\n", 1), ", line 3:"),
+             "cut": (text[:-8], ", line 4:")}
     for name, (content, line) in cases.items():
         path = tmp_path / f"{name}.csv"
         path.write_text(content)

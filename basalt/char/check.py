@@ -58,7 +58,8 @@ def run(settings, corner, tables_folder, folder, kit_name="sky130A"):
     points = []
     for device, entry in settings["devices"].items():
         row = reference_fit(fits, device, entry, settings["reference"])
-        points.append({"device": device, "model": MODEL_PREFIX + device, "polarity": 1 if device.startswith("nfet") else -1,
+        polarity = 1 if device.startswith("nfet") else -1
+        points.append({"device": device, "model": MODEL_PREFIX + device, "polarity": polarity,
                        "w": round(entry["w"] * 1e6, 4), "l": row["l_um"], "vds": row["vds_v"], "vsb": row["vsb_v"],
                        "vgs": round((row["vgs_from_v"] + row["vgs_to_v"]) / 2, 4), "n": row["n"]})
     text, names = _deck(corner, points, kit_name)

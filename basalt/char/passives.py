@@ -7,6 +7,8 @@ import numpy as np
 
 from .. import kit
 from .. import spice
+from . import table
+from .sweep import CharError
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 BASE = "sky130_fd_pr__res_xhigh_po"  # the subcircuit that holds the model cards
@@ -29,7 +31,6 @@ COLUMNS = ("corner", "r_sheet", "r_head", "r_head_model", "tc1_body", "tc2_body"
            "r20_spice_m40", "r20_spice_27", "r20_spice_125", "r20_card_m40", "r20_card_27", "r20_card_125",
            "c_area", "c_perimeter")
 # units: ohm per square of drawn width, ohm per end, 1/K, 1/K2, C, kohm, fF/um2 and fF/um
-SIGNIFICANT = 5
 FUNCTIONS = {"max": max, "min": min, "sqrt": math.sqrt, "abs": abs, "exp": math.exp, "log": math.log,
              # Monte Carlo draws read as their nominal; the kit multiplies them by MC_PR_SWITCH = 0 anyway
              "gauss": lambda nominal, *rest: nominal, "agauss": lambda nominal, *rest: nominal}
@@ -294,61 +295,28 @@ def characterise(folder, kit_name="sky130A", log=print, corners=kit.PASSIVES):
     return rows
 
 
-def _number(value):
-    text = f"{value:.{SIGNIFICANT}g}"
-    return "0" if text == "-0" else text
-
-
 def write(rows, path):
     if not rows:
         raise PassiveError("no rows to write")
-    lines = [GENERATOR, ",".join(COLUMNS)]
     for row in rows:
         missing = [key for key in COLUMNS if key not in row]
         if missing:
             raise PassiveError(f"a row lacks {', '.join(missing)}")
-        lines.append(",".join([str(row["corner"])] + [_number(float(row[key])) for key in COLUMNS[1:]]))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    table.write_rows(path, [], COLUMNS, [[str(row["corner"])] + [float(row[key]) for key in COLUMNS[1:]]
+                                         for row in rows], generator=GENERATOR)
     return path
 
 
 def load(path):
-    path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PassiveError(f"{path} is missing; make char writes it") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PassiveError(f"{path}: cannot read it ({error})") from None
-    if not text.strip():
-        raise PassiveError(f"{path}:1: the file is empty")
-    lines = text.split("\n")
-    if lines[0] != GENERATOR:
-        raise PassiveError(f"{path}:1: not a passives table made by make char")
-    if len(lines) < 2 or lines[1] != ",".join(COLUMNS):
-        raise PassiveError(f"{path}:2: the column names are not {','.join(COLUMNS)}")
-    if not text.endswith("\n"):
-        raise PassiveError(f"{path}:{len(lines)}: truncated line (no end of line)")
-    rows = []
-    for number, line in enumerate(lines[2:-1], start=3):
-        fields = line.split(",")
-        if len(fields) != len(COLUMNS):
-            raise PassiveError(f"{path}:{number}: {len(fields)} fields instead of {len(COLUMNS)} (truncated or garbled)")
-        if fields[0] not in kit.PASSIVES:
-            raise PassiveError(f"{path}:{number}: unknown corner {fields[0]!r}")
-        row = {"corner": fields[0]}
-        for key, field in zip(COLUMNS[1:], fields[1:]):
-            try:
-                row[key] = float(field)
-            except ValueError:
-                raise PassiveError(f"{path}:{number}: {key} is {field!r}, not a number") from None
-            if not math.isfinite(row[key]):
-                raise PassiveError(f"{path}:{number}: {key} is {field!r}")
-        rows.append(row)
-    if not rows:
-        raise PassiveError(f"{path}:{len(lines)}: the table has no row")
+        rows = table.read_rows(path, COLUMNS, generator=GENERATOR)
+    except CharError as error:
+        raise PassiveError(str(error)) from None
+    for row in rows:
+        if row["corner"] not in kit.PASSIVES:
+            raise PassiveError(f"{path}: unknown corner {row['corner']!r}")
     return rows
 
 
@@ -386,7 +354,8 @@ def markdown(rows):
         f"### Capacitor {CAPACITOR}",
         "",
         "The densities come from a least-squares fit C = C_area W L + C_perimeter 2 (W + L) through "
-        f"{', '.join(f'{width:g} x {length:g}' for width, length in SIZES)} um, each measured as imag(I) / (2 pi f) with a "
+        f"{', '.join(f'{width:g} x {length:g}' for width, length in SIZES)} um, each measured as "
+        "imag(I) / (2 pi f) with a "
         f"1 V AC source at {FREQUENCY / 1e6:g} MHz.",
         "",
         "| Corner | C_area (fF/um2) | C_perimeter (fF/um) |",

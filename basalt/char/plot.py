@@ -45,7 +45,8 @@ def _check(series, x_log, y_log):
                 if math.isinf(value):
                     raise PlotError(f"series {label!r}: {axis} of point {point} is infinite")
                 if log and value <= 0:
-                    raise PlotError(f"series {label!r}: {axis} of point {point} is {value:g}, not positive on a log axis")
+                    raise PlotError(f"series {label!r}: {axis} of point {point} is {value:g}, "
+                                    "not positive on a log axis")
         checked.append((label, xs, ys))
     return checked
 
@@ -64,7 +65,8 @@ def _log_axis(low, high):
     inside = lambda value: low * (1 - SLACK) <= value <= high * (1 + SLACK)
     if last_decade - first_decade + 1 >= 2:
         stride = math.ceil((last_decade - first_decade + 1) / MAX_TICKS)
-        ticks = [(10.0 ** decade, _log_label(1, decade)) for decade in range(first_decade, last_decade + 1) if decade % stride == 0]
+        ticks = [(10.0 ** decade, _log_label(1, decade)) for decade in range(first_decade, last_decade + 1)
+                 if decade % stride == 0]
     else:
         ticks = [(multiple * 10.0 ** decade, _log_label(multiple, decade))
                  for decade in range(first_decade - 1, last_decade + 2) for multiple in (1, 2, 5)
@@ -109,6 +111,14 @@ def _axis(values, log):
     return (lambda value: min(1.0, max(0.0, (transform(value) - start) / (end - start)))), ticks
 
 
+def _marks(columns, rows, vertical, horizontal, style):
+    lines = [f'<line x1="{_pixel(x)}" y1="{_pixel(vertical[0])}" x2="{_pixel(x)}" y2="{_pixel(vertical[1])}" {style}/>'
+             for x in columns]
+    lines += [f'<line x1="{_pixel(horizontal[0])}" y1="{_pixel(y)}" x2="{_pixel(horizontal[1])}" y2="{_pixel(y)}" '
+              f'{style}/>' for y in rows]
+    return lines
+
+
 def svg(series, title, x_label, y_label, x_log=True, y_log=False, width=640, height=400):
     checked = _check(series, x_log, y_log)
     labels = [label for label, _, _ in checked]
@@ -122,15 +132,12 @@ def svg(series, title, x_label, y_label, x_log=True, y_log=False, width=640, hei
     y_pixel = lambda value: y1 - y_share(value) * (y1 - y0)
 
     lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
-           f'viewBox="0 0 {width} {height}" font-family="DejaVu Sans, Arial, Helvetica, sans-serif" font-size="{FONT}">',
-           f'<rect class="background" x="0" y="0" width="{width}" height="{height}" fill="white"/>',
-           '<g class="grid">']
-    for value, _ in xticks:
-        x = _pixel(x_pixel(value))
-        lines.append(f'<line x1="{x}" y1="{_pixel(y0)}" x2="{x}" y2="{_pixel(y1)}" {GRID}/>')
-    for value, _ in yticks:
-        y = _pixel(y_pixel(value))
-        lines.append(f'<line x1="{_pixel(x0)}" y1="{y}" x2="{_pixel(x1)}" y2="{y}" {GRID}/>')
+             f'viewBox="0 0 {width} {height}" font-family="DejaVu Sans, Arial, Helvetica, sans-serif" '
+             f'font-size="{FONT}">',
+             f'<rect class="background" x="0" y="0" width="{width}" height="{height}" fill="white"/>',
+             '<g class="grid">']
+    lines += _marks([x_pixel(value) for value, _ in xticks], [y_pixel(value) for value, _ in yticks],
+                    (y0, y1), (x0, x1), GRID)
     lines.append('</g>')
 
     lines.append('<g class="data">')
@@ -139,26 +146,25 @@ def svg(series, title, x_label, y_label, x_log=True, y_log=False, width=640, hei
         style = f'stroke="{colour}"' + (f' stroke-dasharray="{dash}"' if dash else "")
         points = " ".join(f"{_pixel(x_pixel(x))},{_pixel(y_pixel(y))}" for x, y in zip(xs, ys))
         lines.append(f'<polyline class="series" points="{points}" fill="none" {style} stroke-width="1.5" '
-                   'stroke-linejoin="round"/>')
+                     'stroke-linejoin="round"/>')
         if len(xs) == 1:
-            lines.append(f'<circle cx="{_pixel(x_pixel(xs[0]))}" cy="{_pixel(y_pixel(ys[0]))}" r="2.5" fill="{colour}" stroke="none"/>')
+            lines.append(f'<circle cx="{_pixel(x_pixel(xs[0]))}" cy="{_pixel(y_pixel(ys[0]))}" r="2.5" '
+                         f'fill="{colour}" stroke="none"/>')
     lines.append('</g>')
 
-    lines.append(f'<rect class="frame" x="{_pixel(x0)}" y="{_pixel(y0)}" width="{_pixel(x1 - x0)}" height="{_pixel(y1 - y0)}" '
-               'fill="none" stroke="black" stroke-width="1"/>')
+    lines.append(f'<rect class="frame" x="{_pixel(x0)}" y="{_pixel(y0)}" width="{_pixel(x1 - x0)}" '
+                 f'height="{_pixel(y1 - y0)}" fill="none" stroke="black" stroke-width="1"/>')
     lines.append('<g class="ticks">')
-    for value, _ in xticks:
-        x = _pixel(x_pixel(value))
-        lines.append(f'<line x1="{x}" y1="{_pixel(y1)}" x2="{x}" y2="{_pixel(y1 + 5)}" {TICK}/>')
-    for value, _ in yticks:
-        y = _pixel(y_pixel(value))
-        lines.append(f'<line x1="{_pixel(x0 - 5)}" y1="{y}" x2="{_pixel(x0)}" y2="{y}" {TICK}/>')
+    lines += _marks([x_pixel(value) for value, _ in xticks], [y_pixel(value) for value, _ in yticks],
+                    (y1, y1 + 5), (x0 - 5, x0), TICK)
     lines.append('</g>')
     lines.append('<g class="tick-labels">')
     for value, text in xticks:
-        lines.append(f'<text class="x-tick" x="{_pixel(x_pixel(value))}" y="{_pixel(y1 + 18)}" text-anchor="middle">{escape(text)}</text>')
+        lines.append(f'<text class="x-tick" x="{_pixel(x_pixel(value))}" y="{_pixel(y1 + 18)}" '
+                     f'text-anchor="middle">{escape(text)}</text>')
     for value, text in yticks:
-        lines.append(f'<text class="y-tick" x="{_pixel(x0 - 8)}" y="{_pixel(y_pixel(value) + 4)}" text-anchor="end">{escape(text)}</text>')
+        lines.append(f'<text class="y-tick" x="{_pixel(x0 - 8)}" y="{_pixel(y_pixel(value) + 4)}" '
+                     f'text-anchor="end">{escape(text)}</text>')
     lines.append('</g>')
 
     lines.append(f'<text class="title" x="{_pixel((x0 + x1) / 2)}" y="{_pixel(TOP / 2 + 5)}" text-anchor="middle" '
@@ -174,8 +180,9 @@ def svg(series, title, x_label, y_label, x_log=True, y_log=False, width=640, hei
         colour, dash = COLOURS[index % len(COLOURS)], DASHES[index // len(COLOURS) % len(DASHES)]
         y = y0 + 10 + 18 * index
         style = f'stroke="{colour}"' + (f' stroke-dasharray="{dash}"' if dash else "")
-        lines.append(f'<g class="legend-entry"><line x1="{_pixel(x1 + 20)}" y1="{_pixel(y)}" x2="{_pixel(x1 + 44)}" y2="{_pixel(y)}" '
-                   f'{style} stroke-width="1.5"/><text x="{_pixel(x1 + 50)}" y="{_pixel(y + 4)}">{escape(label)}</text></g>')
+        lines.append(f'<g class="legend-entry"><line x1="{_pixel(x1 + 20)}" y1="{_pixel(y)}" x2="{_pixel(x1 + 44)}" '
+                     f'y2="{_pixel(y)}" {style} stroke-width="1.5"/><text x="{_pixel(x1 + 50)}" '
+                     f'y="{_pixel(y + 4)}">{escape(label)}</text></g>')
     lines.append('</g>')
     lines.append('</svg>')
     return "\n".join(lines) + "\n"

@@ -52,7 +52,8 @@ def plots(settings, tables_folder, folder, link_folder):
         rows = table.read_table(Path(tables_folder) / f"{device}_tt_27.csv")
         series = []
         for length in entry["lengths"]:
-            part = _curves(rows, ("l_um", "vds_v", "vsb_v"), (round(length * 1e6, 4), reference["vds"], reference["vsb"]))
+            part = _curves(rows, ("l_um", "vds_v", "vsb_v"),
+                           (round(length * 1e6, 4), reference["vds"], reference["vsb"]))
             series.append((f"L = {length * 1e6:g} um", [row["id_w_a_um"] for row in part],
                            [row["gm_id_per_v"] for row in part]))
         drawn.append((f"{device}_lengths.svg", f"{device} at tt, 27 C", series))

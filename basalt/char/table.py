@@ -67,7 +67,8 @@ def read_rows(path, columns, generator=GENERATOR):
     path = Path(path)
     if not path.is_file():
         raise CharError(f"table {path} is missing; run make char")
-    lines = path.read_text().splitlines()
+    text = path.read_text()
+    lines = text.splitlines()
     if not lines or lines[0] != generator:
         raise CharError(f"{path}: the first line does not name its generator")
     body = [(number, line) for number, line in enumerate(lines, start=1) if line and not line.startswith("#")]
@@ -94,6 +95,8 @@ def read_rows(path, columns, generator=GENERATOR):
             if not math.isfinite(row[column]):
                 raise CharError(f"{path}, line {line_number}: {column} is not finite")
         rows.append(row)
+    if not text.endswith("\n"):
+        raise CharError(f"{path}, line {len(lines)}: the last line is cut short")
     return rows
 
 
