@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -116,7 +117,8 @@ SCHEMA = {
         "vgs_step": Field("V", 0.005, 0.2),
         "vgs_span": Field("V", 0.5, 3.6),
         "reference": {"vds": Field("V", 0.05, 3.6), "vsb": Field("V", -0.6, 1.8)},
-        "devices": Named(r"^[np]fet_\w+$", {"w": Field("m", 0.42e-6, 100e-6),
+        "devices": Named(r"^[np]fet_\w+$", {"widths": Values("m", 0.42e-6, 100e-6),
+                                              "reference_width": Field("m", 0.42e-6, 100e-6),
                                               "lengths": Values("m", 0.15e-6, 20e-6),
                                               "reference_length": Field("m", 0.15e-6, 20e-6),
                                               "vsb": Values("V", -0.6, 1.8),
@@ -156,6 +158,10 @@ def _read(table, schema, where):
     return result
 
 
+def among(value, values):
+    return any(math.isclose(value, other, rel_tol=1e-9, abs_tol=1e-15) for other in values)
+
+
 def load(path):
     path = Path(path)
     try:
@@ -169,11 +175,13 @@ def load(path):
         raise SpecError("bias.resistor.segments: must be even, so that both ends of the resistor lie on one side")
     sweeps = spec["characterisation"]
     for name, entry in sweeps["devices"].items():
-        if entry["reference_length"] not in entry["lengths"]:
+        if not among(entry["reference_length"], entry["lengths"]):
             raise SpecError(f"characterisation.devices.{name}.reference_length: not one of the lengths")
-    if sweeps["reference"]["vds"] not in sweeps["vds"]:
+        if not among(entry["reference_width"], entry["widths"]):
+            raise SpecError(f"characterisation.devices.{name}.reference_width: not one of the widths")
+    if not among(sweeps["reference"]["vds"], sweeps["vds"]):
         raise SpecError("characterisation.reference.vds: not one of characterisation.vds")
     for name, entry in sweeps["devices"].items():
-        if sweeps["reference"]["vsb"] not in entry["vsb"]:
+        if not among(sweeps["reference"]["vsb"], entry["vsb"]):
             raise SpecError(f"characterisation.devices.{name}.vsb: lacks the reference vsb")
     return spec

@@ -60,3 +60,20 @@ def test_two_slopes_of_the_committed_tables():
     settings = spec.load("specs/stup.toml")["characterisation"]
     found = report.two_slopes(settings, "char")
     assert float(found["off_gm_id"]) > 1.5 * float(found["on_gm_id"])
+
+
+def test_width_fits_of_the_committed_tables():
+    settings = spec.load("specs/stup.toml")["characterisation"]
+    rows = report.width_fits(settings, "char")
+    assert [(row["device"], row["w_um"]) for row in rows] == [
+        (device, round(width * 1e6, 4)) for device, entry in settings["devices"].items() for width in entry["widths"]]
+    pfet = {row["w_um"]: row for row in rows if row["device"] == "pfet_g5v0d10v5"}
+    assert pfet[1.0]["vth_v"] < pfet[10.0]["vth_v"] - 0.05
+
+
+def test_plots_draw_every_width(tmp_path):
+    settings = spec.load("specs/stup.toml")["characterisation"]
+    drawn = report.plots(settings, "char", tmp_path, "figures")
+    widths = next(item for item in drawn if item["path"].name == "pfet_g5v0d10v5_widths.svg")
+    assert widths["path"].read_text().count('class="series"') == len(settings["devices"]["pfet_g5v0d10v5"]["widths"])
+    assert widths["link"] == "figures/pfet_g5v0d10v5_widths.svg"

@@ -16,7 +16,8 @@ DEVICE = "nfet_g5v0d10v5"
 def settings():
     settings = copy.deepcopy(spec.load("specs/stup.toml")["characterisation"])
     entry = settings["devices"][DEVICE]
-    settings["devices"] = {DEVICE: dict(entry, lengths=[entry["reference_length"]], vsb=[0.0])}
+    settings["devices"] = {DEVICE: dict(entry, widths=[entry["widths"][0], entry["reference_width"]],
+                                        lengths=[entry["reference_length"]], vsb=[0.0])}
     return settings
 
 
@@ -58,9 +59,44 @@ def test_unknown_kit_fails(settings):
         sweep.deck(settings, corner, sweep.sweeps(settings), kit_name="nokit")
 
 
+def test_sweeps_cover_every_width():
+    settings = spec.load("specs/stup.toml")["characterisation"]
+    chosen = sweep.sweeps(settings)
+    assert len(chosen) == sum(len(entry["widths"]) * len(entry["lengths"]) * len(settings["vds"]) * len(entry["vsb"])
+                              for entry in settings["devices"].values())
+    assert len(set(chosen)) == len(chosen)
+    widths = [item.w for item in chosen if item.device == DEVICE]
+    assert sorted(set(widths)) == [0.42, 1.0, 10.0]
+    assert widths == sorted(widths)
+    assert {item.w for item in sweep.sweeps(settings, [DEVICE])} == {0.42, 1.0, 10.0}
+
+
+def test_reference_key():
+    settings = spec.load("specs/stup.toml")["characterisation"]
+    assert sweep.reference_key(settings, DEVICE) == (10.0, 4.0, 1.0, 0.0)
+    assert sweep.reference_key(settings, DEVICE, width=0.42e-6) == (0.42, 4.0, 1.0, 0.0)
+    assert sweep.reference_key(settings, DEVICE, length=0.5e-6) == (10.0, 0.5, 1.0, 0.0)
+    assert sweep.reference_key(settings, "nfet_03v3_nvt", width=1e-6, length=0.7e-6) == (1.0, 0.7, 1.0, 0.0)
+
+
+def test_reference_key_of_an_unknown_device_fails():
+    settings = spec.load("specs/stup.toml")["characterisation"]
+    with pytest.raises(CharError, match="holds no device nfet_nokit"):
+        sweep.reference_key(settings, "nfet_nokit")
+
+
+def test_keys_round_as_the_tables_write_them():
+    settings = copy.deepcopy(spec.load("specs/stup.toml")["characterisation"])
+    settings["devices"] = {DEVICE: dict(settings["devices"][DEVICE], widths=[12.3456e-6], lengths=[1.23456e-6])}
+    item = sweep.sweeps(settings)[0]
+    assert (item.w, item.l) == (12.346, 1.2346)
+    assert sweep.reference_key(settings, DEVICE, width=12.3456e-6, length=1.23456e-6)[:2] == (12.346, 1.2346)
+
+
 def test_run_corner_reads_every_sweep(settings, corner_run):
     data = corner_run[1]
-    assert [(item.l, item.vds, item.vsb) for item in data] == [(4.0, 0.2, 0.0), (4.0, 1.0, 0.0)]
+    assert [(item.w, item.l, item.vds, item.vsb) for item in data] == [
+        (0.42, 4.0, 0.2, 0.0), (0.42, 4.0, 1.0, 0.0), (10.0, 4.0, 0.2, 0.0), (10.0, 4.0, 1.0, 0.0)]
     count = sweep.points(settings)
     assert count == 37
     for item, values in data.items():
@@ -107,7 +143,7 @@ def test_raw_cut_inside_its_header_fails(settings, corner_run, tmp_path):
 
 def test_whole_copy_reads(settings, corner_run, tmp_path):
     data = sweep.read(copied(corner_run, tmp_path), sweep.sweeps(settings), sweep.points(settings))
-    assert len(data) == 2
+    assert len(data) == 4
 
 
 def test_fewer_points_than_expected_fails(settings, corner_run, tmp_path):
@@ -121,5 +157,15 @@ def test_sweep_missing_from_the_raw_fails(settings, corner_run, tmp_path):
     path = copied(corner_run, tmp_path)
     chosen = sweep.sweeps(settings)
     extra = sweep.Sweep(DEVICE, 1, 10.0, 8.0, 1.0, 0.0, 0.0)
-    with pytest.raises(CharError, match=re.escape(f"{path} holds no trace @m.x3.m")):
+    with pytest.raises(CharError, match=re.escape(f"{path} holds no trace @m.x5.m")):
         sweep.read(path, chosen + [extra], sweep.points(settings))
+
+
+def test_narrow_device_has_a_curve_of_its_own(corner_run):
+    # In weak inversion the narrow device carries more current per width, so the width is not a mere scale.
+    data = {(item.w, item.vds): values for item, values in corner_run[1].items()}
+    for vds in (0.2, 1.0):
+        narrow, wide = data[(0.42, vds)], data[(10.0, vds)]
+        assert np.median(narrow["vth"]) < np.median(wide["vth"])
+        weak = (wide["vgs"] >= 0.3) & (wide["vgs"] <= 0.6)
+        assert np.all(narrow["id"][weak] / 0.42 > 1.2 * wide["id"][weak] / 10.0)

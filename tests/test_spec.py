@@ -105,6 +105,8 @@ def test_characterisation_reads():
     assert sweeps["temperatures"] == [-40.0, 27.0, 125.0]
     assert sweeps["devices"]["pfet_g5v0d10v5"]["vsb"] == pytest.approx([-0.3, 0.0, 0.3])
     assert sweeps["devices"]["nfet_03v3_nvt"]["lengths"] == pytest.approx([0.5e-6, 0.7e-6, 0.9e-6])
+    assert sweeps["devices"]["nfet_g5v0d10v5"]["widths"] == pytest.approx([0.42e-6, 1e-6, 10e-6])
+    assert sweeps["devices"]["nfet_g5v0d10v5"]["reference_width"] == pytest.approx(10e-6)
 
 
 def test_characterisation_unknown_process(tmp_path):
@@ -143,3 +145,36 @@ def test_characterisation_needs_a_device(tmp_path):
     path.write_text(text + "\n[characterisation.devices]\n")
     with pytest.raises(spec.SpecError, match=r"characterisation\.devices: expected a table with at least one entry"):
         spec.load(path)
+
+
+def test_characterisation_reference_width(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"^characterisation\.devices\.nfet_g5v0d10v5\.reference_width: "
+                                             r"not one of the widths$"):
+        spec.load(edited(tmp_path, r'^reference_width = "10 um"', 'reference_width = "5 um"'))
+
+
+def test_characterisation_reference_width_in_other_units(tmp_path):
+    path = edited(tmp_path, r'^reference_width = "10 um"', 'reference_width = "10000 nm"')
+    assert spec.load(path)["characterisation"]["devices"]["nfet_g5v0d10v5"]["reference_width"] == pytest.approx(10e-6)
+
+
+@pytest.mark.parametrize("width, good", [("0.42 um", True), ("0.419 um", False)])
+def test_characterisation_narrowest_width(tmp_path, width, good):
+    path = edited(tmp_path, r'^widths = \["0.42 um"', f'widths = ["{width}"')
+    if good:
+        entry = spec.load(path)["characterisation"]["devices"]["nfet_g5v0d10v5"]
+        assert entry["widths"][0] == pytest.approx(0.42e-6)
+    else:
+        with pytest.raises(spec.SpecError,
+                           match=r"nfet_g5v0d10v5\.widths\[0\]: '0.419 um' is below the allowed 420 nm"):
+            spec.load(path)
+
+
+def test_characterisation_widths_must_rise(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"widths: the values must be distinct and in rising order"):
+        spec.load(edited(tmp_path, r'^widths = \["0.42 um", "1 um"', 'widths = ["1 um", "0.42 um"'))
+
+
+def test_characterisation_reference_width_below_the_narrowest(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"nfet_g5v0d10v5\.reference_width: '0.41 um' is below the allowed 420 nm"):
+        spec.load(edited(tmp_path, r'^reference_width = "10 um"', 'reference_width = "0.41 um"'))

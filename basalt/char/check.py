@@ -4,11 +4,12 @@ from pathlib import Path
 from .. import kit, spice
 from . import table
 from .fit import thermal_voltage
+from . import sweep
 from .sweep import CharError, MODEL_PREFIX
 
 STEP = 0.005
 TOLERANCE = 0.15
-COLUMNS = ("device", "corner", "l_um", "vds_v", "vsb_v", "vgs_v", "n", "gm_fit_s", "gm_ngspice_s", "gm_ratio",
+COLUMNS = ("device", "corner", "w_um", "l_um", "vds_v", "vsb_v", "vgs_v", "n", "gm_fit_s", "gm_ngspice_s", "gm_ratio",
            "slope_fit_mv_dec", "slope_ngspice_mv_dec", "slope_ratio")
 
 
@@ -22,14 +23,6 @@ def compare(fitted, simulated, what):
         raise CharError(f"{what}: fit {fitted:.4g} against ngspice {simulated:.4g}, ratio {ratio:.3f}, "
                         f"beyond {TOLERANCE:.0%}")
     return ratio
-
-
-def reference_fit(fits, device, entry, reference):
-    for row in fits:
-        if (row["device"], row["l_um"], row["vds_v"], row["vsb_v"]) == (
-                device, round(entry["reference_length"] * 1e6, 4), reference["vds"], reference["vsb"]):
-            return row
-    raise CharError(f"the fits hold no reference sweep of {device}")
 
 
 def _deck(corner, points, kit_name):
@@ -57,10 +50,10 @@ def run(settings, corner, tables_folder, folder, kit_name="sky130A"):
     fits = table.read_fits(Path(tables_folder) / f"fits_{corner['name']}.csv")
     points = []
     for device, entry in settings["devices"].items():
-        row = reference_fit(fits, device, entry, settings["reference"])
+        row = table.find_fit(fits, device, sweep.reference_key(settings, device))
         polarity = 1 if device.startswith("nfet") else -1
         points.append({"device": device, "model": MODEL_PREFIX + device, "polarity": polarity,
-                       "w": round(entry["w"] * 1e6, 4), "l": row["l_um"], "vds": row["vds_v"], "vsb": row["vsb_v"],
+                       "w": row["w_um"], "l": row["l_um"], "vds": row["vds_v"], "vsb": row["vsb_v"],
                        "vgs": round((row["vgs_from_v"] + row["vgs_to_v"]) / 2, 4), "n": row["n"]})
     text, names = _deck(corner, points, kit_name)
     found = spice.run(text, folder, "fit_check", names)
@@ -79,5 +72,6 @@ def judge(point, corner, found, index):
     decades = math.log10(high / low)
     slope = STEP * 1e3 / decades if decades != 0 else math.inf
     slope_ratio = compare(slope_fit, slope, f"{where}, weak-inversion slope")
-    return (point["device"], corner["name"], point["l"], point["vds"], point["vsb"], point["vgs"], point["n"], gm_fit,
+    return (point["device"], corner["name"], point["w"], point["l"], point["vds"], point["vsb"], point["vgs"],
+            point["n"], gm_fit,
             found[f"gm_{index}mid"], gm_ratio, slope_fit, slope, slope_ratio)

@@ -105,28 +105,33 @@ class Tables:
             fits = [row for row in table.read_fits(self.folder / f"fits_{name}.csv") if row["device"] == device]
             curves = {}
             for row in fits:
-                key = (row["l_um"], row["vds_v"], row["vsb_v"])
-                part = [item for item in rows if (item["l_um"], item["vds_v"], item["vsb_v"]) == key]
-                where = f"{device} at {name}, l = {key[0]:g} um, vds = {key[1]:g} V, vsb = {key[2]:g} V"
+                key = table.key_of(row)
+                part = [item for item in rows if table.key_of(item) == key]
+                if not part:
+                    raise CharError(f"{device}_{name}.csv holds no rows of the fitted sweep at w = {key[0]:g} um, "
+                                    f"l = {key[1]:g} um, vds = {key[2]:g} V, vsb = {key[3]:g} V")
+                where = (f"{device} at {name}, w = {key[0]:g} um, l = {key[1]:g} um, vds = {key[2]:g} V, "
+                         f"vsb = {key[3]:g} V")
                 curves[key] = Curve(part, row, where)
             if not curves:
                 raise CharError(f"fits_{name}.csv holds no fit of {device}")
             self.curves[(device, name)] = curves
         return self.curves[(device, name)]
 
-    def point(self, device, process, temp, length, vds, vsb=0.0, gm_id=None, id_w=None):
+    def point(self, device, process, temp, width, length, vds, vsb=0.0, gm_id=None, id_w=None):
         weights = {}
         for corner_temp, temp_share in bracket("temperature", self.temperatures(device, process), temp):
             curves = self._corner(device, process, corner_temp)
-            grids = [sorted({key[axis] for key in curves}) for axis in range(3)]
-            axes = [bracket("length", grids[0], length, logarithmic=True), bracket("vds", grids[1], vds),
-                    bracket("vsb", grids[2], vsb)]
-            for (l_um, l_share), (vds_v, vds_share), (vsb_v, vsb_share) in itertools.product(*axes):
-                key = (l_um, vds_v, vsb_v)
+            grids = [sorted({key[axis] for key in curves}) for axis in range(len(table.KEY))]
+            axes = [bracket("width", grids[0], width, logarithmic=True),
+                    bracket("length", grids[1], length, logarithmic=True), bracket("vds", grids[2], vds),
+                    bracket("vsb", grids[3], vsb)]
+            for corner_key in itertools.product(*axes):
+                key = tuple(value for value, _ in corner_key)
                 if key not in curves:
                     raise CharError(f"{device} at {corner_name(process, corner_temp)} has no sweep at "
-                                    f"l = {l_um:g} um, vds = {vds_v:g} V, vsb = {vsb_v:g} V")
-                weights[(corner_temp, key)] = temp_share * l_share * vds_share * vsb_share
+                                    f"w = {key[0]:g} um, l = {key[1]:g} um, vds = {key[2]:g} V, vsb = {key[3]:g} V")
+                weights[(corner_temp, key)] = temp_share * math.prod(share for _, share in corner_key)
         blend = dict.fromkeys(FIGURES, 0.0)
         for (corner_temp, key), weight in weights.items():
             found = self._corner(device, process, corner_temp)[key].at(gm_id=gm_id, id_w=id_w)
@@ -136,11 +141,12 @@ class Tables:
             blend[figure] = math.exp(blend[figure])
         return blend
 
-    def size(self, device, process, temp, length, current, vds, vsb=0.0, gm_id=None, id_w=None):
+    def size(self, device, process, temp, width, length, current, vds, vsb=0.0, gm_id=None, id_w=None):
         if not current > 0:
             raise CharError(f"a drain current of {current:g} A cannot be sized")
-        found = self.point(device, process, temp, length, vds, vsb, gm_id=gm_id, id_w=id_w)
+        found = self.point(device, process, temp, width, length, vds, vsb, gm_id=gm_id, id_w=id_w)
         found["w"] = current / found["id_w"]
+        found["units"] = found["w"] / width
         found["gm"] = found["gm_id"] * current
         found["gds"] = found["gm"] / found["gm_gds"]
         found["cgg"] = found["cgg_w"] * found["w"]

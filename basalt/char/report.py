@@ -36,37 +36,36 @@ def benchmark_text(row):
             f"{row['ratio']:.1f} times as long.")
 
 
-def _curves(rows, key_names, selected):
-    groups = {}
-    for row in rows:
-        key = tuple(row[name] for name in key_names)
-        if key == selected:
-            groups.setdefault(key, []).append(row)
-    return groups.get(selected, [])
+def _curves(rows, selected):
+    return [row for row in rows if table.key_of(row) == selected]
+
+
+def _series(label, part):
+    return (label, [row["id_w_a_um"] for row in part], [row["gm_id_per_v"] for row in part])
 
 
 def plots(settings, tables_folder, folder, link_folder):
-    reference = settings["reference"]
     drawn = []
     for device, entry in settings["devices"].items():
-        rows = table.read_table(Path(tables_folder) / f"{device}_tt_27.csv")
-        series = []
-        for length in entry["lengths"]:
-            part = _curves(rows, ("l_um", "vds_v", "vsb_v"),
-                           (round(length * 1e6, 4), reference["vds"], reference["vsb"]))
-            series.append((f"L = {length * 1e6:g} um", [row["id_w_a_um"] for row in part],
-                           [row["gm_id_per_v"] for row in part]))
-        drawn.append((f"{device}_lengths.svg", f"{device} at tt, 27 C", series))
+        rows = table.read_table(Path(tables_folder) / f"{device}_{CHECK_CORNER}.csv")
+        series = [_series(f"L = {length * 1e6:g} um",
+                          _curves(rows, sweep.reference_key(settings, device, length=length)))
+                  for length in entry["lengths"]]
+        drawn.append((f"{device}_lengths.svg", f"{device}, W = {entry['reference_width'] * 1e6:g} um, at tt, 27 C",
+                       series))
+
+        series = [_series(f"W = {width * 1e6:g} um", _curves(rows, sweep.reference_key(settings, device, width=width)))
+                  for width in entry["widths"]]
+        drawn.append((f"{device}_widths.svg", f"{device}, L = {entry['reference_length'] * 1e6:g} um, at tt, 27 C",
+                       series))
 
         series = []
         for temp in settings["temperatures"]:
             name = sweep.corner_name("tt", temp)
             rows = table.read_table(Path(tables_folder) / f"{device}_{name}.csv")
-            part = _curves(rows, ("l_um", "vds_v", "vsb_v"),
-                           (round(entry["reference_length"] * 1e6, 4), reference["vds"], reference["vsb"]))
-            series.append((f"{temp:g} C", [row["id_w_a_um"] for row in part], [row["gm_id_per_v"] for row in part]))
-        drawn.append((f"{device}_temperature.svg", f"{device}, L = {entry['reference_length'] * 1e6:g} um, at tt",
-                       series))
+            series.append(_series(f"{temp:g} C", _curves(rows, sweep.reference_key(settings, device))))
+        drawn.append((f"{device}_temperature.svg", f"{device}, W = {entry['reference_width'] * 1e6:g} um, "
+                      f"L = {entry['reference_length'] * 1e6:g} um, at tt", series))
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -79,14 +78,19 @@ def plots(settings, tables_folder, folder, link_folder):
 
 
 def reference_fits(settings, tables_folder):
-    reference = settings["reference"]
     found = []
-    for device, entry in settings["devices"].items():
+    for device in settings["devices"]:
         for corner in sweep.corners(settings):
             fits = table.read_fits(Path(tables_folder) / f"fits_{corner['name']}.csv")
-            row = check.reference_fit(fits, device, entry, reference)
-            found.append(dict(row, corner=corner["name"]))
+            found.append(dict(table.find_fit(fits, device, sweep.reference_key(settings, device)),
+                              corner=corner["name"]))
     return found
+
+
+def width_fits(settings, tables_folder):
+    fits = table.read_fits(Path(tables_folder) / f"fits_{CHECK_CORNER}.csv")
+    return [table.find_fit(fits, device, sweep.reference_key(settings, device, width=width))
+            for device, entry in settings["devices"].items() for width in entry["widths"]]
 
 
 def extremes(settings, rows):
@@ -103,18 +107,18 @@ def extremes(settings, rows):
 
 
 def two_slopes(settings, tables_folder, device="nfet_g5v0d10v5"):
-    reference = settings["reference"]
-    length = round(settings["devices"][device]["reference_length"] * 1e6, 4)
+    key = sweep.reference_key(settings, device)
     rows = table.read_table(Path(tables_folder) / f"{device}_{CHECK_CORNER}.csv")
-    part = _curves(rows, ("l_um", "vds_v", "vsb_v"), (length, reference["vds"], reference["vsb"]))
+    part = _curves(rows, key)
     below = [row for row in part if row["region"] == "off"]
     inside = [row["gm_id_per_v"] for row in part if row["region"] == "weak"]
     if not below or not inside:
-        raise CharError(f"the {device} sweep at {CHECK_CORNER}, l = {length:g} um, lacks points below or inside "
-                        f"its weak band")
+        raise CharError(f"the {device} sweep at {CHECK_CORNER}, w = {key[0]:g} um, l = {key[1]:g} um, lacks points "
+                        f"below or inside its weak band")
     return {"off_gm_id": f"{max(row['gm_id_per_v'] for row in below):.1f}",
             "off_current": f"{max(row['id_w_a_um'] for row in below):.1g}",
-            "on_gm_id": f"{sorted(inside)[len(inside) // 2]:.1f}", "two_slope_length": f"{length:g}"}
+            "on_gm_id": f"{sorted(inside)[len(inside) // 2]:.1f}", "two_slope_width": f"{key[0]:g}",
+            "two_slope_length": f"{key[1]:g}"}
 
 
 def write(settings, tables_folder, report_path, benchmark_path=BENCHMARK):
@@ -125,7 +129,7 @@ def write(settings, tables_folder, report_path, benchmark_path=BENCHMARK):
     fits = reference_fits(settings, tables_folder)
     checks = table.read_rows(tables_folder / f"checks_{CHECK_CORNER}.csv", check.COLUMNS)
     passive_rows = passives.load(tables_folder / "passives.csv")
-    devices = [{"name": device, "w": f"{entry['w'] * 1e6:g}",
+    devices = [{"name": device, "widths": ", ".join(f"{width * 1e6:g}" for width in entry["widths"]),
                 "lengths": ", ".join(f"{length * 1e6:g}" for length in entry["lengths"]),
                 "vsb": ", ".join(f"{value:g}" for value in entry["vsb"]),
                 "vgs_from": f"{entry['vgs_start']:g}", "vgs_to": f"{entry['vgs_start'] + settings['vgs_span']:g}"}
@@ -136,8 +140,9 @@ def write(settings, tables_folder, report_path, benchmark_path=BENCHMARK):
         vds=" and ".join(f"{value:g}" for value in settings["vds"]),
         sweep_count=len(sweep.sweeps(settings)),
         moderate=f"{fit.MODERATE:g}", band=f"{fit.BAND:.0%}", least_points=fit.LEAST_POINTS,
-        reference_lengths=", ".join(f"{entry['reference_length'] * 1e6:g} um for {device}"
-                                    for device, entry in settings["devices"].items()),
+        reference_sizes=", ".join(f"{entry['reference_width'] * 1e6:g}/{entry['reference_length'] * 1e6:g} um for "
+                                  f"{device}" for device, entry in settings["devices"].items()),
+        widths=width_fits(settings, tables_folder),
         reference_vds=f"{settings['reference']['vds']:g}", reference_vsb=f"{settings['reference']['vsb']:g}",
         fits=fits, extremes=extremes(settings, fits), plots=drawn, check_corner=CHECK_CORNER,
         tolerance=f"{check.TOLERANCE:.0%}", checks=checks, passives=passives.markdown(passive_rows),

@@ -9,10 +9,6 @@ from .sweep import CharError
 CHECK_CORNER = "tt_27"
 
 
-def widths(settings):
-    return {device: round(entry["w"] * 1e6, 4) for device, entry in settings["devices"].items()}
-
-
 def _corner_work(settings, tables_folder, kit_name, corner, folder):
     return corner_tables(settings, corner, tables_folder, folder, kit_name)
 
@@ -20,7 +16,7 @@ def _corner_work(settings, tables_folder, kit_name, corner, folder):
 def corner_tables(settings, corner, tables_folder, folder, kit_name="sky130A"):
     data = sweep.run_corner(settings, corner, folder, kit_name)
     tables, fits = table.analyse(data, corner)
-    return table.write(tables_folder, corner, tables, fits, widths(settings))
+    return table.write(tables_folder, corner, tables, fits)
 
 
 def characterise(settings, tables_folder, runs_folder, names=None, jobs=1, kit_name="sky130A", log=print,
@@ -37,7 +33,9 @@ def characterise(settings, tables_folder, runs_folder, names=None, jobs=1, kit_n
         table.write_rows(path, [f"fitted gm and slope against a second ngspice run at {CHECK_CORNER}"], check.COLUMNS,
                      checked)
         for row in checked:
-            log(f"char check {row[0]:16s} gm ratio {row[9]:.3f}, slope ratio {row[12]:.3f}")
+            figures = dict(zip(check.COLUMNS, row))
+            log(f"char check {row[0]:16s} gm ratio {figures['gm_ratio']:.3f}, "
+                f"slope ratio {figures['slope_ratio']:.3f}")
     elif checking:
         log(f"char check not run: it needs the corner {CHECK_CORNER}")
     return written, checked
@@ -56,7 +54,7 @@ def single_sweeps(settings, tables_folder, runs_folder, names=None, jobs=1, kit_
         for index, item in enumerate(items):
             data.update(found[f"{corner['name']}_{index}"])
         tables, fits = table.analyse(data, corner)
-        table.write(tables_folder, corner, tables, fits, widths(settings))
+        table.write(tables_folder, corner, tables, fits)
         log(f"char {corner['name']:8s} done, one model load a sweep")
 
 

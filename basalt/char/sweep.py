@@ -32,8 +32,12 @@ class Sweep:
         return MODEL_PREFIX + self.device
 
 
+def rounded(value):
+    return float(f"{value:.5g}")
+
+
 def micron(value):
-    return round(value * 1e6, 4)
+    return rounded(value * 1e6)
 
 
 def corner_name(process, temp):
@@ -59,12 +63,22 @@ def sweeps(settings, devices=None):
         if devices is not None and device not in devices:
             continue
         polarity = 1 if device.startswith("nfet") else -1
-        for length in entry["lengths"]:
-            for vds in settings["vds"]:
-                for vsb in entry["vsb"]:
-                    found.append(Sweep(device, polarity, micron(entry["w"]), micron(length), round(vds, 4),
-                                       round(vsb, 4), round(entry["vgs_start"], 4)))
+        for width in entry["widths"]:
+            for length in entry["lengths"]:
+                for vds in settings["vds"]:
+                    for vsb in entry["vsb"]:
+                        found.append(Sweep(device, polarity, micron(width), micron(length), rounded(vds),
+                                           rounded(vsb), rounded(entry["vgs_start"])))
     return found
+
+
+def reference_key(settings, device, width=None, length=None):
+    if device not in settings["devices"]:
+        raise CharError(f"the characterisation holds no device {device}")
+    entry, reference = settings["devices"][device], settings["reference"]
+    width = entry["reference_width"] if width is None else width
+    length = entry["reference_length"] if length is None else length
+    return micron(width), micron(length), rounded(reference["vds"]), rounded(reference["vsb"])
 
 
 def points(settings):
@@ -118,7 +132,8 @@ def read(path, chosen, count):
         values = {quantity: trace(raw, names, f"@m.x{number}.m{item.model}[{quantity}]", path)
                   for quantity in QUANTITIES}
         if any(len(value) != count or not np.all(np.isfinite(value)) for value in values.values()):
-            raise CharError(f"{path}: the sweep of {item.device} at l = {item.l} um is short or not finite")
+            raise CharError(f"{path}: the sweep of {item.device} at w = {item.w} um, l = {item.l} um is short or "
+                            f"not finite")
         values["vgs"] = item.vgs_start + sweep
         data[item] = values
     return data

@@ -121,8 +121,10 @@ def slope_factor(spec, sizes, tables):
     bias = spec["bias"]
     density = bias["iref"] / unit["w"]
     reference = spec["characterisation"]["reference"]
-    first = tables.point("nfet_g5v0d10v5", "tt", bias["temp"], unit["l"], reference["vds"], 0.0, id_w=density)
-    return tables.point("nfet_g5v0d10v5", "tt", bias["temp"], unit["l"], first["vgs"], 0.0, id_w=density)["n"]
+    first = tables.point("nfet_g5v0d10v5", "tt", bias["temp"], unit["w"], unit["l"], reference["vds"], 0.0,
+                         id_w=density)
+    return tables.point("nfet_g5v0d10v5", "tt", bias["temp"], unit["w"], unit["l"], first["vgs"], 0.0,
+                        id_w=density)["n"]
 
 
 def size(spec, folder, limits=corner_table.LIMITS, log=print, tables=TABLES):

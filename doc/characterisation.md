@@ -6,13 +6,13 @@ The characterisation gives the sizing step measured device data in place of text
 
 ## Sweeps
 
-| Device | W (um) | Lengths (um) | VSB (V) | Gate voltage (V) |
+| Device | Widths (um) | Lengths (um) | VSB (V) | Gate voltage (V) |
 | --- | --- | --- | --- | --- |
-| nfet_g5v0d10v5 | 10 | 0.5, 1, 2, 4, 8, 20 | 0, 0.3, 0.6 | 0 to 1.8 |
-| pfet_g5v0d10v5 | 10 | 0.5, 1, 2, 4, 8, 20 | -0.3, 0, 0.3 | 0 to 1.8 |
-| nfet_03v3_nvt | 10 | 0.5, 0.7, 0.9 | 0, 0.3, 0.6 | -0.8 to 1 |
+| nfet_g5v0d10v5 | 0.42, 1, 10 | 0.5, 1, 2, 4, 8, 20 | 0, 0.3, 0.6 | 0 to 1.8 |
+| pfet_g5v0d10v5 | 0.42, 1, 10 | 0.5, 1, 2, 4, 8, 20 | -0.3, 0, 0.3 | 0 to 1.8 |
+| nfet_03v3_nvt | 0.42, 1, 10 | 0.5, 0.7, 0.9 | 0, 0.3, 0.6 | -0.8 to 1 |
 
-The gate voltage steps by 50 mV. Every length and VSB is swept at VDS of 0.2 and 1 V, so 90 sweeps make one corner. Voltages are in the device's own sense, VSG and VSD for the PMOS device, and a negative VSB forward-biases the source junction, as the input pair's body bias does. The corners are the processes tt, ss, ff, sf, fs at -40, 27, 125 C, with typical passive devices.
+The widths are those of the block's unit devices. The gate voltage steps by 50 mV. Every width, length and VSB is swept at VDS of 0.2 and 1 V, so 270 sweeps make one corner. Voltages are in the device's own sense, VSG and VSD for the PMOS device, and a negative VSB forward-biases the source junction, as the input pair's body bias does. The corners are the processes tt, ss, ff, sf, fs at -40, 27, 125 C, with typical passive devices.
 
 ## Tables
 
@@ -20,7 +20,7 @@ Each device has one table a corner, `char/DEVICE_CORNER.csv`, where the corner i
 
 | Column | Meaning |
 | --- | --- |
-| `l_um`, `vds_v`, `vsb_v` | the sweep |
+| `w_um`, `l_um`, `vds_v`, `vsb_v` | the sweep |
 | `vgs_v` | gate voltage |
 | `id_w_a_um` | drain current per um of width |
 | `gm_id_per_v` | transconductance efficiency gm/ID |
@@ -32,11 +32,11 @@ A point is `weak` inside the fitted weak-inversion band described below and `off
 
 ## Weak-inversion fits
 
-Each sweep is fitted to I_D = (W/L) I_D0 exp((V_GS - V_th)/(n V_T)) on its weak-inversion part only, with g_m = I_D/(n V_T). The part is found by walking down the sweep from its strong-inversion end. It is anchored at the first point where gm/ID levels off, rising by less than 0.6 of itself per volt, or at the maximum that gm/ID then climbs to while it stays that level. It takes in every neighbouring point whose gm/ID lies within 10% of the anchor, and it needs at least 4 points. The slope of ln(I_D L/W) against V_GS gives n. V_th is the threshold that the BSIM4 model reports for the sweep, and I_D0 is the fitted current per square at V_GS = V_th. The residual is the RMS deviation of the current from the fitted line.
+Each sweep is fitted to I_D = (W/L) I_D0 exp((V_GS - V_th)/(n V_T)) on its weak-inversion part only, with g_m = I_D/(n V_T). The part is found by walking down the sweep from its strong-inversion end. It is anchored at the first point where gm/ID levels off, rising by less than 0.6 of itself per volt, or at the maximum that gm/ID then climbs to while it stays that level. Only points where gm/ID is at least 0.3 of the sweep's highest value can anchor it, because deep in strong inversion gm/ID also falls slowly. It takes in every neighbouring point whose gm/ID lies within 10% of the anchor, and it needs at least 4 points. The slope of ln(I_D L/W) against V_GS gives n. V_th is the threshold that the BSIM4 model reports for the sweep, and I_D0 is the fitted current per square at V_GS = V_th. The residual is the RMS deviation of the current from the fitted line.
 
-The nfet_g5v0d10v5 device has two subthreshold slopes. At tt and 27 C with L = 4 um, gm/ID reaches 33.9 per V below 5e-12 A per um, a nearly ideal slope, and levels off near 17.7 per V from there up to threshold. The fit takes the upper part, where the block's devices operate, and marks the points below it `off`.
+The nfet_g5v0d10v5 device has two subthreshold slopes. At tt and 27 C with W/L = 10/4 um, gm/ID reaches 33.9 per V below 5e-12 A per um, a nearly ideal slope, and levels off near 17.7 per V from there up to threshold. The fit takes the upper part, where the block's devices operate, and marks the points below it `off`.
 
-The table gives the reference sweep of each device, at L of 4 um for nfet_g5v0d10v5, 4 um for pfet_g5v0d10v5, 0.5 um for nfet_03v3_nvt, VDS of 1 V and VSB of 0 V. The plateau is the median gm/ID inside the fitted band.
+The table gives the reference sweep of each device, at W/L of 10/4 um for nfet_g5v0d10v5, 10/4 um for pfet_g5v0d10v5, 10/0.5 um for nfet_03v3_nvt, VDS of 1 V and VSB of 0 V. The plateau is the median gm/ID inside the fitted band.
 
 | Device | Corner | n | V_th (V) | I_D0 (nA) | Plateau (1/V) | Fitted V_GS (V) | Residual |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -90,21 +90,43 @@ For nfet_g5v0d10v5, V_th is highest at fs_n40 (0.935 V) and lowest at sf_125 (0.
 For pfet_g5v0d10v5, V_th is highest at sf_n40 (1.216 V) and lowest at fs_125 (0.745 V), and the plateau is lowest at fs_125 (16.2 per V).
 For nfet_03v3_nvt, V_th is highest at fs_n40 (-0.036 V) and lowest at sf_125 (-0.370 V), and the plateau is lowest at ff_125 (18.5 per V).
 
+## Narrow devices
+
+The kit's narrow devices do not scale with width. A narrow PMOS device has a lower threshold and carries several times the current per um of a wide one at the same gate voltage, so the tables hold each unit width of the block and the sizing reads the width it draws. The table gives the fits at tt_27 at the reference length.
+
+| Device | W (um) | n | V_th (V) | I_D0 (nA) | Plateau (1/V) |
+| --- | --- | --- | --- | --- | --- |
+| nfet_g5v0d10v5 | 0.42 | 2.304 | 0.792 | 164.9 | 16.8 |
+| nfet_g5v0d10v5 | 1 | 2.256 | 0.804 | 152.2 | 17.2 |
+| nfet_g5v0d10v5 | 10 | 2.175 | 0.800 | 176.7 | 17.7 |
+| pfet_g5v0d10v5 | 0.42 | 1.576 | 0.932 | 353.4 | 24.7 |
+| pfet_g5v0d10v5 | 1 | 1.763 | 0.930 | 70.68 | 22.1 |
+| pfet_g5v0d10v5 | 10 | 1.791 | 1.009 | 67.05 | 21.8 |
+| nfet_03v3_nvt | 0.42 | 1.516 | -0.229 | 625 | 25.7 |
+| nfet_03v3_nvt | 1 | 1.508 | -0.181 | 1867 | 25.8 |
+| nfet_03v3_nvt | 10 | 1.521 | -0.183 | 1608 | 25.6 |
+
 ## gm/ID curves
 
-The first plot of each device shows every length at tt and 27 C, the second the reference length at tt over temperature. Both are at the reference VDS and VSB and are drawn by `make char`.
+The first plot of each device shows every length at the reference width at tt and 27 C, the second every width at the reference length, and the third the reference size at tt over temperature. All are at the reference VDS and VSB and are drawn by `make char`.
 
-![nfet_g5v0d10v5 at tt, 27 C](characterisation/nfet_g5v0d10v5_lengths.svg)
+![nfet_g5v0d10v5, W = 10 um, at tt, 27 C](characterisation/nfet_g5v0d10v5_lengths.svg)
 
-![nfet_g5v0d10v5, L = 4 um, at tt](characterisation/nfet_g5v0d10v5_temperature.svg)
+![nfet_g5v0d10v5, L = 4 um, at tt, 27 C](characterisation/nfet_g5v0d10v5_widths.svg)
 
-![pfet_g5v0d10v5 at tt, 27 C](characterisation/pfet_g5v0d10v5_lengths.svg)
+![nfet_g5v0d10v5, W = 10 um, L = 4 um, at tt](characterisation/nfet_g5v0d10v5_temperature.svg)
 
-![pfet_g5v0d10v5, L = 4 um, at tt](characterisation/pfet_g5v0d10v5_temperature.svg)
+![pfet_g5v0d10v5, W = 10 um, at tt, 27 C](characterisation/pfet_g5v0d10v5_lengths.svg)
 
-![nfet_03v3_nvt at tt, 27 C](characterisation/nfet_03v3_nvt_lengths.svg)
+![pfet_g5v0d10v5, L = 4 um, at tt, 27 C](characterisation/pfet_g5v0d10v5_widths.svg)
 
-![nfet_03v3_nvt, L = 0.5 um, at tt](characterisation/nfet_03v3_nvt_temperature.svg)
+![pfet_g5v0d10v5, W = 10 um, L = 4 um, at tt](characterisation/pfet_g5v0d10v5_temperature.svg)
+
+![nfet_03v3_nvt, W = 10 um, at tt, 27 C](characterisation/nfet_03v3_nvt_lengths.svg)
+
+![nfet_03v3_nvt, L = 0.5 um, at tt, 27 C](characterisation/nfet_03v3_nvt_widths.svg)
+
+![nfet_03v3_nvt, W = 10 um, L = 0.5 um, at tt](characterisation/nfet_03v3_nvt_temperature.svg)
 
 ## Check against a second simulation
 
@@ -144,8 +166,8 @@ The densities come from a least-squares fit C = C_area W L + C_perimeter 2 (W + 
 
 ## Run time
 
-`make char-benchmark` ran the 15 corners of 90 sweeps twice with 8 ngspice runs at a time, once as `make char` does, with one model load a corner, and once with one ngspice run and model load a sweep. The two give identical tables. The first took 2.8 s and the second 46.0 s, 16.3 times as long.
+`make char-benchmark` ran the 15 corners of 270 sweeps twice with 8 ngspice runs at a time, once as `make char` does, with one model load a corner, and once with one ngspice run and model load a sweep. The two give identical tables. The first took 16.8 s and the second 128.2 s, 7.6 times as long.
 
 ## Use from the sizing step
 
-`basalt.char.lookup.Tables` reads the tables. `Tables.point(device, process, temp, length, vds, vsb, gm_id=...)` or `id_w=...` returns VGS, ID/W, gm/ID, gm/gds, Cgg/W and n, and `Tables.size(...)` with a drain current adds W, gm, gds and Cgg. Length is interpolated on a log scale, temperature, VDS and VSB linearly, and the point along a sweep by gm/ID or by the log of the current density. A gm/ID is only taken where it falls steadily above the weak-inversion plateau. A point beyond any edge of the tables raises an error that names the quantity and the range.
+`basalt.char.lookup.Tables` reads the tables. `Tables.point(device, process, temp, width, length, vds, vsb, gm_id=...)` or `id_w=...` returns VGS, ID/W, gm/ID, gm/gds, Cgg/W and n for a unit device of that width, and `Tables.size(...)` with a drain current adds the total W, the number of unit devices, gm, gds and Cgg. Width and length are interpolated on a log scale, temperature, VDS and VSB linearly, and the point along a sweep by gm/ID or by the log of the current density. A gm/ID is only taken where it falls steadily above the weak-inversion plateau. A point beyond any edge of the tables raises an error that names the quantity and the range.
