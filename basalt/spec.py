@@ -58,13 +58,9 @@ class Field:
 
 
 class Values(Field):
-    def __init__(self, unit=None, low=None, high=None, kind=float, choices=None, least=1):
-        super().__init__(unit, low, high, kind, choices)
-        self.least = least
-
     def read(self, key, raw):
-        if not isinstance(raw, list) or len(raw) < self.least:
-            raise SpecError(f"{key}: expected a list of at least {self.least} values")
+        if not isinstance(raw, list) or not raw:
+            raise SpecError(f"{key}: expected a list of at least one value")
         values = [Field.read(self, f"{key}[{index}]", item) for index, item in enumerate(raw)]
         if len(set(values)) != len(values) or (self.choices is None and values != sorted(values)):
             raise SpecError(f"{key}: the values must be distinct and in rising order")

@@ -68,7 +68,6 @@ def test_sweeps_cover_every_width():
     widths = [item.w for item in chosen if item.device == DEVICE]
     assert sorted(set(widths)) == [0.42, 1.0, 10.0]
     assert widths == sorted(widths)
-    assert {item.w for item in sweep.sweeps(settings, [DEVICE])} == {0.42, 1.0, 10.0}
 
 
 def test_reference_key():

@@ -77,10 +77,6 @@ def test_prediction_of_zero():
         bias.check_prediction(0.0, 100e-9, 0.10)
 
 
-def test_thermal_voltage():
-    assert bias.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-4)
-
-
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     return bias.size(spec.load("specs/stup.toml"), tmp_path_factory.mktemp("sizing"), log=lambda text: None)

@@ -178,3 +178,8 @@ def test_characterisation_widths_must_rise(tmp_path):
 def test_characterisation_reference_width_below_the_narrowest(tmp_path):
     with pytest.raises(spec.SpecError, match=r"nfet_g5v0d10v5\.reference_width: '0.41 um' is below the allowed 420 nm"):
         spec.load(edited(tmp_path, r'^reference_width = "10 um"', 'reference_width = "0.41 um"'))
+
+
+def test_characterisation_empty_list(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"characterisation\.vds: expected a list of at least one value"):
+        spec.load(edited(tmp_path, r'^vds = .*$', 'vds = []'))

@@ -2,18 +2,13 @@ import functools
 import time
 from pathlib import Path
 
-from .. import spice
 from . import check, sweep, table
 from .sweep import CharError
 
 CHECK_CORNER = "tt_27"
 
 
-def _corner_work(settings, tables_folder, kit_name, corner, folder):
-    return corner_tables(settings, corner, tables_folder, folder, kit_name)
-
-
-def corner_tables(settings, corner, tables_folder, folder, kit_name="sky130A"):
+def corner_tables(settings, tables_folder, kit_name, corner, folder):
     data = sweep.run_corner(settings, corner, folder, kit_name)
     tables, fits = table.analyse(data, corner)
     return table.write(tables_folder, corner, tables, fits)
@@ -23,7 +18,7 @@ def characterise(settings, tables_folder, runs_folder, names=None, jobs=1, kit_n
                  checking=True):
     chosen = sweep.pick(settings, names) if names else sweep.corners(settings)
     log(f"char: {len(chosen)} corners, {len(sweep.sweeps(settings))} sweeps each, {jobs} at a time")
-    work = functools.partial(_corner_work, settings, tables_folder, kit_name)
+    work = functools.partial(corner_tables, settings, tables_folder, kit_name)
     written = sweep.run_all(chosen, runs_folder, jobs, work, log)
     checked = None
     if checking and CHECK_CORNER in written:
@@ -44,10 +39,10 @@ def characterise(settings, tables_folder, runs_folder, names=None, jobs=1, kit_n
 def single_sweeps(settings, tables_folder, runs_folder, names=None, jobs=1, kit_name="sky130A", log=print):
     chosen = sweep.pick(settings, names) if names else sweep.corners(settings)
     items = sweep.sweeps(settings)
-    work = [(corner, item, index) for corner in chosen for index, item in enumerate(items)]
-    log(f"char, one model load a sweep: {len(work)} ngspice runs, {jobs} at a time")
-    jobs_list = [{"name": f"{corner['name']}_{index}", "corner": corner, "item": item} for corner, item, index in work]
-    found = sweep.run_all(jobs_list, runs_folder, jobs, functools.partial(_single_work, settings, kit_name),
+    tasks = [{"name": f"{corner['name']}_{index}", "corner": corner, "item": item}
+             for corner in chosen for index, item in enumerate(items)]
+    log(f"char, one model load a sweep: {len(tasks)} ngspice runs, {jobs} at a time")
+    found = sweep.run_all(tasks, runs_folder, jobs, functools.partial(_single_work, settings, kit_name),
                           log=lambda text: None)
     for corner in chosen:
         data = {}
@@ -58,12 +53,8 @@ def single_sweeps(settings, tables_folder, runs_folder, names=None, jobs=1, kit_
         log(f"char {corner['name']:8s} done, one model load a sweep")
 
 
-def _single_work(settings, kit_name, job, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweeps.raw").unlink(missing_ok=True)
-    spice.run(sweep.deck(settings, job["corner"], [job["item"]], kit_name), folder, "sweeps", ["sweep_points"])
-    return sweep.read(folder / "sweeps.raw", [job["item"]], sweep.points(settings))
+def _single_work(settings, kit_name, task, folder):
+    return sweep.run_corner(settings, task["corner"], folder, kit_name, chosen=[task["item"]])
 
 
 def benchmark(settings, runs_folder, jobs, kit_name="sky130A", log=print):

@@ -57,11 +57,9 @@ def pick(settings, names):
     return [known[name] for name in names]
 
 
-def sweeps(settings, devices=None):
+def sweeps(settings):
     found = []
     for device, entry in settings["devices"].items():
-        if devices is not None and device not in devices:
-            continue
         polarity = 1 if device.startswith("nfet") else -1
         for width in entry["widths"]:
             for length in entry["lengths"]:
@@ -139,8 +137,8 @@ def read(path, chosen, count):
     return data
 
 
-def run_corner(settings, corner, folder, kit_name="sky130A", devices=None):
-    chosen = sweeps(settings, devices)
+def run_corner(settings, corner, folder, kit_name="sky130A", chosen=None):
+    chosen = sweeps(settings) if chosen is None else chosen
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweeps.raw").unlink(missing_ok=True)
@@ -148,13 +146,13 @@ def run_corner(settings, corner, folder, kit_name="sky130A", devices=None):
     return read(folder / "sweeps.raw", chosen, points(settings))
 
 
-def run_all(chosen_corners, folder, jobs, work, log=print):
+def run_all(tasks, folder, jobs, work, log=print):
     results = {}
     started = time.monotonic()
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {pool.submit(work, corner, Path(folder, corner["name"])): corner for corner in chosen_corners}
+        futures = {pool.submit(work, task, Path(folder, task["name"])): task for task in tasks}
         for done, future in enumerate(concurrent.futures.as_completed(futures), start=1):
-            corner = futures[future]
-            results[corner["name"]] = future.result()
-            log(f"char {corner['name']:8s} done ({done} of {len(futures)}, {time.monotonic() - started:.1f} s)")
+            name = futures[future]["name"]
+            results[name] = future.result()
+            log(f"char {name:8s} done ({done} of {len(futures)}, {time.monotonic() - started:.1f} s)")
     return results

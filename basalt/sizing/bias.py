@@ -5,18 +5,14 @@ import numpy as np
 from .. import corners as corner_table
 from .. import netlist, spice
 from ..char import lookup
+from ..char.fit import thermal_voltage
 
-BOLTZMANN_OVER_CHARGE = 8.617333e-5
 SWEEP_POINTS = 9
 TABLES = "char"
 
 
 class SizingError(Exception):
     pass
-
-
-def thermal_voltage(temp):
-    return BOLTZMANN_OVER_CHARGE * (temp + 273.15)
 
 
 def micron(value):

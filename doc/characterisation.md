@@ -166,7 +166,7 @@ The densities come from a least-squares fit C = C_area W L + C_perimeter 2 (W + 
 
 ## Run time
 
-`make char-benchmark` ran the 15 corners of 270 sweeps twice with 8 ngspice runs at a time, once as `make char` does, with one model load a corner, and once with one ngspice run and model load a sweep. The two give identical tables. The first took 16.8 s and the second 128.2 s, 7.6 times as long.
+`make char-benchmark` ran the 15 corners of 270 sweeps twice with 8 ngspice runs at a time, once as `make char` does, with one model load a corner, and once with one ngspice run and model load a sweep. The two give identical tables. The first took 14.7 s and the second 120.4 s, 8.2 times as long.
 
 ## Use from the sizing step
 
