@@ -7,6 +7,10 @@ TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 CELLS = ("stup_bias",)
 BENCHES = ("bias", "bias_startup")
 SETTLE_US = 200
+EDGE_NS = 50
+DEAD_NA = 2
+RAMP_US = 1
+HOLD_US = 60
 
 
 def environment():
@@ -31,12 +35,17 @@ def cell(name, sizes, sizes_path="build/stup/sizes.json"):
     return _render(f"cells/{name}.spice.j2", bias=sizes.get("bias"), sizes_path=sizes_path)
 
 
-def bench(name, sizes, sizes_path="build/stup/sizes.json"):
+def bench(name, sizes, sizes_path="build/stup/sizes.json", template=None):
     try:
         level = sizes["bias"]["output_voltage"]
     except (KeyError, TypeError):
         raise NetlistError(f"benches/{name}.sp.j2: the sizes lack bias.output_voltage") from None
-    return _render(f"benches/{name}.sp.j2", sizes_path=sizes_path, output_voltage=level, settle_us=SETTLE_US)
+    return _render(template or f"benches/{name}.sp.j2", sizes_path=sizes_path, output_voltage=level, settle_us=SETTLE_US,
+                   edge_ns=EDGE_NS, dead_na=DEAD_NA, ramp_us=RAMP_US, hold_us=HOLD_US)
+
+
+def bias_outputs(sizes):
+    return bench("bias_outputs", sizes, template="benches/bias_outputs.j2")
 
 
 def read_sizes(path):

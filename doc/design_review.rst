@@ -34,8 +34,8 @@ The table carries the findings of the plan's design review under their identifie
    * - DR4
      - high
      - ngspice keeps res_xhigh_po flat over temperature, so bias_iref can pass in simulation and fail on silicon at ff_hot.
-     - The reference current is centred at 77 nA at tt, so that bias_iref holds with the resistor flat and with the model card's TC. The limitation lies in the models and stays listed as a miss.
-     - ``make resistor-tc`` writes ``doc/resistor_tc.md``: the segment reads the same at -40, 27 and 125 C, and the bias bench with a stand-in resistor that carries the card's TC for the corner's resistor corner stays inside 40 to 160 nA at ss_cold (40.8 nA) and ff_hot (153.8 nA). ``make char`` gives the segment and the card's figures at all three resistor corners. The iddq and loop benches get the same stand-in runs with the top cell.
+     - The reference current is centred at 79 nA at tt, so that bias_iref holds with the resistor flat and with the model card's TC. The limitation lies in the models and stays listed as a miss.
+     - ``make resistor-tc`` writes ``doc/resistor_tc.md``: the segment reads the same at -40, 27 and 125 C, and the bias bench with a stand-in resistor that carries the card's TC for the corner's resistor corner stays inside 40 to 160 nA at ss_cold (42.4 nA) and ff_hot (156.7 nA). ``make char`` gives the segment and the card's figures at all three resistor corners. The iddq and loop benches get the same stand-in runs with the top cell.
      - bias done, top open
    * - DR5
      - high
@@ -46,7 +46,7 @@ The table carries the findings of the plan's design review under their identifie
    * - DR6
      - medium
      - R sized from n VT ln(m) / R misses the kit's devices by a large factor.
-     - R comes from an ngspice sweep of the actual core at tt, and the sizing holds its prediction within 10% of ngspice. The formula's value is printed beside, 1.62 times the simulated current.
+     - R comes from an ngspice sweep of the actual core at tt, and the sizing holds its prediction within 10% of ngspice. The formula's value is printed beside, 1.55 times the simulated current.
      - ``tests/test_sizing.py`` runs the committed core at tt and reproduces the sized current within 5%, and checks the sized resistor against the model card's expressions within 1%.
      - done
    * - DR7
@@ -59,13 +59,13 @@ The table carries the findings of the plan's design review under their identifie
      - medium
      - An uncascoded bias copy moves 5 to 10% from 1.8 to 3.6 V, which gives about 6 mV/V of line regulation against the 3.22 mV/V stretch row.
      - The reference branch of the mirror, the copy that feeds the reference diode and the drain of the m-times device M1 are cascoded. Without the last one the core moved 3% from 1.8 to 3.6 V at tt. The PTAT sink sits at the divider tap, whose voltage does not follow VDD.
-     - The bias bench on the extracted cell prints iptat_na at 1.8 and 3.6 V at every corner, and it moves less than 0.5% at each. The line bench against the sizing's prediction within 25% comes with the top cell.
-     - bias done, top open
+     - The bias bench on the extracted cell prints iptat_na at 1.8 and 3.6 V at every corner. With the bypass device of the first cell it moved less than 0.5% at each. Without it, iptat moves up to 0.93% (ss_cold), about 2.7 mV/V of line regulation through the 0.525 V drop I_P R1, listed as ``miss:design:iptat_supply``. The line bench against the sizing's prediction within 25% comes with the top cell.
+     - bias open, top open
    * - DR9
      - medium
      - With the start-up device removed, a dead bias still leaves Vout inside the window at 1.8 V.
      - vout_startup ramps to 3.6 V as well, over 100 us.
-     - The fault ``bias_startup_removed`` fails bias_startup on the extracted bias cell. The fault on vout_startup comes with the top cell.
+     - The fault ``bias_startup_removed`` takes the kick chain out and fails bias_startup on the extracted bias cell. The fault on vout_startup comes with the top cell.
      - bias done, top open
    * - DR10
      - low
@@ -73,6 +73,18 @@ The table carries the findings of the plan's design review under their identifie
      - Devices that hold VDD in power-down have L of 1 um or more, and multiples are repeated instances.
      - ``tests/test_netlist.py`` finds no ``m=`` or ``mult=`` on any instance of the committed netlists and benches. The pd bench at ff_hot comes with the top cell.
      - netlists done, pd open
+   * - DR11
+     - high
+     - The first bias cell woke 3 to 6 us after a 1 ns edge to 3.6 V, and its tail output then peaked at 4.87 uA at tt against about 40 nA settled, which the push-pull mirror would copy onto the pass gate.
+     - A new start-up. A MOS capacitor lifts the start node with the supply, two NMOS diodes clamp it at about two gate-source voltages, and it drives a kick of two 0.42/20 um devices in series. A native keeper holds the start node high whenever the reference sleeps. The ``ready`` output stays low until the start-up has released, for the OTA tail and the push-pull mirror.
+     - ``bias_startup`` prints ``t_on_us`` and ``peak_ratio``. The rows bias_t_on (at most 5 us) and bias_peak (at most 3 times the final value, a stretch row) run on the extracted cell at the six corners, both supplies and both ramps. t_on is met everywhere. The extracted cell turns on within 3.7 us everywhere. The peak after a 1 ns edge still exceeds 3 at tt, 3.6 V and at the cold corners, up to 18.0 at fs_cold, 3.6 V, and stands as ``miss:spec:bias_peak``. ``make startup-ramps`` runs ramps of 1 ns to 100 ms at ss_cold and ff_hot.
+     - turn-on done, peak open
+   * - DR15
+     - medium
+     - The first bias cell drew 389 nA at tt and 626 nA at ff_hot and 3.6 V, because the bypass branch cost a whole reference current and the start-up chain about 40 nA.
+     - The sizing step sizes both bypass choices and keeps the one with the lower supply current at ff_hot, which is no bypass (e = 0). The start-up draws only the native keeper's current once the reference runs.
+     - ``make size`` prints the supply current at the six corners and both supplies, and at ff_hot with the card's TC, and fails above ``supply_max`` (500 nA) or a start-up current above ``startup_supply_max`` (5 nA). It gives 275.4 nA at tt and 433.8 nA at ff_hot, 3.6 V (28.9% of the I_DDq limit), 544.9 nA with the TC, and at most 0.26 nA of start-up current. ``tests/test_sizing.py`` checks the ff_hot figure against a second simulation that sums the branches. The iddq row comes with the top cell.
+     - bias done, iddq open
    * - R2-1
      - high
      - From dropout at 1.35 V the gate is near 0 V, so a step of VDD to 3.6 V leaves VSG at 1.35 V whatever the coupling, and the output passes 2.0 V in under 2 us. The ramp row starts only from 0 V.

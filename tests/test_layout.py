@@ -11,10 +11,13 @@ from basalt.layout import stup_bias
 from basalt.layout.netlist import NetlistError, parse, read
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLISTS = [ROOT / "cells/stup_bias.spice", ROOT / "tests/cases/stup_bias_odd.spice"]
-HEADER = ".subckt stup_bias vdd vss pd idiode itail iptat\n"
+NETLIST = ROOT / "cells/stup_bias.spice"
+ODD_CASE = ROOT / "tests/cases/stup_bias_odd.spice"
+HEADER = ".subckt stup_bias vdd vss pd idiode itail iptat ready\n"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
+XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
 
 
 def polygons(cell, layer):
@@ -25,10 +28,23 @@ def boxes(cell, layer):
     return sorted(tuple(round(v, 3) for corner in p.bounding_box() for v in corner) for p in polygons(cell, layer))
 
 
+def channels(cell):
+    return gdstk.boolean(polygons(cell, P.POLY), polygons(cell, P.DIFF), "and", precision=1e-4)
+
+
+def bounds(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return tuple(round(v, 3) for v in (x0, y0, x1, y1))
+
+
+def size(box):
+    """(width along y, length along x) of a gate's box."""
+    return round(box[3] - box[1], 3), round(box[2] - box[0], 3)
+
+
 def gates(cell):
     """(width along y, length along x) in um of each poly over diffusion."""
-    found = gdstk.boolean(polygons(cell, P.POLY), polygons(cell, P.DIFF), "and", precision=1e-4)
-    return [(round(y1 - y0, 3), round(x1 - x0, 3)) for (x0, y0), (x1, y1) in (g.bounding_box() for g in found)]
+    return [size(bounds(g)) for g in channels(cell)]
 
 
 def encloses(outer, inner, margin):
@@ -48,7 +64,7 @@ def cell_text(*lines):
 
 def default_lines(**changes):
     text = []
-    for d in read(NETLISTS[0]).devices:
+    for d in read(NETLIST).devices:
         if hasattr(d, "kind"):
             text.append(f"{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} w={d.w} l={d.l}")
         else:
@@ -56,6 +72,11 @@ def default_lines(**changes):
     for name, line in changes.items():
         text = [line if t.split()[0] == name else t for t in text]
     return text
+
+
+def odd_netlist():
+    # odd unit counts, the bypass devices, three resistor segments, a five-device kick chain and 0.42 um switches
+    return read(ODD_CASE)
 
 
 # primitives
@@ -127,6 +148,13 @@ def test_neighbours_of_unequal_width_do_not_share():
     assert len(P.islands([a, b])) == 2
 
 
+def test_neighbours_of_another_model_do_not_share_in_both_orders():
+    a = P.Unit("a", "x", "g", "vss", 420, 900, NATIVE)
+    b = P.Unit("b", "y", "g", "vss", 420, 900, NFET)
+    for units in ([a, b], [b, a]):
+        assert len(P.islands(units)) == 2
+
+
 def chain(count, w=420, l=20000):
     return [P.Unit(f"m{i}", "end" if i == count - 1 else f"n{i + 1}", "pd", "vdd" if i == 0 else f"n{i}", w, l) for i in range(count)]
 
@@ -151,6 +179,23 @@ def test_stack_block_starts_from_either_end():
     forward = P.stack_block(P.Canvas(), units, 3, first_net="vdd")
     backward = P.stack_block(P.Canvas(), units[::-1], 3, first_net="vdd")
     assert forward.start[0] == backward.start[0] == "vdd"
+
+
+@pytest.mark.parametrize("per_stack", [1, 3])
+def test_stack_block_brings_its_start_out_as_a_pin(per_stack):
+    canvas = P.Canvas()
+    block = P.stack_block(canvas, chain(3), per_stack, first_net="vdd", start_pin=True)
+    assert sorted(pin.net for pin in block.pins) == ["end", "pd", "vdd"]
+    xs = sorted(pin.x for pin in block.pins)
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= P.M1_WIRE + P.M1_SPACE
+    start = next(pin for pin in block.pins if pin.net == "vdd")
+    assert start.x == block.start[1] + P.CONT // 2
+    assert len(polygons(canvas.cell("block"), P.MCON)) == 3
+
+
+def test_stack_block_refuses_a_start_pin_on_the_end_pin():
+    with pytest.raises(P.LayoutError, match="too close"):
+        P.stack_block(P.Canvas(), chain(4), 1, first_net="vdd", start_pin=True)
 
 
 def test_stack_block_refuses_a_broken_chain():
@@ -205,6 +250,13 @@ def test_free_x_takes_the_nearest_clear_place_in_both_orders():
         assert stup_bias.free_x(1000, taken, 400) == 895
 
 
+def test_free_x_stays_within_its_span():
+    assert stup_bias.free_x(1000, [1000], 400, (0, 5000)) == 595
+    assert stup_bias.free_x(1000, [1000], 400, (700, 5000)) == 1405
+    with pytest.raises(P.LayoutError, match="no free place"):
+        stup_bias.free_x(1000, [1000], 400, (700, 1300))
+
+
 def test_startup_pins_jog_clear_of_the_row_pins():
     pins = [P.Pin("pd", 1000, -505), P.Pin("end", 5000, -505)]
     jogs = stup_bias._startup_jogs(pins, 0, 10000, [1000, 5200])
@@ -231,7 +283,7 @@ def test_startup_block_goes_over_the_low_side_in_both_orders():
 
 
 def test_resistor_chain_in_any_order():
-    cell = read(NETLISTS[0])
+    cell = read(NETLIST)
     forward = stup_bias.resistor_chain(cell.resistors, "vss")
     backward = stup_bias.resistor_chain(cell.resistors[::-1], "vss")
     assert [r.name for r, _ in forward] == [r.name for r, _ in backward] == ["xr_0", "xr_1"]
@@ -250,9 +302,9 @@ def test_centroid_mirrors_each_kind():
 
 # the cell
 
-@pytest.fixture(scope="module", params=NETLISTS, ids=lambda path: path.stem)
+@pytest.fixture(scope="module", params=["stup_bias", "odd"])
 def drawn(request):
-    cell = read(request.param)
+    cell = read(NETLIST) if request.param == "stup_bias" else odd_netlist()
     return cell, stup_bias.build(cell).cells[0]
 
 
@@ -273,11 +325,41 @@ def test_ports_are_labelled_on_metal_in_the_top_cell(drawn):
         assert gdstk.inside([label.origin], polygons(top, layer))[0], label.text
 
 
-def test_startup_chain_is_folded_into_a_few_stacks(drawn):
-    cell, _ = drawn
-    chain = [d for d in cell.mos if d.name.startswith("xmps_")]
+def test_kick_chain_is_drawn_in_stacks_within_the_nmos_row(drawn):
+    cell, top = drawn
+    chain = [d for d in cell.mos if d.name.startswith("xmks_")]
     per_stack = stup_bias.draw(cell).per_stack
-    assert 2 <= per_stack < len(chain)
+    assert 1 <= per_stack <= len(chain)
+    (well,) = boxes(top, P.NWELL)
+    nmos = [box for box in boxes(top, P.DIFF) if box[3] < well[1]]
+    stacks = [box for box in nmos if round(box[3] - box[1], 3) == chain[0].w and box[2] - box[0] > chain[0].l]
+    assert len(stacks) == -(-len(chain) // per_stack)
+    resistor_top = max(box[3] for box in boxes(top, P.POLYRES))
+    assert all(resistor_top < stack[1] and stack[3] < max(box[3] for box in nmos) for stack in stacks)
+
+
+def test_native_gate_is_marked_on_its_own_island(drawn):
+    cell, top = drawn
+    native = [d for d in cell.mos if d.model == NATIVE]
+    marked = [bounds(g) for g in gdstk.boolean(channels(top), polygons(top, P.LVTN), "and", precision=1e-4)]
+    assert sorted(size(b) for b in marked) == sorted((d.w, d.l) for d in native)
+    assert encloses(boxes(top, P.LVTN), marked, 0.18)
+    assert encloses(boxes(top, P.LVID), marked, 0.1)
+    assert encloses(boxes(top, P.HVI), boxes(top, P.LVTN), 0)
+    for gate in marked:
+        island = next(d for d in boxes(top, P.DIFF) if encloses([d], [gate], 0))
+        assert [b for b in map(bounds, channels(top)) if encloses([island], [b], 0)] == [gate]
+
+
+def test_capacitors_stand_over_the_pmos_row(drawn):
+    cell, top = drawn
+    caps = [(d.w, d.l) for d in cell.mos if d.name.startswith("xmcap_")]
+    (well,) = boxes(top, P.NWELL)
+    inside = [bounds(g) for g in channels(top) if bounds(g)[1] > well[1]]
+    over = [b for b in inside if size(b) in caps]
+    assert len(over) == len(caps)
+    under = [b for b in inside if size(b) not in caps and b[0] < max(c[2] for c in over) and b[2] > min(c[0] for c in over)]
+    assert under and min(b[1] for b in over) > max(b[3] for b in under)
 
 
 def test_one_ground_ring_and_one_well_tie(drawn):
@@ -289,7 +371,7 @@ def test_one_ground_ring_and_one_well_tie(drawn):
 
 def test_cli_writes_the_gds(tmp_path):
     out = tmp_path / "stup_bias.gds"
-    done = subprocess.run([sys.executable, "-m", "basalt.layout", "stup_bias", "--netlist", str(NETLISTS[0]), "--out", str(out)],
+    done = subprocess.run([sys.executable, "-m", "basalt.layout", "stup_bias", "--netlist", str(NETLIST), "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert [c.name for c in gdstk.read_gds(str(out)).top_level()] == ["stup_bias"]
@@ -350,6 +432,26 @@ def test_unknown_prefix_fails():
         stup_bias.plan(parse(cell_text(*lines)))
 
 
+@pytest.mark.parametrize("line", [f"xmks_1 ks1 vstart ks2 vss {NATIVE} w=0.42 l=20", f"xmks_1 ks1 vstart ks2 vdd {PFET} w=0.42 l=20"])
+def test_kick_chain_of_another_kind_fails(line):
+    lines = default_lines(xmks_1=line)
+    with pytest.raises(NetlistError, match="kick chain"):
+        stup_bias.plan(parse(cell_text(*lines)))
+
+
+def test_capacitor_off_the_supply_fails():
+    lines = default_lines(xmcap_2=f"xmcap_2 kd vstart vdd vdd {PFET} w=10 l=16")
+    with pytest.raises(NetlistError, match="capacitors"):
+        stup_bias.plan(parse(cell_text(*lines)))
+
+
+def test_layout_draws_without_the_kick_chain():
+    lines = [line for line in default_lines() if not line.startswith("xmks_")]
+    drawn = stup_bias.draw(parse(cell_text(*lines)))
+    assert drawn.per_stack == 0
+    assert (0.42, 20.0) not in gates(drawn.canvas.cell("stup_bias"))
+
+
 def test_device_in_the_wrong_row_fails():
     lines = default_lines(xmip=f"xmip pdb pd vss vss {NFET} w=1 l=1")
     with pytest.raises(NetlistError, match="PMOS row"):
@@ -364,10 +466,10 @@ def test_second_substrate_net_fails():
 
 @pytest.mark.parametrize("l, fails", [(0.495, True), (0.5, False)])
 def test_nmos_gate_length_limit(l, fails):
-    lines = default_lines(xms=f"xms vbp vstart vss vss {NFET} w=1 l={l:g}")
+    lines = default_lines(xmkc=f"xmkc kd pdb kn vss {NFET} w=1 l={l:g}")
     cell = parse(cell_text(*lines))
     if fails:
-        with pytest.raises(P.LayoutError, match="xms"):
+        with pytest.raises(P.LayoutError, match="xmkc"):
             stup_bias.draw(cell)
     else:
         top = stup_bias.draw(cell).canvas.cell("stup_bias")

@@ -51,14 +51,19 @@ def test_device_counts_follow_the_sizes():
                       "pair_cascode": {"w": 10, "l": 1, "count": 2}, "cascode_bias": {"w": 1, "l": 16},
                       "reference_units": 2, "m": 4, "e": 1, "diode_units": 1, "tail_units": 1, "ptat_units": 3,
                       "resistor": {"w": 0.35, "l": 20.0, "segments": 4},
-                      "startup_pull_up": {"w": 0.42, "l": 20, "count": 3}, "startup_sense": {"w": 10, "l": 1, "count": 2},
-                      "startup_kick": {"w": 1, "l": 1}, "switch": {"w": 1, "l": 1}, "output_voltage": 0.75}}
+                      "startup_keeper": {"w": 0.42, "l": 0.9}, "startup_keeper_mirror": {"w": 1, "l": 16, "count": 2},
+                      "startup_cap": {"w": 10, "l": 16, "count": 3}, "startup_clamp": {"w": 2, "l": 1, "count": 3},
+                      "startup_sense": {"w": 10, "l": 1, "count": 2}, "startup_kick": {"w": 0.42, "l": 20, "count": 4},
+                      "switch": {"w": 1, "l": 1}, "output_voltage": 0.75}}
     text = netlist.cell("stup_bias", sizes)
     assert len(re.findall(r"^xm1_", text, re.M)) == 8
     assert len(re.findall(r"^xm3_", text, re.M)) == 8
     assert len(re.findall(r"^xr_", text, re.M)) == 4
     assert re.search(r"^xr_3 rm3 vss vss ", text, re.M)
-    assert re.search(r"^xmps_0 su1 pd vdd ", text, re.M) and re.search(r"^xmps_2 vstart pd su2 ", text, re.M)
+    assert re.search(r"^xmks_0 vbp vstart ks1 ", text, re.M) and re.search(r"^xmks_3 ks3 vstart vss ", text, re.M)
+    assert re.search(r"^xmcl_0 vstart vstart cl1 ", text, re.M) and re.search(r"^xmcl_2 cl2 cl2 vss ", text, re.M)
+    assert len(re.findall(r"^xmcap_", text, re.M)) == 3 and len(re.findall(r"^xmkm_", text, re.M)) == 2
+    assert text.splitlines()[1] == ".subckt stup_bias vdd vss pd idiode itail iptat ready"
 
 
 def test_bench_without_output_level():

@@ -40,5 +40,7 @@ def test_netlist_without_resistor():
 
 def test_stand_in_matches_the_kit_at_room_temperature(tmp_path):
     report = resistor_tc.run(tmp_path, out=lambda text: None)
-    row = next(line for line in report.splitlines() if line.startswith("| tt |"))
-    assert abs(float(row.split("|")[-2]) - 1) < 0.01
+    row = next(line for line in report.splitlines() if line.startswith("| tt | 27 |"))
+    assert abs(float(row.split("|")[7]) - 1) < 0.01
+    starts = [line for line in report.splitlines() if line.count("|") == 6 and line.split("|")[2].strip() in ("1n", "100u")]
+    assert len(starts) == 2 * len(resistor_tc.CORNERS) and all(float(line.split("|")[3]) > 40 for line in starts)

@@ -77,6 +77,67 @@ def test_prediction_of_zero():
         bias.check_prediction(0.0, 100e-9, 0.10)
 
 
+def supply(corner, vdd, value):
+    return {"corner": corner, "vdd": vdd, "iref_na": 50.0, "supply_na": value}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_supply_in_both_orders(order):
+    choices = [{"e": 0, "supply_na": 423.4}, {"e": 1, "supply_na": 555.7}][::order]
+    assert bias.least_supply(choices)["e"] == 0
+
+
+def test_no_bypass_choice():
+    with pytest.raises(bias.SizingError, match="no bypass choice"):
+        bias.least_supply([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_budget_judges_the_greatest_in_both_orders(order):
+    rows = [supply("ff_hot", 3.6, 423.0), supply("ss_cold", 1.8, 171.0)][::order]
+    assert bias.check_budget(rows, 500e-9)["corner"] == "ff_hot"
+
+
+def test_budget_just_past_the_limit():
+    assert bias.check_budget([supply("ff_hot", 3.6, 499.9)], 500e-9)["supply_na"] == 499.9
+    with pytest.raises(bias.SizingError, match="500.1 nA at ff_hot, 3.6 V"):
+        bias.check_budget([supply("tt", 2.7, 260.0), supply("ff_hot", 3.6, 500.1)], 500e-9)
+
+
+def test_start_up_current_just_past_its_limit():
+    rows = [dict(supply("ff_hot", 3.6, 423.0), keeper_na=5.01), dict(supply("tt", 2.7, 270.0), keeper_na=0.03)]
+    with pytest.raises(bias.SizingError, match="the start-up draws 5.0 nA at ff_hot"):
+        bias.check_budget(rows, 5e-9, "keeper_na", "the start-up")
+    rows[0]["keeper_na"] = 4.99
+    assert bias.check_budget(rows, 5e-9, "keeper_na", "the start-up")["corner"] == "ff_hot"
+
+
+def test_budget_with_no_rows():
+    with pytest.raises(bias.SizingError, match="no supply current"):
+        bias.check_budget([], 500e-9)
+
+
+def test_supply_table_lists_both_choices_and_the_tc_case(sized):
+    sizes, report = sized
+    table = bias.table(sizes, report)
+    assert [choice["e"] for choice in report["bypass"]] == [0, 1]
+    assert sizes["e"] == bias.least_supply([c for c in report["bypass"] if "error" not in c])["e"]
+    assert len(report["supply"]) == 12
+    assert "with the card's resistor TC" in table and "chosen" in table
+
+
+def test_supply_against_a_second_simulation(sized, tmp_path):
+    sizes, report = sized
+    row = next(row for row in report["supply"] if row["corner"] == "ff_hot" and row["vdd"] == 3.6)
+    corner = dict(corners.load()["ff_hot"], vdd=3.6)
+    deck = (f"* supply by branch\n{spice.header(corner)}{netlist.cell('stup_bias', {'bias': sizes})}"
+            "xdut vdd 0 0 a b c ready stup_bias\nvdd vdd 0 {vdd}\nva a 0 0.75\nvb b 0 0.75\nvc c 0 0.75\n"
+            ".control\nop\nlet branches = -i(vdd) - i(va) - i(vb)\nlet outputs = i(va) + i(vb)\nprint branches outputs\n.endc\n")
+    found = spice.run(deck, tmp_path, "branches", ["branches", "outputs"])
+    assert (found["branches"] + found["outputs"]) * 1e9 == pytest.approx(row["supply_na"], rel=0.01)
+    assert found["outputs"] * 1e9 == pytest.approx(row["iref_na"], rel=0.01)
+
+
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     return bias.size(spec.load("specs/stup.toml"), tmp_path_factory.mktemp("sizing"), log=lambda text: None)
@@ -97,7 +158,7 @@ def test_committed_core_reproduces_the_sized_current(sized, tmp_path):
     sizes, report = sized
     corner = bias.sizing_corner(spec.load("specs/stup.toml"))
     committed = open("cells/stup_bias.spice").read()
-    bench = netlist.bench("bias", {"bias": sizes}).split(".control")[0]
+    bench = "vdd vdd 0 {vdd}\n" + netlist.bias_outputs({"bias": sizes})
     deck = (f"* committed core\n{spice.header(corner)}{committed}{bench}"
             ".control\nop\nlet iref = i(vdiode) + i(vtail)\nprint iref\n.endc\n")
     simulated = spice.run(deck, tmp_path, "committed", ["iref"])["iref"]
@@ -127,6 +188,6 @@ def test_headroom_against_a_second_simulation(sized, tmp_path):
     row = next(row for row in report["headroom"] if row["corner"] == "ss_cold" and row["device"] == "mirror")
     corner = corners.load()["ss_cold"]
     deck = (f"* second look\n{spice.header(corner)}{netlist.cell('stup_bias', {'bias': sizes})}"
-            "xdut vdd 0 0 a b c stup_bias\nvdd vdd 0 {vdd}\nva a 0 0.75\nvb b 0 0.75\nvc c 0 0.75\n"
+            "xdut vdd 0 0 a b c ready stup_bias\nvdd vdd 0 {vdd}\nva a 0 0.75\nvb b 0 0.75\nvc c 0 0.75\n"
             ".control\nop\nlet vsd = v(vdd) - v(xdut.vbnc)\nprint vsd\n.endc\n")
     assert spice.run(deck, tmp_path, "second", ["vsd"])["vsd"] == pytest.approx(row["vds_v"], abs=1e-3)

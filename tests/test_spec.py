@@ -183,3 +183,20 @@ def test_characterisation_reference_width_below_the_narrowest(tmp_path):
 def test_characterisation_empty_list(tmp_path):
     with pytest.raises(spec.SpecError, match=r"characterisation\.vds: expected a list of at least one value"):
         spec.load(edited(tmp_path, r'^vds = .*$', 'vds = []'))
+
+
+@pytest.mark.parametrize("choices, message", [("[1, 0]", "distinct and in rising order"), ("[0, 5]", "above the allowed"),
+                                              ("1", "expected a list")])
+def test_bypass_choices(tmp_path, choices, message):
+    with pytest.raises(spec.SpecError, match=rf"bias\.e.*{message}"):
+        spec.load(edited(tmp_path, r"^e = \[0, 1\]$", f"e = {choices}"))
+
+
+@pytest.mark.parametrize("value, good", [("500 nA", True), ("1.5 uA", True), ("1.51 uA", False)])
+def test_bias_supply_allowance(tmp_path, value, good):
+    path = edited(tmp_path, r'^supply_max = .*$', f'supply_max = "{value}"')
+    if good:
+        spec.load(path)
+    else:
+        with pytest.raises(spec.SpecError, match=r"bias\.supply_max: .* above the allowed"):
+            spec.load(path)

@@ -4,7 +4,8 @@ import dataclasses
 import re
 from pathlib import Path
 
-MOS_MODELS = {"sky130_fd_pr__pfet_g5v0d10v5": "p", "sky130_fd_pr__nfet_g5v0d10v5": "n"}
+MOS_MODELS = {"sky130_fd_pr__pfet_g5v0d10v5": "p", "sky130_fd_pr__nfet_g5v0d10v5": "n", "sky130_fd_pr__nfet_03v3_nvt": "n"}
+NATIVE = {"sky130_fd_pr__nfet_03v3_nvt"}
 RES_MODEL = re.compile(r"sky130_fd_pr__res_xhigh_po_(\d)p(\d\d)")
 _NUMBER = re.compile(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(u|um)?")
 

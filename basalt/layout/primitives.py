@@ -22,10 +22,12 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 HVI = (75, 20)  # thick (5 V) gate oxide marker
 URPM = (79, 20)  # implant of the 2 kohm/sq xhigh_po resistor
+LVID = (81, 60)  # marks a thick-oxide native gate as the 3.3 V nfet_03v3_nvt
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)  # nitride poly cut, over every poly contact
 HVNTM = (125, 20)  # tip implant of the 5 V nfet
+LVTN = (125, 44)  # low-Vt implant, which with hvi makes a native gate
 LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 CUTS = {LICON, MCON, VIA1, VIA2}
 
@@ -76,6 +78,9 @@ M3_WIRE = 330  # takes a via2 along it (0.065 across)
 IMPLANT_OVER = 125  # nsd/psd enclosure of diffusion and taps
 HVI_OVER = 185
 HVNTM_OVER = 185
+# The kit's Magic tech grows a native gate by these to write its lvtn and lvid.
+LVTN_OVER = 180  # lvtn.4b
+LVID_OVER = 100
 # gate contact zone of a row, measured from the diffusion edge on the channel side (negative y)
 PC_NEAR = -PC_TO_DIFF  # licon row of the gate contacts: y from PC_FAR to PC_NEAR
 PC_FAR = PC_NEAR - CONT
@@ -239,7 +244,8 @@ def wire(canvas: Canvas, layer, x0: int, y0: int, x1: int, y1: int, width: int):
 
 @dataclasses.dataclass(frozen=True)
 class Unit:
-    """One transistor of a row: nets of drain, gate and source, width and length in nm."""
+    """One transistor of a row: nets of drain, gate and source, width and length in nm, and its model
+    where neighbours of another model must not share its diffusion."""
 
     name: str
     d: str
@@ -247,6 +253,7 @@ class Unit:
     s: str
     w: int
     l: int
+    model: str = ""
 
 
 @dataclasses.dataclass
@@ -277,10 +284,14 @@ class Row:
     diffusion: list  # (x0, y0, x1, y1) of each island
 
 
+def _alike(a: Unit, b: Unit) -> bool:
+    return a.w == b.w and a.model == b.model
+
+
 def oriented(units: Sequence[Unit]) -> list[bool]:
     """For each unit, whether to draw it drain-left, so that as many neighbours as possible share a diffusion.
 
-    Two neighbours share one when the facing terminals are on one net and the widths agree."""
+    Two neighbours share one when the facing terminals are on one net and the widths and models agree."""
     if not units:
         return []
     ends = [((unit.s, unit.d), (unit.d, unit.s)) for unit in units]
@@ -290,7 +301,7 @@ def oriented(units: Sequence[Unit]) -> list[bool]:
         costs, links = [], []
         for flip in (0, 1):
             left = ends[i][flip][0]
-            options = [breaks[-1][before] + (0 if ends[i - 1][before][1] == left and units[i - 1].w == units[i].w else 1)
+            options = [breaks[-1][before] + (0 if ends[i - 1][before][1] == left and _alike(units[i - 1], units[i]) else 1)
                        for before in (0, 1)]
             best = 0 if options[0] <= options[1] else 1
             costs.append(options[best])
@@ -312,7 +323,7 @@ def islands(units: Sequence[Unit]) -> list[list[tuple[Unit, bool]]]:
         left = unit.d if flip else unit.s
         if found:
             previous, previous_flip = found[-1][-1]
-            if (previous.s if previous_flip else previous.d) == left and previous.w == unit.w:
+            if (previous.s if previous_flip else previous.d) == left and _alike(previous, unit):
                 found[-1].append((unit, flip))
                 continue
         found.append([(unit, flip)])
@@ -408,7 +419,7 @@ def mos_row(canvas: Canvas, units: Sequence[Unit], island_gap: int = 600, pin_y:
 class StackBlock:
     placed: list
     start: tuple  # (net, x, y): the li top of the contact at the chain's first end
-    pins: list  # the chain's far end and the gate, as met1 pins ending at pin_y
+    pins: list  # the gate, the chain's far end and, if asked, its start, as met1 pins ending at pin_y
     width: int
     height: int
 
@@ -438,7 +449,7 @@ def chain_order(units: Sequence[Unit], first_net: str | None = None) -> list[tup
 
 
 def stack_block(canvas: Canvas, units: Sequence[Unit], per_stack: int, first_net: str | None = None,
-                pin_y: int = NPC_FAR) -> StackBlock:
+                pin_y: int = NPC_FAR, start_pin: bool = False) -> StackBlock:
     """A series chain of equal gates folded into stacks: strips of diffusion along x with no contact
     between their gates, stacked in y and joined at alternate ends by li, so that the chain
     snakes from the top stack down to the bottom one, where it ends at the right. The gates of
@@ -446,7 +457,8 @@ def stack_block(canvas: Canvas, units: Sequence[Unit], per_stack: int, first_net
     bottom stack, so every gate must be on one net. The top stack takes what is left over, on
     the side where it joins the stack below, so that no unused column crosses a stack. Contacts
     sit only at the ends of the stacks; the chain's far end leaves as a met1 pin, its start as
-    the top of an li column for the caller to tie."""
+    the top of an li column for the caller to tie, or with start_pin as a met1 pin too that runs
+    down over the stacks below."""
     order = chain_order(units, first_net)
     if len({unit.g for unit in units}) != 1 or len({(unit.w, unit.l) for unit in units}) != 1:
         raise LayoutError("a stack block needs one gate net and one size")
@@ -510,18 +522,27 @@ def stack_block(canvas: Canvas, units: Sequence[Unit], per_stack: int, first_net
         elif net == start_net:
             contact_x, (_, li_top), _ = found[0]
             start = (net, contact_x, li_top)
+            if start_pin:
+                pins.append(_end_pin(canvas, net, contact_x, found[0][1], pin_y))
         elif net == end_net:
-            contact_x, (li_bottom, li_top), _ = found[0]
-            middle = snap((li_bottom + li_top) / 2)
-            canvas.rect(MCON, contact_x, middle - CONT // 2, contact_x + CONT, middle + CONT // 2)
-            centre = contact_x + CONT // 2
-            canvas.rect(MET1, centre - M1_WIRE // 2, pin_y, centre + M1_WIRE // 2, middle + CONT // 2 + M1_OVER_MCON_DIR)
-            pins.append(Pin(net, centre, pin_y))
+            pins.append(_end_pin(canvas, net, found[0][0], found[0][1], pin_y))
         else:
             raise LayoutError(f"net {net} of the chain is left open")
     if start is None:
         raise LayoutError("the chain's start was not drawn")
+    xs = sorted(pin.x for pin in pins)
+    if any(b - a < M1_WIRE + M1_SPACE for a, b in zip(xs, xs[1:])):
+        raise LayoutError(f"the pins of a block of {per_stack} gates a stack come too close")
     return StackBlock(placed, start, pins, width, height)
+
+
+def _end_pin(canvas: Canvas, net: str, contact_x: int, li: tuple[int, int], pin_y: int) -> Pin:
+    """An mcon in the middle of a stack end's li, and met1 from it down to pin_y."""
+    middle = snap((li[0] + li[1]) / 2)
+    canvas.rect(MCON, contact_x, middle - CONT // 2, contact_x + CONT, middle + CONT // 2)
+    centre = contact_x + CONT // 2
+    canvas.rect(MET1, centre - M1_WIRE // 2, pin_y, centre + M1_WIRE // 2, middle + CONT // 2 + M1_OVER_MCON_DIR)
+    return Pin(net, centre, pin_y)
 
 
 def tap_strip(canvas: Canvas, x0: int, y0: int, x1: int, y1: int, li_span: tuple[int, int] | None = None):
@@ -624,6 +645,12 @@ def res_implants(canvas: Canvas, x0: int, y: int, x1: int, width: int = 350, y_l
 def res_length(length: int) -> int:
     """The drawn extent along x of one segment with its heads."""
     return length + 2 * RES_HEAD
+
+
+def native_layers(canvas: Canvas, gate: Placed):
+    """lvtn and lvid around a native gate, grown as the kit's Magic tech grows them (hvi is the caller's)."""
+    for layer, over in ((LVTN, LVTN_OVER), (LVID, LVID_OVER)):
+        canvas.rect(layer, gate.x0 - over, gate.y0 - over, gate.x1 + over, gate.y1 + over)
 
 
 def mos_device(canvas: Canvas, kind: str, w: int, l: int) -> Row:

@@ -1,21 +1,25 @@
 from __future__ import annotations
 
 import dataclasses
+import math
 from pathlib import Path
 
 import gdstk
 
 from . import primitives as P
-from .netlist import Cell, Mos, NetlistError, Res, read
+from .netlist import NATIVE, Cell, Mos, NetlistError, Res, read
 
 NAME = "stup_bias"
 
 # Rows by instance-name prefix, in order along x. A key ending in "_" takes every device of that
 # prefix; any other key names one device. A tuple ("centroid", sides, centre) spreads the side
 # kinds symmetrically about the centre kinds.
-PMOS_ROW = [["xmxp", "xmip"], ("centroid", ["xmp1_", "xmp2_"], ["xmpd_", "xmpt_", "xmpc_"]), ["xmc2_"], ["xmcd_"]]
-NMOS_ROW = [["xmin", "xmxn", "xmxs", "xms"], ["xmns_"], ["xmnc"], ["xmc1_"], ("centroid", ["xm1_", "xm3_"], ["xm2_"]), ["xmnp_"]]
-STARTUP = "xmps_"
+PMOS_ROW = [["xmxp", "xmyp_", "xmip"], ("centroid", ["xmkm_"], ["xmkd"]), ("centroid", ["xmp1_", "xmp2_"], ["xmpd_", "xmpt_", "xmpc_"]),
+            ["xmc2_"], ["xmcd_"]]
+NMOS_ROW = [["xmyn_", "xmin", "xmxn", "xmxs"], ["xmkc", "xmk"], ["xmcl_"], ["xmnc"], ["xmns_"], ["xmc1_"],
+            ("centroid", ["xm1_", "xm3_"], ["xm2_"]), ["xmnp_"]]
+KICK = "xmks_"
+CAPS = "xmcap_"
 RESISTOR = "xr_"
 
 ISLAND_GAP = 600
@@ -29,8 +33,11 @@ PIN_CLEAR = P.M1_WIRE + P.M1_SPACE
 RES_PITCH = 1200
 RES_BOTTOM = 1200
 RES_X0 = 1000
-# From the PMOS row's poly ends to the start-up block's bottom stack, room for two met1 jogs.
+# From a row's poly ends to the diffusion of a block beyond it, room for three met1 jogs.
 STARTUP_GAP = 2400
+JOG_PITCH = P.M1_WIRE + P.M1_SPACE
+# How far a jog may reach past the block's side; _low_stretch keeps the row low 1 um past it.
+JOG_REACH = 600
 
 
 def _claims(key: str, name: str) -> bool:
@@ -38,7 +45,7 @@ def _claims(key: str, name: str) -> bool:
 
 
 def _unit(device: Mos) -> P.Unit:
-    return P.Unit(device.name, device.d, device.g, device.s, P.nm(device.w), P.nm(device.l))
+    return P.Unit(device.name, device.d, device.g, device.s, P.nm(device.w), P.nm(device.l), device.model)
 
 
 def centroid(sides: list[list[P.Unit]], centre: list[P.Unit]) -> list[P.Unit]:
@@ -69,7 +76,8 @@ def centroid(sides: list[list[P.Unit]], centre: list[P.Unit]) -> list[P.Unit]:
 class Plan:
     pmos: list
     nmos: list
-    startup: list
+    kick: list
+    caps: list
     resistors: list
     ports: list
     supply: str
@@ -105,12 +113,15 @@ def plan(cell: Cell) -> Plan:
         return units
 
     pmos, nmos = row(PMOS_ROW, "p"), row(NMOS_ROW, "n")
-    startup = take(STARTUP)
+    kick = take(KICK)
+    caps = take(CAPS)
     resistors = take(RESISTOR)
     if unplaced := [d.name for d in cell.devices if d.name not in claimed]:
         raise NetlistError(f"{cell.name}: the layout has no place for {', '.join(unplaced)}")
-    if any(not isinstance(d, Mos) or d.kind != "p" for d in startup):
-        raise NetlistError(f"the start-up chain ({STARTUP}) must be PMOS")
+    if any(not isinstance(d, Mos) or d.kind != "n" or d.model in NATIVE for d in kick):
+        raise NetlistError(f"the kick chain ({KICK}) must be 5 V NMOS")
+    if any(not isinstance(d, Mos) or d.kind != "p" for d in caps):
+        raise NetlistError(f"the capacitors ({CAPS}) must be PMOS")
     if any(not isinstance(d, Res) for d in resistors):
         raise NetlistError(f"a device under the resistor prefix {RESISTOR} is no resistor")
     if not pmos or not nmos or not resistors:
@@ -121,7 +132,9 @@ def plan(cell: Cell) -> Plan:
     supply, ground = bodies["p"].pop(), bodies["n"].pop()
     if any(r.sub != ground for r in resistors):
         raise NetlistError(f"a resistor's substrate terminal is not {ground}, the net of the substrate ties")
-    return Plan(pmos, nmos, [_unit(d) for d in startup], resistors, cell.ports, supply, ground)
+    if any(net != supply for d in caps for net in (d.d, d.s)):
+        raise NetlistError(f"the capacitors ({CAPS}) must have drain and source on {supply}, the nwell's net")
+    return Plan(pmos, nmos, [_unit(d) for d in kick], [_unit(d) for d in caps], resistors, cell.ports, supply, ground)
 
 
 def resistor_chain(resistors: list[Res], ground: str) -> list[tuple[Res, str]]:
@@ -142,12 +155,13 @@ def resistor_chain(resistors: list[Res], ground: str) -> list[tuple[Res, str]]:
     return order
 
 
-def free_x(want: int, taken: list[int], clear: int) -> int:
-    """The x nearest to want that keeps clear from every x in taken."""
+def free_x(want: int, taken: list[int], clear: int, span: tuple[int, int] | None = None) -> int:
+    """The x nearest to want, within span if given, that keeps clear from every x in taken."""
     blocked = sorted((x - clear, x + clear) for x in taken)
+    low, high = span or (-math.inf, math.inf)
     candidates = [want] + [edge for a, b in blocked for edge in (a - P.GRID, b + P.GRID)]
     for x in sorted(candidates, key=lambda x: (abs(x - want), x)):
-        if all(not a < x < b for a, b in blocked):
+        if low <= x <= high and all(not a < x < b for a, b in blocked):
             return P.snap(x)
     raise P.LayoutError("no free place for a pin")
 
@@ -215,45 +229,58 @@ def _resistors(canvas: P.Canvas, plan_: Plan, right: int):
     return (chain[0][1], entry, y_free), (exit_pad, y_ground), top + width // 2
 
 
-def _startup_place(row: P.Row, units: list[P.Unit], band: int, row_width: int):
-    """Gates a stack and the start-up block's x and the height of the row under it. The block
-    takes the most gates a stack that still fit over a low stretch of the PMOS row without
-    raising the band, else the widest block the row allows over its lowest stretch."""
-    w, l = units[0].w, units[0].l
+def _low_stretch(row: P.Row, row_width: int, width: int) -> tuple[int, int]:
+    """The x of a block width wide over the row's lowest stretch, and the height of the row's
+    diffusion and poly ends within 1 um of the block's sides."""
     skyline = [(x0, x1, top + P.ENDCAP) for x0, _, x1, top in row.diffusion]
+    best = None
+    last = max(row_width - width, 0)
+    starts = {0, last} | {x0 for x0, _, _ in skyline} | {x1 + P.POLY_SPACE for _, x1, _ in skyline}
+    for x in sorted(start for start in starts if 0 <= start <= last):
+        under = max([top for x0, x1, top in skyline if x0 < x + width + 1000 and x1 > x - 1000] or [0])
+        if best is None or under < best[1]:
+            best = (x, under)
+    return best
+
+
+def _startup_place(row: P.Row, units: list[P.Unit], band: int, row_width: int, first_net: str | None = None,
+                   start_pin: bool = False):
+    """Gates a stack and the start-up block's x and the height of the row under it. The block
+    takes the most gates a stack that still fit over a low stretch of the row without raising the
+    band, else the fold that raises the band least."""
+    l = units[0].l
     most = max(1, (max(row_width, 2 * P.SD + l) - 2 * P.SD + P.STACK_SD) // (l + P.STACK_SD))
     most = min(most, len(units))
 
-    def size(per_stack):
-        count = -(-len(units) // per_stack)
-        return 2 * P.SD + per_stack * l + (per_stack - 1) * P.STACK_SD, count * w + (count - 1) * P.DIFF_SPACE
-
-    def lowest(width):
-        best = None
-        last = max(row_width - width, 0)
-        starts = {0, last} | {x0 for x0, _, _ in skyline} | {x1 + P.POLY_SPACE for _, x1, _ in skyline}
-        for x in sorted(start for start in starts if 0 <= start <= last):
-            under = max([top for x0, x1, top in skyline if x0 < x + width + 1000 and x1 > x - 1000] or [0])
-            if best is None or under < best[1]:
-                best = (x, under)
-        return best
-
+    # A fold whose start pin comes too close to another pin is skipped.
+    least, refused = None, None
     for per_stack in range(most, 0, -1):
-        width, height = size(per_stack)
-        x, under = lowest(width)
-        if under + STARTUP_GAP + height <= band:
+        try:
+            block = P.stack_block(P.Canvas(), units, per_stack, first_net, start_pin=start_pin)
+        except P.LayoutError as error:
+            refused = error
+            continue
+        x, under = _low_stretch(row, row_width, block.width)
+        top = under + STARTUP_GAP + block.height
+        if top <= band:
             return per_stack, x, under
-    x, under = lowest(size(most)[0])
-    return most, x, under
+        if least is None or top < least[0]:
+            least = (top, per_stack, x, under)
+    if least is None:
+        raise refused
+    return least[1:]
 
 
-def _startup_jogs(pins: list[P.Pin], block_x: int, block_y: int, taken: list[int]):
-    """Each start-up pin's met1 path above the PMOS row: down from the block, across to an x clear
-    of the row's pins, and on down from there. Returns (net, x, clear x, y of the jog) a pin."""
+def _startup_jogs(pins: list[P.Pin], block_x: int, block_y: int, taken: list[int], clear: int = PIN_CLEAR,
+                  span: tuple[int, int] | None = None):
+    """Each start-up pin's met1 path across the row: from the block towards the row, across to an x
+    within span and clear of the row's pins by clear, and on through the row from there. Returns
+    (net, x, clear x, y of the jog) a pin."""
     jogs = []
     for k, pin in enumerate(pins):
         x = block_x + pin.x
-        jogs.append((pin.net, x, free_x(x, taken + [jog[2] for jog in jogs], PIN_CLEAR), block_y + pin.y - 400 - k * 700))
+        x_clear = free_x(x, taken + [jog[2] for jog in jogs], clear, span)
+        jogs.append((pin.net, x, x_clear, block_y + pin.y - 400 - k * JOG_PITCH))
     paths = []
     for net, x, x_clear, y_jog in jogs:
         down = (x, y_jog, x, block_y)
@@ -267,16 +294,31 @@ def _startup_jogs(pins: list[P.Pin], block_x: int, block_y: int, taken: list[int
     return jogs
 
 
+def _jog_wires(frame: P.Canvas, jogs: list, pins: list[P.Pin], block_y: int):
+    """The met1 of each jog from its pin on a block at block_y to where it turns towards the row."""
+    for (_, x, x_clear, y_jog), pin in zip(jogs, pins):
+        P.wire(frame, P.MET1, x, y_jog - P.M1_WIRE // 2, x, block_y + pin.y, P.M1_WIRE)
+        P.wire(frame, P.MET1, min(x, x_clear) - P.M1_WIRE // 2, y_jog, max(x, x_clear) + P.M1_WIRE // 2, y_jog, P.M1_WIRE)
+
+
 def draw(cell: Cell) -> Drawn:
     layout = plan(cell)
     canvas = P.Canvas()
     top_pins: list[tuple[str, int, int]] = []  # met1 that drops into the channel: (net, x, lowest y)
     bottom_pins: list[tuple[str, int, int]] = []  # met1 that rises to a via stack: (net, x, highest y)
 
-    # NMOS row size
+    # NMOS row size and the kick block's place
     nmos_probe = P.mos_row(P.Canvas(), layout.nmos, ISLAND_GAP, pin_pitch=NMOS_PIN_PITCH)
     nmos_width = max(box[2] for box in nmos_probe.diffusion)
     nmos_height = max(box[3] for box in nmos_probe.diffusion)
+    if layout.kick:
+        # The block stands beyond the NMOS row, away from the channel, with nothing there to tie its
+        # start to, so both ends of the chain leave as pins.
+        per_stack, block_x, under = _startup_place(nmos_probe, layout.kick, nmos_height, nmos_width, layout.ground, start_pin=True)
+        block = P.stack_block(P.Canvas(), layout.kick, per_stack, first_net=layout.ground, start_pin=True)
+        block_y = under + STARTUP_GAP
+        nmos_height = max(nmos_height, block_y + block.height)
+        nmos_width = max(nmos_width, block_x + block.width)
     free_end_x = RES_X0 + 600
     nmos_x = free_end_x + 500
     longest = max(P.res_length(P.nm(r.l)) for r in layout.resistors)
@@ -290,12 +332,16 @@ def draw(cell: Cell) -> Drawn:
     # NMOS row and guard ring
     nmos_bottom = resistor_top + P.RES_TO_DIFF
     y_n = nmos_bottom + nmos_height
-    nmos = P.mos_row(canvas.at(nmos_x, y_n, mirror_y=True), layout.nmos, ISLAND_GAP, pin_pitch=NMOS_PIN_PITCH)
+    nmos_frame = canvas.at(nmos_x, y_n, mirror_y=True)
+    nmos = P.mos_row(nmos_frame, layout.nmos, ISLAND_GAP, pin_pitch=NMOS_PIN_PITCH)
+    for gate in nmos.placed:
+        if gate.unit.model in NATIVE:
+            P.native_layers(nmos_frame, gate)
     guard = P.ptap_ring(canvas, (0, 0, inner_right, y_n + P.RING_GAP))
     x = ground_pad[0] + 300
     canvas.rect(P.LI, x, guard.li_centre[2], x + P.CONT, y_ground)
     x0 = nmos_x + min(box[0] for box in nmos.diffusion)
-    x1 = nmos_x + max(box[2] for box in nmos.diffusion)
+    x1 = nmos_x + nmos_width
     canvas.rect(P.NSDM, x0 - P.IMPLANT_OVER, nmos_bottom - P.IMPLANT_OVER, x1 + P.IMPLANT_OVER, y_n + P.IMPLANT_OVER)
     canvas.rect(P.HVNTM, x0 - P.HVNTM_OVER, nmos_bottom - P.HVNTM_OVER, x1 + P.HVNTM_OVER, y_n + P.HVNTM_OVER)
     bottom_pins += [(pin.net, nmos_x + pin.x, y_n - pin.y) for pin in nmos.pins]
@@ -303,25 +349,39 @@ def draw(cell: Cell) -> Drawn:
     corner = guard.li_centre[1], guard.li_centre[3]
     P.mcon_pad(canvas, *corner)
     bottom_pins.append((layout.ground, *corner))
+
+    # kick block and its jogs across the NMOS row
+    if layout.kick:
+        # The jogs stay over the low stretch that the block was placed on, and on its side of the
+        # met1 that rises from the resistor's free end and from the ring's corner.
+        taken = [pin.x for pin in nmos.pins] + [free_end_x - nmos_x, corner[0] - nmos_x]
+        span = (max(block_x - JOG_REACH, free_end_x - nmos_x + NMOS_PIN_PITCH),
+                min(block_x + block.width + JOG_REACH, corner[0] - nmos_x - NMOS_PIN_PITCH))
+        jogs = _startup_jogs(block.pins, block_x, block_y, taken, NMOS_PIN_PITCH, span)
+        block = P.stack_block(nmos_frame.at(block_x, block_y), layout.kick, per_stack, first_net=layout.ground, start_pin=True)
+        _jog_wires(nmos_frame, jogs, block.pins, block_y)
+        bottom_pins += [(net, nmos_x + x_clear, y_n - y_jog) for net, _, x_clear, y_jog in jogs]
     pad_y = y_n - PAD_Y
     first_track = pad_y + P.VIA2_W // 2 + P.M2_OVER_VIA2_DIR + P.M2_SPACE + P.M2_WIRE // 2
 
-    # PMOS row size and the start-up block's place
+    # PMOS row size and the capacitors' place
     pmos_probe = P.mos_row(P.Canvas(), layout.pmos, ISLAND_GAP)
     pmos_width = max(box[2] for box in pmos_probe.diffusion)
     band = max(box[3] for box in pmos_probe.diffusion)
     pmos_x = P.TAP_TO_DIFF
-    right = max(inner_right, pmos_x + pmos_width + P.TAP_TO_DIFF)
     ring_tie_x = -P.TAP_WIDTH + P.snap((P.TAP_WIDTH - P.CONT) / 2) + P.CONT // 2
-    jogs = []
-    if layout.startup:
-        per_stack, block_x, under = _startup_place(pmos_probe, layout.startup, band, pmos_width)
-        block = P.stack_block(P.Canvas(), layout.startup, per_stack, first_net=layout.supply)
-        block_x += pmos_x
-        block_y = under + STARTUP_GAP
-        band = max(band, block_y + block.height)
-        right = max(right, block_x + block.width + P.TAP_TO_DIFF)
-        jogs = _startup_jogs(block.pins, block_x, block_y, [pmos_x + pin.x for pin in pmos_probe.pins] + [ring_tie_x])
+    cap_jogs, cap_gates = [], []
+    if layout.caps:
+        cap_probe = P.mos_row(P.Canvas(), layout.caps, ISLAND_GAP)
+        cap_width = max(box[2] for box in cap_probe.diffusion)
+        cap_x, under = _low_stretch(pmos_probe, pmos_width, cap_width)
+        cap_y = under + STARTUP_GAP
+        band = max(band, cap_y + max(box[3] for box in cap_probe.diffusion))
+        pmos_width = max(pmos_width, cap_x + cap_width)
+        cap_gates = [pin for pin in cap_probe.pins if pin.net != layout.supply]
+        taken = [pin.x for pin in pmos_probe.pins] + [ring_tie_x - pmos_x]
+        cap_jogs = _startup_jogs(cap_gates, cap_x, cap_y, taken, span=(cap_x - JOG_REACH, cap_x + cap_width + JOG_REACH))
+    right = max(inner_right, pmos_x + pmos_width + P.TAP_TO_DIFF)
 
     # tracks, one a net, packed from the left
     spans: dict[str, list[int]] = {}
@@ -329,8 +389,8 @@ def draw(cell: Cell) -> Drawn:
         spans.setdefault(net, []).append(x)
     for pin in pmos_probe.pins:
         spans.setdefault(pin.net, []).append(pmos_x + pin.x)
-    for net, _, x, _ in jogs:
-        spans.setdefault(net, []).append(x)
+    for net, _, x, _ in cap_jogs:
+        spans.setdefault(net, []).append(pmos_x + x)
     spans.setdefault(layout.supply, []).append(ring_tie_x)
     if missing := [port for port in layout.ports if port not in spans]:
         raise NetlistError(f"the ports {', '.join(missing)} reach no device")
@@ -345,20 +405,19 @@ def draw(cell: Cell) -> Drawn:
     top_track = first_track + (len(ends) - 1) * TRACK_PITCH
     y_p = top_track + P.M2_WIRE // 2 + 300 + P.NWELL_OVER_DIFF + P.TAP_WIDTH + P.RING_GAP
 
-    # PMOS row, start-up block and the nwell's ring
-    pmos = P.mos_row(canvas.at(pmos_x, y_p), layout.pmos, ISLAND_GAP)
+    # PMOS row, capacitors and the nwell's ring
+    pmos_frame = canvas.at(pmos_x, y_p)
+    pmos = P.mos_row(pmos_frame, layout.pmos, ISLAND_GAP)
     top_pins += [(pin.net, pmos_x + pin.x, y_p + pin.y) for pin in pmos.pins]
     tie = P.ntap_ring(canvas, (0, y_p - P.RING_GAP, right, y_p + band + P.TAP_TO_DIFF))
-    if layout.startup:
-        block = P.stack_block(canvas.at(block_x, y_p + block_y), layout.startup, per_stack, first_net=layout.supply)
-        for (net, x, x_clear, y_jog), pin in zip(jogs, block.pins):
-            P.wire(canvas, P.MET1, x, y_p + y_jog - P.M1_WIRE // 2, x, y_p + block_y + pin.y, P.M1_WIRE)
-            P.wire(canvas, P.MET1, min(x, x_clear) - P.M1_WIRE // 2, y_p + y_jog, max(x, x_clear) + P.M1_WIRE // 2, y_p + y_jog, P.M1_WIRE)
-            top_pins.append((net, x_clear, y_p + y_jog))
-        net, x, li_top = block.start
-        if net != layout.supply:
-            raise P.LayoutError(f"the start-up chain starts on {net}, not on {layout.supply}")
-        canvas.rect(P.LI, block_x + x, y_p + block_y + li_top - P.CONT, block_x + x + P.CONT, tie.li_centre[3] + P.CONT // 2)
+    if layout.caps:
+        caps = P.mos_row(pmos_frame.at(cap_x, cap_y), layout.caps, ISLAND_GAP)
+        for pin in caps.pins:
+            if pin.net == layout.supply:
+                x = pmos_x + cap_x + pin.x - P.CONT // 2
+                canvas.rect(P.LI, x, y_p + cap_y, x + P.CONT, tie.li_centre[3] + P.CONT // 2)
+        _jog_wires(pmos_frame, cap_jogs, cap_gates, cap_y)
+        top_pins += [(net, pmos_x + x_clear, y_p + y_jog) for net, _, x_clear, y_jog in cap_jogs]
     if tie.outer[1] - P.NWELL_OVER_DIFF - guard.outer[3] < P.NWELL_TO_PTAP or tie.outer[1] - guard.outer[3] < P.INWELL_TO_PTAP:
         raise P.LayoutError("the channel leaves too little room between the nwell and the guard ring")
     P.mcon_pad(canvas, tie.li_centre[0], tie.li_centre[2])
@@ -385,7 +444,7 @@ def draw(cell: Cell) -> Drawn:
         canvas.label(P.MET2, port, P.snap((x0 + x1) / 2), y)
     box = canvas.bbox()
     canvas.rect(P.HVI, box[0] - P.HVI_OVER, box[1] - P.HVI_OVER, box[2] + P.HVI_OVER, box[3] + P.HVI_OVER)
-    return Drawn(canvas, tracks, layout, per_stack if layout.startup else 0)
+    return Drawn(canvas, tracks, layout, per_stack if layout.kick else 0)
 
 
 def build(cell: Cell) -> gdstk.Library:

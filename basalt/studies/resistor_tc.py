@@ -3,13 +3,16 @@ import sys
 from pathlib import Path
 
 from .. import corners as corner_table
-from .. import kit, spice
+from .. import kit, netlist, spec, spice
 from ..char import passives
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 CORNERS = ("ss_cold", "tt", "ff_hot")
 RESISTOR = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po_0p35\s+l=(\S+)\s*$", re.M)
 SCHEMATIC = Path("cells/stup_bias.spice")
+STARTUP = Path("benches/bias_startup.sp")
+SPEC = Path("specs/stup.toml")
+RAMPS = ("1n", "100u")
 REPORT = Path("doc/resistor_tc.md")
 
 
@@ -49,9 +52,16 @@ def segment(corner, length, folder, name):
 
 
 def _bias_deck(corner, cell):
-    bench = Path("benches/bias.sp").read_text().split(".control")[0]
+    level = spec.load(SPEC)["bias"]["output_voltage"]
+    bench = "vdd vdd 0 {vdd}\n" + netlist.bias_outputs({"bias": {"output_voltage": level}})
     return (f"* bias with stand-in resistors\n{spice.header(corner)}{cell}{bench}"
-            f".control\nop\nlet iref_na = (i(vdiode) + i(vtail)) * 1e9\nprint iref_na\n.endc\n.end\n")
+            f".control\nop\nlet iref_na = (i(vdiode) + i(vtail)) * 1e9\nlet supply_na = -i(vdd) * 1e9\n"
+            f"print iref_na supply_na\n.endc\n.end\n")
+
+
+def _startup_deck(corner, cell, ramp):
+    bench = STARTUP.read_text().split("\n", 1)[1]
+    return f"* start-up with stand-in resistors\n{spice.header(corner)}.param tramp={ramp}\n{cell}{bench}"
 
 
 def run(folder=Path("build/studies/resistor_tc"), out=print):
@@ -77,10 +87,12 @@ def run(folder=Path("build/studies/resistor_tc"), out=print):
         values = card(corner)
         total, heads = segment(dict(corner, temp=values["tnom_body"]), length, folder, f"segment_{name}_nominal")
         carried_value = passives.card_segment(total - heads, heads, corner["temp"], values)
-        model = spice.run(_bias_deck(corner, text), folder, f"bias_{name}_model", ["iref_na"])["iref_na"]
-        carried = spice.run(_bias_deck(corner, stand_in(text, {part[0]: carried_value for part in parts})), folder,
-                            f"bias_{name}_tc", ["iref_na"])["iref_na"]
-        rows.append((name, corner, values, model, carried))
+        carried_text = stand_in(text, {part[0]: carried_value for part in parts})
+        model = spice.run(_bias_deck(corner, text), folder, f"bias_{name}_model", ["iref_na", "supply_na"])
+        carried = spice.run(_bias_deck(corner, carried_text), folder, f"bias_{name}_tc", ["iref_na", "supply_na"])
+        starts = [(ramp, spice.run(_startup_deck(corner, carried_text, ramp), folder, f"startup_{name}_{ramp}_tc",
+                                   ["iref_na", "t_on_us", "peak_ratio"])) for ramp in RAMPS]
+        rows.append((name, corner, values, model, carried, starts))
 
     report = render(length, flat, expected, typical, rows)
     out(report)
@@ -112,12 +124,23 @@ def render(length, flat, expected, typical, rows):
         "temperature. The body's TC1 follows the corner's sheet resistance.",
         "",
         "| Corner | Temperature (C) | VDD (V) | Body TC1 (1/K) | I_ref, kit model (nA) | I_ref, stand-in with TC (nA) "
-        "| Ratio |",
-        "| --- | --- | --- | --- | --- | --- | --- |",
+        "| Ratio | Supply, kit model (nA) | Supply, stand-in with TC (nA) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
-    for name, corner, values, model, carried in rows:
-        lines.append(f"| {name} | {corner['temp']:g} | {corner['vdd']:g} | {values['tc1_body']:.4g} | {model:.1f} | "
-                     f"{carried:.1f} | {carried / model:.3f} |")
+    for name, corner, values, model, carried, _ in rows:
+        lines.append(f"| {name} | {corner['temp']:g} | {corner['vdd']:g} | {values['tc1_body']:.4g} | "
+                     f"{model['iref_na']:.1f} | {carried['iref_na']:.1f} | {carried['iref_na'] / model['iref_na']:.3f} | "
+                     f"{model['supply_na']:.1f} | {carried['supply_na']:.1f} |")
+    lines += [
+        "",
+        "The start-up bench with the same stand-in, at the corner's supply. I_ref is read 200 us after the ramp.",
+        "",
+        "| Corner | Ramp | I_ref (nA) | t_on (us) | Greatest peak over final |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for name, _, _, _, _, starts in rows:
+        lines += [f"| {name} | {ramp} | {found['iref_na']:.1f} | {found['t_on_us']:.2f} | {found['peak_ratio']:.2f} |"
+                  for ramp, found in starts]
     return "\n".join(lines) + "\n"
 
 

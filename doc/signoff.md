@@ -8,7 +8,7 @@ The first whole run took 73 s on the 8 cores of the development machine, with th
 
     signoff run -j 8 signoff/stup.toml
 
-It covered drc, lvs and pex of stup_bias, the bias and bias_startup rows at the six corners (36 simulations of the extracted cell), the rebuilt views and the three faults. The same run after the cascode on M1 was added took 81 to 83 s. The runs of the later cells add to this figure, and each new cell should record the whole run's time here again.
+It covered drc, lvs and pex of stup_bias, the bias and bias_startup rows at the six corners (36 simulations of the extracted cell), the rebuilt views and the three faults. The same run after the cascode on M1 was added took 81 to 83 s. With the second start-up, the bias rows now read settled transients, the bias_iref_mc row adds 360 mismatch runs and the start-up rows t_on and peak ride on bias_startup, and the whole run took 92 s. The runs of the later cells add to this figure, and each new cell should record the whole run's time here again.
 
 ## Faults
 
@@ -16,6 +16,6 @@ It covered drc, lvs and pex of stup_bias, the bias and bias_startup rows at the 
 | --- | --- | --- |
 | bias_resistor_shorted_lvs | a met1 strap shorts the bias resistor in the layout | lvs |
 | bias_resistor_shorted_iref | the same patch | the bias_iref row |
-| bias_startup_removed | the start-up kick device is taken out of the bias netlist, and so out of the layout drawn from it | the bias_startup row |
+| bias_startup_removed | the start-up's kick chain is taken out of the bias netlist, and so out of the layout drawn from it | the bias_startup row |
 
 Each patch lies in `tests/faults/`, and signoff applies it to a copy of the project, rebuilds the layout with `make layout` and runs the named check there.

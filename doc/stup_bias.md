@@ -4,81 +4,150 @@ stup_bias is the current reference of the start-up regulator. It is a beta multi
 
 ## Circuit
 
-The NMOS pair works in weak inversion. The diode-connected device M2 has `reference_units` unit devices, and M1 has m = 4 times as many, with the resistor R in its source. A PMOS mirror forces equal currents in both branches, so the drop across R settles at the difference of the two gate-source voltages, a PTAT voltage near n VT ln(m). The bypass device M3 has the size of M1 and shares its source (e = 1). It carries a third branch current through R, so R is half as long as without it. The current I_ref of the M2 branch is
+The NMOS pair works in weak inversion. The diode-connected device M2 has `reference_units` unit devices, and M1 has m = 4 times as many, with the resistor R in its source. A PMOS mirror forces equal currents in both branches, so the drop across R settles at the difference of the two gate-source voltages, a PTAT voltage near n VT ln(m). The current I_ref of the M2 branch is
 
     I_ref = n VT ln(m) / ((1 + e) R)
 
-in the textbook form. This form misses the kit's devices, because M1's source sits above the substrate that holds its body, so R is sized from an ngspice sweep of the actual core (see Sizing).
+in the textbook form, where e is the number of bypass devices M3 of M1's size that share M1's source (thesis section 4.1.3). This form misses the kit's devices, because M1's source sits above the substrate that holds its body, so R is sized from an ngspice sweep of the actual core (see Sizing).
 
-Three cascodes keep the current off the supply. The reference branch of the PMOS mirror is cascoded by a wide PMOS whose gate is the mirror's own gate, so that the mirror's drain-source voltage is the difference of the two gate-source voltages, about 145 mV at the cold corners. The output that feeds the reference diode has the same cascode. M1's drain is cascoded by two wide NMOS devices whose gate is biased by one more PMOS copy into a long NMOS diode. Without this cascode the drain of M1 follows VDD, and the core's current moved 3% from 1.8 to 3.6 V at tt. The output that feeds the OTA tail is a plain long copy, because the tail node sits close to VDD at 1.8 V.
+The cell is drawn without the bypass (e = 0). In the thesis's process M3 halves a long resistor, but res_xhigh_po makes R only two segments of about 43 um here, while M3 costs eight 10/4 um devices and a whole branch current. The sizing step sizes both choices and keeps the one with the lower supply current at ff_hot and 3.6 V, which is e = 0 by 24% (see Sizing).
+
+Three cascodes keep the current off the supply. The reference branch of the PMOS mirror is cascoded by a wide PMOS whose gate is the mirror's own gate, so that the mirror's drain-source voltage is the difference of the two gate-source voltages, about 145 mV at the cold corners. The output that feeds the reference diode has the same cascode. M1's drain is cascoded by two wide NMOS devices whose gate is biased by one more PMOS copy into a long NMOS diode. The output that feeds the OTA tail is a plain long copy, because the tail node sits close to VDD at 1.8 V.
 
 ### Start-up
 
-A beta multiplier also rests in a state with no current. The start-up circuit of thesis section 4.1.4 removes it. A chain of narrow PMOS devices (24 devices of 0.42/20 um in series, gates on pd) pulls the node vstart up whenever the bias sleeps. vstart turns on the kick device, which pulls the PMOS gates down and injects current into both branches. Once M2 conducts, four wide NMOS devices on M2's gate pull vstart down far harder than the chain can pull it up, and the kick device turns off. The chain draws about 40 nA at tt and 2.7 V. Its gate is driven by pd instead of a resistor to ground. This keeps the thesis's reason (no path from VDD into M2's gate through the chain's gate capacitance) and also switches the chain off in power-down.
+A beta multiplier also rests in a state with no current (thesis section 4.1.1). The start-up circuit removes that state with a node vstart that is high while the reference sleeps and low once it runs.
+
+| Part | Devices | Role |
+| --- | --- | --- |
+| kick | two nfet_g5v0d10v5 of 0.42/20 um in series, gates on vstart | pulls the PMOS mirror gate down while vstart is high |
+| sense | one nfet_g5v0d10v5 of 10/1 um, gate on M2's gate | discharges vstart once M2 conducts |
+| coupling capacitor | four pfet_g5v0d10v5 of 10/16 um, gates on vstart, the rest on vdd | lifts vstart with the supply edge or ramp |
+| clamp | two diode-connected nfet_g5v0d10v5 of 2/1 um in series | holds vstart at about two gate-source voltages |
+| keeper | nfet_03v3_nvt of 0.42/0.9 um, gate on vss and source on M2's gate, behind an NMOS switch on pdb, into a PMOS mirror of 1/16 um devices onto vstart | pulls vstart up whenever M2's gate sits near 0 V |
+| ready | a NOR gate of vstart and pd | high once the start-up has released and the cell is on |
+
+On a supply edge or ramp the capacitor carries vstart up with the supply. The clamp stops it at about two NMOS gate-source voltages, so the kick's drive depends far less on the supply than a gate at VDD would. The kick pulls the mirror gate down, the mirror charges M2's gate, and once M2 conducts the sense device discharges vstart and the kick turns off. On the extracted cell the reference passes half its final current at most 3.7 us after a 1 ns edge, at sf_hot and 1.8 V, where the clamp bleeds the start node fastest.
+
+The keeper sets the DC state. The native device conducts with its gate and source both near 0 V, so a sleeping reference always has current pushed into M2's gate and mirrored onto vstart. Once the reference runs, M2's gate sits 0.45 to 0.8 V above ground and the native device is off with its gate below its source. The keeper then draws under 0.3 nA at every corner and supply (`make size`), and the start-up as a whole draws nothing else, because vstart rests at 0 V and the NOR gate's inputs sit at the rails. At the hot corners the keeper alone restarts a cell whose kick is missing, 21 to 57 us after the edge (see Results). The NMOS switch in series keeps the native device's drain below 3.3 V and cuts the keeper in power-down.
+
+The `ready` output lets the OTA tail and the push-pull mirror stay off until the start-up has released. It is low in power-down.
 
 ### Power-down
 
-With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD, and NMOS switches pull M2's gate and vstart to ground. Every branch is then off, the cascode bias decays through its diode, and the outputs float. Every switch has L = 1 um.
+With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD, and NMOS switches pull M2's gate and vstart to ground. The keeper's switch opens, and `ready` goes low. Every branch is then off, the cascode bias decays through its diode, and the outputs float. Every switch and logic device has L = 1 um.
 
 ## Pins
 
 | Pin | Direction | Current at tt, 27 C, 2.7 V | Use |
 | --- | --- | --- | --- |
-| vdd | supply | 389 nA | 1.8 to 3.6 V |
+| vdd | supply | 275.4 nA | 1.8 to 3.6 V |
 | vss | ground | | substrate |
 | pd | input | none | high (vdd) switches the cell off |
-| idiode | output, sources current | I_ref / 2, 37.2 nA, PTAT | reference diode of stup_divider, cascoded |
-| itail | output, sources current | I_ref / 2, 39.8 nA, PTAT | tail of the OTA input pair |
-| iptat | output, sinks current | 1.5 I_ref by device ratio, 111.9 nA, PTAT | correction current at the divider tap |
+| idiode | output, sources current | I_ref / 2, PTAT | reference diode of stup_divider, cascoded |
+| itail | output, sources current | I_ref / 2, PTAT | tail of the OTA input pair |
+| iptat | output, sinks current | 1.5 I_ref by device ratio, PTAT | correction current at the divider tap |
+| ready | output, logic | none | high once the start-up has released, low in power-down |
 
-The currents come from an operating point of the schematic with every output held at 0.75 V, the deck of the `bias` bench at tt and 2.7 V. The supply current holds the three branches of the core, the two PMOS outputs, the cascode bias and the start-up chain. The sink current of iptat is drawn from the divider, not from vdd.
+The supply current comes from `make size` at tt with every output held at 0.75 V. It holds the two branches of the core, the two PMOS outputs, the cascode bias and the keeper. The sink current of iptat is drawn from the divider, not from vdd.
 
 The push-pull stage of the OTA takes no current from this cell. It mirrors the OTA's NMOS loads with the ratio m = 4, as in thesis figure 6.3.
 
 ## Sizing
 
-`make size` reads `specs/stup.toml` and writes `build/stup/sizes.json`. The unit devices and counts come from the specification file. The step sweeps the resistor length at tt, 27 C and 2.7 V in one ngspice run, interpolates the length for the target I_ref, and confirms it with a second run. It also prints the textbook formula's value, 1.62 times the simulated current with the slope factor n = 2.18 read from the characterisation tables, and the headroom of the PMOS mirror, the cascoded output, M1 and M1's cascode at the cold corners at 1.8 V against 4 VT.
+`make size` reads `specs/stup.toml` and writes `build/stup/sizes.json`. The unit devices and counts come from the specification file. For each bypass choice in the list `e`, the step sweeps the resistor length at tt, 27 C and 2.7 V in one ngspice run, interpolates the length for the target I_ref and confirms it with a second run. It then runs the cell at ff_hot and 3.6 V and keeps the choice with the lower supply current.
+
+| Bypass | R | I_ref at tt | Supply at tt, 2.7 V | Supply at ff_hot, 3.6 V |
+| --- | --- | --- | --- | --- |
+| e = 0, drawn | 2 x 43.13 um, 636 kohm | 79.0 nA | 275.4 nA | 433.8 nA |
+| e = 1 | 2 x 20.83 um | 79.0 nA | 360.7 nA | 568.9 nA |
+
+The step also prints the textbook formula's value, 1.55 times the simulated current with the slope factor n = 2.18 read from the characterisation tables, the headroom of the PMOS mirror, the cascoded output, M1 and M1's cascode at the cold corners at 1.8 V against 4 VT (least margin 42 mV, M1 at ss_cold), and the supply current at every corner. The supply current must stay within `supply_max` (500 nA) and the keeper's within `startup_supply_max` (5 nA) at every corner and supply, or the step fails. Each figure is read 60 us after a 1 us ramp from zero, like the `bias` bench.
+
+| Corner | I_ref at 1.8 V | Supply at 1.8 V | I_ref at 3.6 V | Supply at 3.6 V | Share of the 1.5 uA I_DDq limit at 3.6 V |
+| --- | --- | --- | --- | --- | --- |
+| tt | 77.6 nA | 272.4 nA | 80.4 nA | 278.4 nA | 18.6% |
+| ss_cold | 50.2 nA | 176.7 nA | 52.9 nA | 182.6 nA | 12.2% |
+| ff_hot | 121.9 nA | 427.5 nA | 124.9 nA | 433.8 nA | 28.9% |
+| sf_cold | 50.5 nA | 178.0 nA | 53.1 nA | 183.7 nA | 12.2% |
+| sf_hot | 89.5 nA | 314.3 nA | 91.8 nA | 319.5 nA | 21.3% |
+| fs_cold | 50.7 nA | 177.8 nA | 53.3 nA | 183.8 nA | 12.3% |
+
+With the model card's resistor TC at ff_hot and 3.6 V, the same step gives I_ref = 156.7 nA and a supply current of 544.9 nA, 36.3% of the limit. The first cell drew 626 nA at ff_hot and 3.6 V with the resistor flat, so the supply current there is 31% lower.
 
 | Item | Value |
 | --- | --- |
-| NMOS unit (M1, M2, M3, PTAT sink) | nfet_g5v0d10v5, W/L = 10/4 um |
-| PMOS unit (mirror, outputs, cascode bias) | pfet_g5v0d10v5, W/L = 1/16 um |
+| NMOS unit (M1, M2, PTAT sink) | nfet_g5v0d10v5, W/L = 10/4 um |
+| PMOS unit (mirror, outputs, cascode bias) | pfet_g5v0d10v5, W/L = 2/16 um |
+| keeper mirror | three pfet_g5v0d10v5 of W/L = 1/16 um |
 | PMOS cascode | two pfet_g5v0d10v5 of W/L = 10/1 um for each mirror unit |
 | M1 cascode | two nfet_g5v0d10v5, W/L = 10/1 um |
 | cascode bias diode | nfet_g5v0d10v5, W/L = 1/16 um |
-| M2, M1, M3 | 2, 8 and 8 units |
-| R | two segments of res_xhigh_po_0p35, 21.27 um each, 313 kohm |
-| target I_ref at tt | 77 nA |
+| M2, M1 | 2 and 8 units |
+| R | two segments of res_xhigh_po_0p35, 43.13 um each, 636 kohm |
+| target I_ref at tt | 79 nA |
 
-The target lies above the thesis's 75 nA because the kit's resistor has a temperature coefficient that ngspice does not apply (see [resistor_tc.md](resistor_tc.md)). With the model card's coefficients, read for each corner's resistor corner, `make resistor-tc` gives 40.8 nA at ss_cold and 153.8 nA at ff_hot. Both lie inside the 40 to 160 nA row, with 2% to spare at ss_cold and 4% at ff_hot.
+The target lies near the row's 80 nA nominal and above the thesis's 75 nA. The kit's resistor has a temperature coefficient that ngspice does not apply (see [resistor_tc.md](resistor_tc.md)), and mismatch spreads I_ref by a standard deviation of about 6% at the cold corners, so the target balances both ends of the 40 to 160 nA row. With the model card's coefficients, read for each corner's resistor corner, `make resistor-tc` gives 42.4 nA at ss_cold and 156.7 nA at ff_hot, with 6% and 2% to spare. The PMOS unit is 2/16 um rather than 1/16 um because its larger area lowered the spread at ss_cold and 1.8 V from 2.90 to 2.67 nA in 30 samples on the schematic. The same study runs the start-up bench with the stand-in resistor at ss_cold, tt and ff_hot.
 
 ## Benches
 
 | Bench | Figure | What it does |
 | --- | --- | --- |
-| `bias` | `iref_na` | DC operating point, outputs held at 0.75 V. iref_na is the sum of the two PMOS outputs, which together copy the reference branch 1:1. iptat_na is printed too. |
-| `bias_startup` | `iref_na` | VDD ramps from zero over `tramp` with no initial condition on any node, and iref_na is read 200 us after the ramp. |
+| `bias` | `iref_na` | VDD ramps from zero over 1 us, and the figures are read 60 us later with the outputs held at 0.75 V. iref_na is the sum of the two PMOS outputs, which together copy the reference branch 1:1. iptat_na, supply_na and ready_v are printed too. |
+| `bias_startup` | `iref_na`, `t_on_us`, `peak_ratio` | VDD ramps from zero over `tramp` with every node at 0 V, and iref_na is read 200 us after the ramp. t_on_us is the time after the end of the ramp at which I_ref last rises through half its final value, zero when it does so during the ramp. peak_ratio is the greatest of the three outputs' peaks over their final values, read from 50 ns after the end of the ramp. |
+
+The `bias` bench reads a settled transient instead of an operating point. The body of res_xhigh_po has a voltage coefficient that turns its resistance negative at kilovolts, and an operating point of this cell settled on such a root in 1 or 2 of 360 mismatch samples, whether it started from a nodeset near the reference's own state, with more Newton steps, without gmin stepping or with a shunt of 1e12 or 1e14 ohm on every node. A transient that starts with every node at 0 V never visits that root. A cell that never wakes makes the measure of t_on_us fail, which voids the run.
 
 ## Results
 
-The rows below come from the whole sign-off run of `make test` on the extracted layout (`build/signoff/stup/spec/values.csv`). Each row runs at the six corners at VDD of 1.8 and 3.6 V, the start-up row also at ramps of 1 ns and 100 us.
+The rows below come from the whole sign-off run of `make test` on the extracted layout (`build/signoff/stup/spec/values.csv`). bias_iref runs at the six corners at VDD of 1.8 and 3.6 V, bias_iref_mc at the same points in 30 mismatch samples each, and the start-up rows also at ramps of 1 ns and 100 us. Every run ended without an ngspice error.
 
 | Row | Limit | Least | Greatest | Worst at |
 | --- | --- | --- | --- | --- |
-| bias_iref | 40 to 160 nA | 48.3 nA | 123.2 nA | ss_cold, 1.8 V |
-| bias_startup | at least 40 nA | 48.3 nA | 123.2 nA | ss_cold, 1.8 V, 1 ns ramp |
+| bias_iref | 40 to 160 nA | 50.2 nA | 125.6 nA | ss_cold vdd=1.8 |
+| bias_iref_mc | 40 to 160 nA in every sample | 44.7 nA | 131.0 nA | ss_cold vdd=1.8 sample 8 |
+| bias_startup | at least 40 nA | 50.2 nA | 125.5 nA | ss_cold tramp=100u vdd=1.8 |
+| bias_t_on | at most 5 us | 0.00 us | 3.65 us | sf_hot tramp=1n vdd=1.8 |
+| bias_peak (stretch) | at most 3 | 1.00 | 17.96 | fs_cold tramp=1n vdd=3.6, missed at 7 of 24 points |
 
-| Corner | I_ref at 1.8 V (nA) | I_ref at 3.6 V (nA) | iptat at 1.8 V (nA) | iptat at 3.6 V (nA) |
+| Corner | I_ref at 1.8 V (nA) | I_ref at 3.6 V (nA) | 30 samples at 1.8 V (nA) | 30 samples at 3.6 V (nA) |
 | --- | --- | --- | --- | --- |
-| tt | 76.1 | 77.9 | 112.1 | 111.8 |
-| ss_cold | 48.3 | 50.2 | 69.7 | 69.9 |
-| ff_hot | 121.6 | 123.2 | 181.3 | 180.5 |
-| sf_cold | 48.8 | 50.7 | 70.6 | 70.7 |
-| sf_hot | 89.5 | 90.9 | 133.4 | 132.9 |
-| fs_cold | 48.9 | 50.8 | 71.0 | 71.1 |
+| tt | 77.6 | 80.4 | 71.2 to 82.1 | 73.8 to 85.0 |
+| ss_cold | 50.2 | 52.9 | 44.7 to 54.2 | 47.2 to 56.9 |
+| ff_hot | 122.6 | 125.6 | 115.3 to 128.0 | 118.1 to 131.0 |
+| sf_cold | 50.5 | 53.1 | 45.0 to 54.5 | 47.4 to 57.2 |
+| sf_hot | 90.1 | 92.5 | 84.2 to 94.3 | 86.5 to 96.7 |
+| fs_cold | 50.7 | 53.4 | 45.0 to 54.7 | 47.3 to 57.5 |
 
-The iptat columns come from `signoff sim signoff/stup.toml bias` on the same extracted netlist. iptat moves less than 0.5% from 1.8 to 3.6 V at every corner. I_ref moves about 2.5%, because the tail output is not cascoded.
+| Corner | t_on, 1 ns to 1.8 V (us) | t_on, 1 ns to 3.6 V (us) | Peak over final, 1 ns to 1.8 V | Peak over final, 1 ns to 3.6 V |
+| --- | --- | --- | --- | --- |
+| tt | 1.42 | 0.34 | 2.82 | 5.46 |
+| ss_cold | 1.47 | 0.32 | 5.14 | 13.66 |
+| ff_hot | 2.43 | 0.39 | 1.07 | 1.90 |
+| sf_cold | 1.06 | 0.35 | 6.12 | 11.69 |
+| sf_hot | 3.65 | 0.68 | 1.00 | 1.77 |
+| fs_cold | 1.29 | 0.20 | 5.40 | 17.96 |
 
-The start-up row reads the same currents after both ramps at every corner, so the cell leaves no zero-current state. With the kick device removed (fault `bias_startup_removed`), 18 of the 24 start-up runs of the extracted cell end below 1 nA in the same run.
+From 1.8 to 3.6 V, iptat moves at most 0.93% (ss_cold) and I_ref up to 5.2%, because the tail output is not cascoded. The first cell's iptat moved under 0.5%: its bypass device, whose drain sits at VDD, cancelled most of the core's own supply dependence, and in a probe on the schematic the bypass brought it back to 0.1 to 0.4%. The larger figure stands as a miss against the line regulation (DR8).
 
-The layout measures 132.6 by 32.4 um (4298 um2). DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same run.
+The peak after a 1 ns edge stays within 3 times the final value only at the hot corners and at tt, 1.8 V. At the cold corners the clamp sits at about 2.1 V, so at 3.6 V the kick's gate is driven about 0.5 V harder than the coupling capacitor can lift it at 1.8 V, and the mirror gate falls well below its working level for about a microsecond. In a probe on the schematic with ten kick devices in series the peak stayed within 2, but the reference turned on 7 to 13 us after the edge at 1.8 V. With three devices the extracted cell took 7.0 us at sf_hot and 1.8 V, so the hot corners need the present strength to meet t_on. The row is a stretch row and stands in `signoff/pending` with these figures. The `ready` output is low while the kick acts, so the OTA tail and the push-pull mirror can ignore it.
+
+With the kick chain removed (fault `bias_startup_removed`), the cell stays without current at tt and at every cold corner, and the fault run fails bias_startup. On the schematic with the same patch, the keeper alone starts the cell 21 to 57 us after a 1 ns edge at ff_hot and sf_hot.
+
+## Start-up over supply ramps
+
+`make startup-ramps` runs the `bias_startup` bench on the schematic at ss_cold and ff_hot with ramps of 1 ns to 100 ms, outside CI, and writes [startup_ramps.md](startup_ramps.md). The turn-on level is the supply at which I_ref passes half its final value.
+
+| Ramp | ss_cold, 1.8 V: turn-on level | ss_cold: turn-on time from zero | ff_hot, 3.6 V: turn-on level | ff_hot: turn-on time from zero |
+| --- | --- | --- | --- | --- |
+| 1 ns | 1.80 V | 1.1 us | 3.60 V | 0.50 us |
+| 1 us | 1.80 V | 1.95 us | 3.60 V | 1.01 us |
+| 100 us | 1.30 V | 72.2 us | 1.22 V | 34 us |
+| 10 ms | 1.22 V | 6.77 ms | 0.97 V | 2.69 ms |
+| 100 ms | 1.22 V | 67.7 ms | 0.97 V | 26.9 ms |
+
+The cell turned on at every ramp. On slow ramps it wakes once the supply reaches about one NMOS and one PMOS threshold, and from then on it follows the supply.
+
+## Layout
+
+The layout measures 185.8 by 39.0 um (7250 um2). The native keeper sits on its own diffusion with the kit's native and low-threshold marks, and the coupling capacitors stand over the PMOS mirror row. DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same sign-off run.
