@@ -35,7 +35,7 @@ The `ready` output lets the OTA tail and the push-pull mirror stay off until the
 
 ### Power-down
 
-With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD, and NMOS switches pull M2's gate and vstart to ground. The keeper's switch opens, and `ready` goes low. Every branch is then off, the cascode bias decays through its diode, and the outputs float. Every switch and logic device has L = 1 um.
+With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD, and NMOS switches pull M2's gate and vstart to ground. The keeper's switch opens, and `ready` goes low. Every branch is then off, the cascode bias decays through its diode, and the outputs float. Every switch and logic device has L = 1 um. At ff_hot and 3.6 V the cell then draws 0.41 nA from vdd, and `ready` sits at 0 V (`tests/test_bias_ready.py`, which also checks that `ready` is low 100 ns after a 1 ns edge while the kick acts and high 40 us later, at ss_cold and ff_hot).
 
 ## Pins
 
