@@ -130,7 +130,7 @@ The rows below come from the whole sign-off run of `make test` on the extracted 
 
 From 1.8 to 3.6 V, iptat moves at most 0.93% (ss_cold) and I_ref up to 5.2%, because the tail output is not cascoded. The first cell's iptat moved under 0.5%: its bypass device, whose drain sits at VDD, cancelled most of the core's own supply dependence, and in a probe on the schematic the bypass brought it back to 0.1 to 0.4%. The larger figure stands as a miss against the line regulation (DR8).
 
-The peak after a 1 ns edge stays within 3 times the final value only at the hot corners and at tt, 1.8 V. At the cold corners the clamp sits at about 2.1 V, so at 3.6 V the kick's gate is driven about 0.5 V harder than the coupling capacitor can lift it at 1.8 V, and the mirror gate falls well below its working level for about a microsecond. In a probe on the schematic with ten kick devices in series the peak stayed within 2, but the reference turned on 7 to 13 us after the edge at 1.8 V. With three devices the extracted cell took 7.0 us at sf_hot and 1.8 V, so the hot corners need the present strength to meet t_on. The row is a stretch row and stands in `signoff/pending` with these figures. The `ready` output is low while the kick acts, so the OTA tail and the push-pull mirror can ignore it.
+The peak after a 1 ns edge stays within 3 times the final value only at the hot corners and at tt, 1.8 V. At the cold corners the clamp sits at about 2.1 V, so at 3.6 V the kick's gate is driven about 0.5 V harder than the coupling capacitor can lift it at 1.8 V, and the mirror gate falls well below its working level for about a microsecond. In a probe on the schematic with ten kick devices in series the peak stayed within 2, but the reference turned on 7 to 13 us after the edge at 1.8 V. With three devices the extracted cell took 7.0 us at sf_hot and 1.8 V, so the hot corners need the present strength to meet t_on. A probe that kicked M2's gate instead of the mirror gate, with the PTAT sink moved onto M1's resistor, kept the PMOS outputs within 1.1 times their final value but took 4 to 22 us to turn on, because M1's own current then has to pull the mirror gate down. The row is a stretch row and stands in `signoff/pending` with these figures. The `ready` output is low while the kick acts, so the OTA tail and the push-pull mirror can ignore it.
 
 With the kick chain removed (fault `bias_startup_removed`), the cell stays without current at tt and at every cold corner, and the fault run fails bias_startup. On the schematic with the same patch, the keeper alone starts the cell 21 to 57 us after a 1 ns edge at ff_hot and sf_hot.
 
