@@ -35,17 +35,22 @@ def cell(name, sizes, sizes_path="build/stup/sizes.json"):
     return _render(f"cells/{name}.spice.j2", bias=sizes.get("bias"), sizes_path=sizes_path)
 
 
-def bench(name, sizes, sizes_path="build/stup/sizes.json", template=None):
+def _output_level(template, sizes):
     try:
-        level = sizes["bias"]["output_voltage"]
+        return sizes["bias"]["output_voltage"]
     except (KeyError, TypeError):
-        raise NetlistError(f"benches/{name}.sp.j2: the sizes lack bias.output_voltage") from None
-    return _render(template or f"benches/{name}.sp.j2", sizes_path=sizes_path, output_voltage=level, settle_us=SETTLE_US,
-                   edge_ns=EDGE_NS, dead_na=DEAD_NA, ramp_us=RAMP_US, hold_us=HOLD_US)
+        raise NetlistError(f"{template}: the sizes lack bias.output_voltage") from None
 
 
-def bias_outputs(sizes):
-    return bench("bias_outputs", sizes, template="benches/bias_outputs.j2")
+def bench(name, sizes, sizes_path="build/stup/sizes.json"):
+    template = f"benches/{name}.sp.j2"
+    return _render(template, sizes_path=sizes_path, output_voltage=_output_level(template, sizes), power_down=0,
+                   settle_us=SETTLE_US, edge_ns=EDGE_NS, dead_na=DEAD_NA, ramp_us=RAMP_US, hold_us=HOLD_US)
+
+
+def bias_outputs(sizes, power_down=0):
+    template = "benches/bias_outputs.j2"
+    return _render(template, output_voltage=_output_level(template, sizes), power_down=power_down)
 
 
 def read_sizes(path):

@@ -8,7 +8,7 @@ LEVEL = {"bias": {"output_voltage": 0.75}}
 
 def deck(corner, pd, control, supply="pwl(0 0 1n {vdd})"):
     return (f"* ready and power-down\n{spice.header(corner)}.option method=gear\n{CELL}"
-            f"vdd vdd 0 {supply}\n{netlist.bias_outputs(LEVEL).replace('vpd pd 0 0', f'vpd pd 0 {pd}')}"
+            f"vdd vdd 0 {supply}\n{netlist.bias_outputs(LEVEL, pd)}"
             f".control\n{control}\n.endc\n.end\n")
 
 

@@ -1,11 +1,12 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
 from .. import corners as corner_table
 from .. import netlist, spice
-from ..char import lookup, passives
+from ..char import lookup
 from ..char.fit import thermal_voltage
 from ..studies import resistor_tc
 
@@ -112,8 +113,8 @@ def _settled(probes):
     # The cell is read settled after a ramp from zero, not at an operating point: the kit's res_xhigh_po has a
     # root at kilovolts that an operating point can land on (see the bias bench).
     stop = f"{netlist.RAMP_US + netlist.HOLD_US}u"
-    saves = [expression for expression in probes.values() if expression.startswith("@") or "@" in expression]
-    lines = [f"save all {' '.join(sorted({word for e in saves for word in e.replace('(', ' ').replace(')', ' ').split() if word.startswith('@')}))}"] if saves else []
+    parameters = sorted({word for expression in probes.values() for word in re.findall(r"@[^\s()]+", expression)})
+    lines = [f"save all {' '.join(parameters)}"] if parameters else []
     lines.append(f"tran 100n {stop} uic")
     for name, expression in probes.items():
         lines += [f"let {name}_wave = {expression}", f"meas tran {name} find {name}_wave at={stop}"]
@@ -135,7 +136,7 @@ def _sweep_deck(spec, sizes, lengths):
             f"let iref_$&k = iref\nprint iref_$&k\nlet k = k + 1\nend\n.endc\n.end\n")
 
 
-def _op_deck(corner, sizes, probes):
+def _settled_deck(corner, sizes, probes):
     bench = _ramp() + netlist.bias_outputs({"bias": sizes})
     return (f"* bias settled at {corner['name']}\n{spice.header(corner)}.option method=gear\n"
             f"{netlist.cell('stup_bias', {'bias': sizes})}{bench}.control\n" + "\n".join(_settled(probes))
@@ -168,8 +169,8 @@ SUPPLY_VOLTAGES = (1.8, 3.6)
 BUDGET_CORNER = "ff_hot"
 
 
-def operating_point(corner, sizes, folder, name, probes=SUPPLY):
-    return spice.run(_op_deck(corner, sizes, probes), folder, name, list(probes))
+def settled(corner, sizes, folder, name, probes=SUPPLY):
+    return spice.run(_settled_deck(corner, sizes, probes), folder, name, list(probes))
 
 
 def size_resistor(spec, sizes, folder):
@@ -191,8 +192,8 @@ def size_bypass(spec, bypass, corners, folder):
         lengths, currents, predicted = size_resistor(spec, sizes, folder)
     except SizingError as error:
         return {"e": bypass, "error": str(error)}
-    typical = operating_point(sizing_corner(spec), sizes, folder, "bias_confirm")
-    hot = operating_point(dict(corners[BUDGET_CORNER], vdd=max(SUPPLY_VOLTAGES)), sizes, folder, "bias_budget")
+    typical = settled(sizing_corner(spec), sizes, folder, "bias_confirm")
+    hot = settled(dict(corners[BUDGET_CORNER], vdd=max(SUPPLY_VOLTAGES)), sizes, folder, "bias_budget")
     return {"e": bypass, "sizes": sizes, "lengths": lengths, "currents": currents, "predicted": predicted,
             "segment_um": sizes["resistor"]["l"], "iref": typical["iref"], "iref_na": typical["iref"] * 1e9,
             "supply_typical_na": typical["supply"] * 1e9, "supply_na": hot["supply"] * 1e9,
@@ -209,26 +210,17 @@ def supply_table(sizes, corners, folder):
     rows = []
     for corner in corners.values():
         for vdd in SUPPLY_VOLTAGES:
-            found = operating_point(dict(corner, vdd=vdd), sizes, folder, f"bias_supply_{corner['name']}_{vdd:g}", probes)
+            found = settled(dict(corner, vdd=vdd), sizes, folder, f"bias_supply_{corner['name']}_{vdd:g}", probes)
             rows.append({"corner": corner["name"], "vdd": vdd, "iref_na": found["iref"] * 1e9,
                          "supply_na": found["supply"] * 1e9, "keeper_na": found["keeper"] * 1e9})
     return rows
 
 
 def supply_with_tc(sizes, corner, folder):
-    cell = netlist.cell("stup_bias", {"bias": sizes})
-    parts = resistor_tc.segments(cell)
-    values = resistor_tc.card(corner)
-    total, heads = resistor_tc.segment(dict(corner, temp=values["tnom_body"]), parts[0][4], folder, "bias_tc_segment")
-    carried = passives.card_segment(total - heads, heads, corner["temp"], values)
-    bench = "vdd vdd 0 {vdd}\n" + netlist.bias_outputs({"bias": sizes})
-    lines = [f"let {name} = {expression}" for name, expression in SUPPLY.items()]
-    deck = (f"* bias with the card's resistor TC at {corner['name']}\n{spice.header(corner)}"
-            f"{resistor_tc.stand_in(cell, {part[0]: carried for part in parts})}{bench}.control\nop\n"
-            + "\n".join(lines) + f"\nprint {' '.join(SUPPLY)}\n.endc\n.end\n")
-    found = spice.run(deck, folder, f"bias_tc_{corner['name']}", list(SUPPLY))
-    return {"corner": corner["name"], "vdd": corner["vdd"], "iref_na": found["iref"] * 1e9,
-            "supply_na": found["supply"] * 1e9}
+    cell, _ = resistor_tc.with_card_tc(netlist.cell("stup_bias", {"bias": sizes}), corner, folder, corner["name"])
+    deck = resistor_tc.bias_deck(corner, cell, sizes["output_voltage"])
+    found = spice.run(deck, folder, f"bias_tc_{corner['name']}", ["iref_na", "supply_na"])
+    return {"corner": corner["name"], "vdd": corner["vdd"], "iref_na": found["iref_na"], "supply_na": found["supply_na"]}
 
 
 def size(spec, folder, limits=corner_table.LIMITS, log=print, tables=TABLES):
@@ -255,7 +247,7 @@ def size(spec, folder, limits=corner_table.LIMITS, log=print, tables=TABLES):
               "pair_cascode": "v(xdut.vbp) - v(xdut.m1d)"}
     headroom = []
     for corner in corner_table.pick(corners, bias["headroom_corners"]):
-        values = spice.run(_op_deck(corner, sizes, probes), folder, f"bias_headroom_{corner['name']}", list(probes))
+        values = settled(corner, sizes, folder, f"bias_headroom_{corner['name']}", probes)
         bound = 4 * thermal_voltage(corner["temp"])
         headroom += [{"corner": corner["name"], "vdd": corner["vdd"], "device": name, "vds_v": values[name],
                       "bound_v": bound, "margin_v": values[name] - bound} for name in probes]

@@ -50,9 +50,15 @@ def segment(corner, length, folder, name):
     return found["resistance"], found["heads"]
 
 
+def with_card_tc(text, corner, folder, name):
+    parts = segments(text)
+    values = card(corner)
+    total, heads = segment(dict(corner, temp=values["tnom_body"]), parts[0][4], folder, f"segment_{name}_nominal")
+    carried = passives.card_segment(total - heads, heads, corner["temp"], values)
+    return stand_in(text, {part[0]: carried for part in parts}), values
 
-def _bias_deck(corner, cell):
-    level = spec.load(SPEC)["bias"]["output_voltage"]
+
+def bias_deck(corner, cell, level):
     bench = "vdd vdd 0 {vdd}\n" + netlist.bias_outputs({"bias": {"output_voltage": level}})
     return (f"* bias with stand-in resistors\n{spice.header(corner)}{cell}{bench}"
             f".control\nop\nlet iref_na = (i(vdiode) + i(vtail)) * 1e9\nlet supply_na = -i(vdd) * 1e9\n"
@@ -69,6 +75,7 @@ def run(folder=Path("build/studies/resistor_tc"), out=print):
     parts = segments(text)
     length = parts[0][4]
     table = corner_table.load()
+    level = spec.load(SPEC)["bias"]["output_voltage"]
     rows = []
 
     # model value over temperature
@@ -84,12 +91,9 @@ def run(folder=Path("build/studies/resistor_tc"), out=print):
     # bias current with the model and with the stand-in
     for name in CORNERS:
         corner = table[name]
-        values = card(corner)
-        total, heads = segment(dict(corner, temp=values["tnom_body"]), length, folder, f"segment_{name}_nominal")
-        carried_value = passives.card_segment(total - heads, heads, corner["temp"], values)
-        carried_text = stand_in(text, {part[0]: carried_value for part in parts})
-        model = spice.run(_bias_deck(corner, text), folder, f"bias_{name}_model", ["iref_na", "supply_na"])
-        carried = spice.run(_bias_deck(corner, carried_text), folder, f"bias_{name}_tc", ["iref_na", "supply_na"])
+        carried_text, values = with_card_tc(text, corner, folder, name)
+        model = spice.run(bias_deck(corner, text, level), folder, f"bias_{name}_model", ["iref_na", "supply_na"])
+        carried = spice.run(bias_deck(corner, carried_text, level), folder, f"bias_{name}_tc", ["iref_na", "supply_na"])
         starts = [(ramp, spice.run(_startup_deck(corner, carried_text, ramp), folder, f"startup_{name}_{ramp}_tc",
                                    ["iref_na", "t_on_us", "peak_ratio"])) for ramp in RAMPS]
         rows.append((name, corner, values, model, carried, starts))
