@@ -111,6 +111,50 @@ SCHEMA = {
                      "length_max": Field("m", 1e-6, 200e-6)},
         "headroom_corners": Field(kind=list),
     },
+    "block": {
+        "vout": Field("V", 1.2, 1.8),
+        "vout_min": Field("V", 1.2, 1.8),
+        "vout_max": Field("V", 1.2, 1.8),
+        "iddq_max": Field("A", 0.1e-6, 1.5e-6),
+        "supplies": Values("V", 1.8, 3.6),
+        "loads": Values("A", 1e-6, 100e-6),
+        "cload": Field("F", 100e-12, 1e-9),
+        "sigma": Field(low=3, high=6),
+        "prediction_factor": Field(low=1.1, high=2),
+        "avt": {"nfet_g5v0d10v5": Field("V", 1e-3, 50e-3), "pfet_g5v0d10v5": Field("V", 1e-3, 50e-3)},
+        "resistor_mismatch": Field(low=0.001, high=0.5),
+    },
+    "reference": {
+        "voltage": Field("V", 0.5, 1.0),
+        "temp": Field(low=-40, high=125),
+        "diode": {"l": Field("m", 0.5e-6, 20e-6), "units": Field(kind=int, low=1, high=16)},
+    },
+    "divider": {
+        "ratio": Field(low=0.3, high=0.7),
+        "r2_units_max": Field(kind=int, low=2, high=64),
+        "resistor": {"w": Field("m", 0.35e-6, 0.35e-6), "segments": Field(kind=int, low=1, high=16)},
+        "switch": device(),
+    },
+    "ota": {
+        "pair": device(count=True),
+        "load": device(),
+        "push_pull_ratio": Field(kind=int, low=1, high=16),
+        "mirror": device(),
+        "well_sink": device(count=True),
+        "switch": device(),
+        "headroom_corners": Field(kind=list),
+        "body_corners": Field(kind=list),
+        "body_current_max": Field(low=0.01, high=0.10),
+    },
+    "pass": {
+        "w": Field("m", 0.42e-6, 10e-6),
+        "l": Field("m", 0.5e-6, 1e-6),
+        "margin": Field(low=1.05, high=1.95),
+        "corners": Field(kind=list),
+    },
+    "compensation": {
+        "miller": {"w": Field("m", 2e-6, 50e-6), "l": Field("m", 2e-6, 50e-6), "count": Field(kind=int, low=1, high=64)},
+    },
     "characterisation": {
         "processes": Values(choices=["tt", "ss", "ff", "sf", "fs"]),
         "temperatures": Values(low=-40, high=125),
@@ -151,8 +195,8 @@ def _read(table, schema, where):
                     raise SpecError(f"{name}.{entry}: not a name this table takes")
                 result[key][entry] = _read(value, rule.schema, f"{name}.{entry}")
         elif rule.kind is list:
-            if not isinstance(table[key], list) or not all(isinstance(item, str) for item in table[key]):
-                raise SpecError(f"{name}: expected a list of corner names")
+            if not isinstance(table[key], list) or not table[key] or not all(isinstance(item, str) for item in table[key]):
+                raise SpecError(f"{name}: expected a list of at least one corner name")
             result[key] = list(table[key])
         else:
             result[key] = rule.read(name, table[key])
@@ -180,6 +224,9 @@ def load(path):
             raise SpecError(f"characterisation.devices.{name}.reference_length: not one of the lengths")
         if not among(entry["reference_width"], entry["widths"]):
             raise SpecError(f"characterisation.devices.{name}.reference_width: not one of the widths")
+    block = spec["block"]
+    if not block["vout_min"] < block["vout"] < block["vout_max"]:
+        raise SpecError("block.vout: must lie between block.vout_min and block.vout_max")
     if not among(sweeps["reference"]["vds"], sweeps["vds"]):
         raise SpecError("characterisation.reference.vds: not one of characterisation.vds")
     for name, entry in sweeps["devices"].items():

@@ -200,3 +200,199 @@ def test_bias_supply_allowance(tmp_path, value, good):
     else:
         with pytest.raises(spec.SpecError, match=r"bias\.supply_max: .* above the allowed"):
             spec.load(path)
+
+
+DIVIDER_SWITCH = r'^switch = .*(?=\n\n\[ota\])'
+OTA_SWITCH = r'^switch = .*(?=\nheadroom_corners = .*\nbody_corners)'
+REFERENCE_TEMP = r'^temp = 27(?=\ndiode)'
+
+
+@pytest.mark.parametrize("old, key", [
+    (r'^cload = .*\n', "block.cload"),
+    (r'^avt = .*$', "block.avt.pfet_g5v0d10v5"),
+    (r'^voltage = .*\n', "reference.voltage"),
+    (r'^diode = .*$', "reference.diode.units"),
+    (r'^r2_units_max = 16\n', "divider.r2_units_max"),
+    (r'^resistor = \{w = "0.35 um", segments = 4\}$', "divider.resistor.segments"),
+    (DIVIDER_SWITCH, "divider.switch.l"),
+    (r'^pair = .*$', "ota.pair.count"),
+    (r'^body_current_max = .*\n', "ota.body_current_max"),
+    (r'^margin = 1.6\n', "pass.margin"),
+    (r'^l = "0.5 um"\n', "pass.l"),
+    (r'^miller = .*$', "compensation.miller.count"),
+])
+def test_block_sections_missing_key(tmp_path, old, key):
+    short = {"block.avt.pfet_g5v0d10v5": 'avt = {nfet_g5v0d10v5 = "8.2 mV"}',
+             "reference.diode.units": 'diode = {l = "4 um"}',
+             "divider.resistor.segments": 'resistor = {w = "0.35 um"}',
+             "divider.switch.l": 'switch = {w = "1 um"}',
+             "ota.pair.count": 'pair = {w = "10 um", l = "0.5 um"}',
+             "compensation.miller.count": 'miller = {w = "25 um", l = "25 um"}'}.get(key, "")
+    with pytest.raises(spec.SpecError, match=rf"^{re.escape(key)}: missing key$"):
+        spec.load(edited(tmp_path, old, short))
+
+
+@pytest.mark.parametrize("old, new, key", [
+    (r'^cload = .*$', 'cload = "100 pF"\ntrim = 1', "block.trim"),
+    (r'^avt = .*$', 'avt = {nfet_g5v0d10v5 = "8.2 mV", pfet_g5v0d10v5 = "12 mV", nfet_03v3_nvt = "5 mV"}',
+     "block.avt.nfet_03v3_nvt"),
+    (r'^voltage = .*$', 'voltage = "0.75 V"\nvoltage_max = "0.8 V"', "reference.voltage_max"),
+    (r'^ratio = 0.5$', 'ratio = 0.5\nr1_units = 3', "divider.r1_units"),
+    (OTA_SWITCH, 'switch = {w = "1 um", l = "1 um", count = 2}', "ota.switch.count"),
+    (r'^margin = 1.6$', 'margin = 1.6\ngain = 2', "pass.gain"),
+    (r'^miller = .*$', 'miller = {w = "25 um", l = "25 um", count = 2, m = 2}', "compensation.miller.m"),
+])
+def test_block_sections_unknown_key(tmp_path, old, new, key):
+    with pytest.raises(spec.SpecError, match=rf"^{re.escape(key)}: unknown key$"):
+        spec.load(edited(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, key, unit", [
+    (r'^cload = .*$', 'cload = "100 pA"', "block.cload", "A, expected F"),
+    (r'^iddq_max = .*$', 'iddq_max = "1.5 uV"', "block.iddq_max", "V, expected A"),
+    (r'^supplies = .*$', 'supplies = ["1.8 A", "3.6 V"]', r"block.supplies[0]", "A, expected V"),
+    (r'^avt = .*$', 'avt = {nfet_g5v0d10v5 = "8.2 mV", pfet_g5v0d10v5 = "12 mA"}', "block.avt.pfet_g5v0d10v5",
+     "A, expected V"),
+    (r'^voltage = .*$', 'voltage = "0.75 A"', "reference.voltage", "A, expected V"),
+    (r'^resistor = \{w = "0.35 um", segments = 4\}$', 'resistor = {w = "0.35 uA", segments = 4}',
+     "divider.resistor.w", "A, expected m"),
+    (r'^pair = .*$', 'pair = {w = "10 um", l = "0.5 uV", count = 8}', "ota.pair.l", "V, expected m"),
+    (r'^w = "1 um"$', 'w = "1 uF"', "pass.w", "F, expected m"),
+    (r'^miller = .*$', 'miller = {w = "25 uA", l = "25 um", count = 2}', "compensation.miller.w", "A, expected m"),
+])
+def test_block_sections_wrong_unit(tmp_path, old, new, key, unit):
+    with pytest.raises(spec.SpecError, match=rf"^{re.escape(key)}: .* is in ({unit})"):
+        spec.load(edited(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, key, message", [
+    (r'^margin = 1.6$', 'margin = "1.6"', "pass.margin", "expected a number"),
+    (r'^sigma = 3$', 'sigma = true', "block.sigma", "expected a number"),
+    (r'^miller = .*$', 'miller = {w = "25 um", l = "25 um", count = 2.5}', "compensation.miller.count",
+     "expected a whole number"),
+    (r'^cload = .*$', 'cload = 1e-10', "block.cload", "expected a value in F"),
+    (r'^loads = .*$', 'loads = ["100 uA", "1 uA"]', "block.loads", "the values must be distinct"),
+    (r'^supplies = .*$', 'supplies = []', "block.supplies", "expected a list of at least one value"),
+    (r'^corners = \["sf_hot", "sf_cold"\]$', 'corners = "sf_hot"', "pass.corners", "expected a list of at least one corner name"),
+    (r'^body_corners = .*$', 'body_corners = ["ff_hot", 3]', "ota.body_corners", "expected a list of at least one corner name"),
+])
+def test_block_sections_garbled_value(tmp_path, old, new, key, message):
+    with pytest.raises(spec.SpecError, match=rf"^{re.escape(key)}: {message}"):
+        spec.load(edited(tmp_path, old, new))
+
+
+LIMITS = [
+    ("block.cload", r'^cload = .*$', 'cload = "{}"', ["100 pF", "1 nF"], ["99 pF", "1.01 nF"]),
+    ("block.iddq_max", r'^iddq_max = .*$', 'iddq_max = "{}"', ["100 nA", "1.5 uA"], ["99 nA", "1.51 uA"]),
+    ("block.sigma", r'^sigma = 3$', 'sigma = {}', ["3", "6"], ["2.9", "6.1"]),
+    ("block.prediction_factor", r'^prediction_factor = 2$', 'prediction_factor = {}', ["1.1", "2"], ["1.09", "2.01"]),
+    ("block.resistor_mismatch", r'^resistor_mismatch = .*$', 'resistor_mismatch = {}', ["0.001", "0.5"],
+     ["0.0009", "0.51"]),
+    ("block.supplies", r'^supplies = .*$', 'supplies = ["{}"]', ["1.8 V", "3.6 V"], ["1.79 V", "3.61 V"]),
+    ("block.loads", r'^loads = .*$', 'loads = ["{}"]', ["1 uA", "100 uA"], ["0.99 uA", "101 uA"]),
+    ("block.avt.pfet_g5v0d10v5", r'^avt = .*$', 'avt = {{nfet_g5v0d10v5 = "8.2 mV", pfet_g5v0d10v5 = "{}"}}',
+     ["1 mV", "50 mV"], ["0.99 mV", "50.1 mV"]),
+    ("block.avt.nfet_g5v0d10v5", r'^avt = .*$', 'avt = {{nfet_g5v0d10v5 = "{}", pfet_g5v0d10v5 = "12 mV"}}',
+     ["1 mV", "50 mV"], ["0.99 mV", "50.1 mV"]),
+    ("reference.voltage", r'^voltage = .*$', 'voltage = "{}"', ["0.5 V", "1 V"], ["0.49 V", "1.01 V"]),
+    ("reference.temp", REFERENCE_TEMP, 'temp = {}', ["-40", "125"], ["-41", "126"]),
+    ("reference.diode.units", r'^diode = .*$', 'diode = {{l = "4 um", units = {}}}', ["1", "16"], ["0", "17"]),
+    ("reference.diode.l", r'^diode = .*$', 'diode = {{l = "{}", units = 1}}', ["0.5 um", "20 um"],
+     ["0.49 um", "20.1 um"]),
+    ("divider.ratio", r'^ratio = 0.5$', 'ratio = {}', ["0.3", "0.7"], ["0.29", "0.71"]),
+    ("divider.r2_units_max", r'^r2_units_max = 16$', 'r2_units_max = {}', ["2", "64"], ["1", "65"]),
+    ("divider.resistor.w", r'^resistor = \{w = "0.35 um", segments = 4\}$', 'resistor = {{w = "{}", segments = 4}}',
+     ["0.35 um"], ["0.34 um", "0.36 um"]),
+    ("divider.resistor.segments", r'^resistor = \{w = "0.35 um", segments = 4\}$',
+     'resistor = {{w = "0.35 um", segments = {}}}', ["1", "16"], ["0", "17"]),
+    ("divider.switch.w", DIVIDER_SWITCH, 'switch = {{w = "{}", l = "1 um"}}', ["0.42 um", "100 um"],
+     ["0.41 um", "101 um"]),
+    ("ota.pair.l", r'^pair = .*$', 'pair = {{w = "10 um", l = "{}", count = 8}}', ["0.5 um", "20 um"],
+     ["0.49 um", "20.1 um"]),
+    ("ota.pair.count", r'^pair = .*$', 'pair = {{w = "10 um", l = "0.5 um", count = {}}}', ["1", "64"], ["0", "65"]),
+    ("ota.push_pull_ratio", r'^push_pull_ratio = 4$', 'push_pull_ratio = {}', ["1", "16"], ["0", "17"]),
+    ("ota.well_sink.w", r'^well_sink = .*$', 'well_sink = {{w = "{}", l = "20 um", count = 2}}', ["0.42 um"],
+     ["0.41 um"]),
+    ("ota.switch.l", OTA_SWITCH, 'switch = {{w = "1 um", l = "{}"}}', ["0.5 um", "20 um"], ["0.49 um", "20.1 um"]),
+    ("ota.body_current_max", r'^body_current_max = .*$', 'body_current_max = {}', ["0.01", "0.10"],
+     ["0.0099", "0.101"]),
+    ("pass.w", r'^w = "1 um"$', 'w = "{}"', ["0.42 um", "10 um"], ["0.41 um", "10.1 um"]),
+    ("pass.l", r'^l = "0.5 um"$', 'l = "{}"', ["0.5 um", "1 um"], ["0.49 um", "1.01 um"]),
+    ("pass.margin", r'^margin = 1.6$', 'margin = {}', ["1.05", "1.95"], ["1.04", "1.96"]),
+    ("compensation.miller.w", r'^miller = .*$', 'miller = {{w = "{}", l = "25 um", count = 2}}', ["2 um", "50 um"],
+     ["1.9 um", "51 um"]),
+    ("compensation.miller.l", r'^miller = .*$', 'miller = {{w = "25 um", l = "{}", count = 2}}', ["2 um", "50 um"],
+     ["1.9 um", "51 um"]),
+    ("compensation.miller.count", r'^miller = .*$', 'miller = {{w = "25 um", l = "25 um", count = {}}}', ["1", "64"],
+     ["0", "65"]),
+]
+
+
+def leaf(loaded, key):
+    for part in key.split("."):
+        loaded = loaded[part]
+    return loaded[0] if isinstance(loaded, list) else loaded
+
+
+def reading(key, value):
+    if " " not in value:
+        return float(value)
+    return spec.quantity(key, value, value.split()[1][-1])
+
+
+@pytest.mark.parametrize("key, old, line, value", [(key, old, line, value) for key, old, line, good, _ in LIMITS
+                                                   for value in good])
+def test_block_sections_edge_loads(tmp_path, key, old, line, value):
+    loaded = spec.load(edited(tmp_path, old, line.format(value)))
+    assert leaf(loaded, key) == pytest.approx(reading(key, value))
+
+
+@pytest.mark.parametrize("key, old, line, value", [(key, old, line, value) for key, old, line, _, bad in LIMITS
+                                                   for value in bad])
+def test_block_sections_just_past_the_range(tmp_path, key, old, line, value):
+    with pytest.raises(spec.SpecError, match=rf"^{re.escape(key)}(\[0\])?: .* (below|above) the allowed"):
+        spec.load(edited(tmp_path, old, line.format(value)))
+
+
+@pytest.mark.parametrize("edits", [
+    [(r'^vout = .*$', 'vout = "1.2 V"')],
+    [(r'^vout = .*$', 'vout = "1.8 V"')],
+    [(r'^vout_max = .*$', 'vout_max = "1.4 V"')],
+    [(r'^vout_min = .*$', 'vout_min = "1.6 V"')],
+    [(r'^vout = .*$', 'vout = "1.41 V"'), (r'^vout_max = .*$', 'vout_max = "1.4 V"')],
+])
+def test_block_output_outside_its_window(tmp_path, edits):
+    path = DEFAULT
+    for old, new in edits:
+        text = open(path).read()
+        path = tmp_path / "stup.toml"
+        path.write_text(re.sub(old, new, text, count=1, flags=re.M))
+    with pytest.raises(spec.SpecError, match=r"^block\.vout: must lie between block\.vout_min and block\.vout_max$"):
+        spec.load(path)
+
+
+@pytest.mark.parametrize("value", ["1.81 V", "1.19 V"])
+def test_block_output_past_the_kit_range(tmp_path, value):
+    with pytest.raises(spec.SpecError, match=r"^block\.vout: .* (below|above) the allowed"):
+        spec.load(edited(tmp_path, r'^vout = .*$', f'vout = "{value}"'))
+
+
+@pytest.mark.parametrize("value", ["1.21 V", "1.79 V"])
+def test_block_output_just_inside_its_window(tmp_path, value):
+    assert spec.load(edited(tmp_path, r'^vout = .*$', f'vout = "{value}"'))["block"]["vout"] == pytest.approx(
+        float(value.split()[0]))
+
+
+def test_block_sections_read():
+    loaded = spec.load(DEFAULT)
+    assert loaded["block"]["cload"] == pytest.approx(100e-12)
+    assert loaded["block"]["avt"]["pfet_g5v0d10v5"] == pytest.approx(12e-3)
+    assert loaded["divider"]["switch"]["w"] == pytest.approx(1e-6)
+    assert loaded["ota"]["pair"] == pytest.approx({"w": 10e-6, "l": 0.5e-6, "count": 8})
+    assert loaded["pass"]["corners"] == ["sf_hot", "sf_cold"]
+    assert loaded["compensation"]["miller"]["count"] == 2
+
+
+def test_pass_corners_empty(tmp_path):
+    with pytest.raises(spec.SpecError, match=r"^pass\.corners: "):
+        spec.load(edited(tmp_path, r'^corners = \["sf_hot", "sf_cold"\]$', 'corners = []'))
