@@ -24,13 +24,13 @@ char-benchmark:
 	$(PYTHON) -m basalt char --spec $(SPEC) --jobs $(JOBS) --benchmark
 
 size:
-	$(PYTHON) -m basalt size $(SPEC)
+	$(PYTHON) -m basalt size $(SPEC) --jobs $(JOBS)
 
 netlist benches: build/stup/sizes.json
 	$(PYTHON) -m basalt netlist
 
 build/stup/sizes.json:
-	$(PYTHON) -m basalt size $(SPEC)
+	$(PYTHON) -m basalt size $(SPEC) --jobs $(JOBS)
 
 update: netlist
 	cp build/cells/*.spice cells/

@@ -7,7 +7,7 @@ from . import corners, kit, netlist, spec, spice
 from .char import passives, run as char_run
 from .char import report as char_report
 from .char.sweep import CharError
-from .sizing import bias
+from .sizing import bias, block
 
 FAILURES = (spec.SpecError, bias.SizingError, spice.SimulationError, kit.KitError, corners.CornerError,
             netlist.NetlistError, CharError, passives.PassiveError, FileNotFoundError)
@@ -19,6 +19,7 @@ def main(argv=None):
     size = commands.add_parser("size", help="size the cells from a specification file")
     size.add_argument("spec")
     size.add_argument("--out", default="build/stup")
+    size.add_argument("--jobs", type=int, default=1)
     views = commands.add_parser("netlist", help="write cell netlists and benches from the sizes")
     views.add_argument("--sizes", default="build/stup/sizes.json")
     views.add_argument("--cells", default="build/cells")
@@ -44,8 +45,11 @@ def main(argv=None):
 def run(arguments):
     if arguments.command == "size":
         folder = Path(arguments.out)
-        sizes, report = bias.size(spec.load(arguments.spec), folder / "runs")
-        (folder / "sizes.json").write_text(json.dumps({"bias": sizes, "bias_report": report}, indent=1) + "\n")
+        settings = spec.load(arguments.spec)
+        bias_sizes, bias_report = bias.size(settings, folder / "runs")
+        sizes, report = block.size(settings, bias_sizes, bias_report, folder / "runs", jobs=arguments.jobs)
+        sizes.update(bias_report=bias_report, block_report=report)
+        (folder / "sizes.json").write_text(json.dumps(sizes, indent=1) + "\n")
     elif arguments.command == "char":
         characterise(arguments)
     elif arguments.command == "netlist":

@@ -4,13 +4,19 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
-CELLS = ("stup_bias",)
-BENCHES = ("bias", "bias_startup")
+CELLS = ("stup_bias", "stup_divider", "stup_ota", "stup_pass", "stup_mim", "stup")
+BENCHES = ("bias", "bias_startup", "dc", "pd")
+SECTIONS = ("bias", "reference", "divider", "ota", "pass_device", "mim")
 SETTLE_US = 200
 EDGE_NS = 50
 DEAD_NA = 2
 RAMP_US = 1
 HOLD_US = 60
+BLOCK_RAMP_US = 10
+BLOCK_STOP_US = 300
+BLOCK_CHECK_US = 240
+SETTLE_MV = 1
+HELD_V = 1.8
 
 
 def environment():
@@ -32,7 +38,18 @@ def _render(template, **values):
 
 
 def cell(name, sizes, sizes_path="build/stup/sizes.json"):
-    return _render(f"cells/{name}.spice.j2", bias=sizes.get("bias"), sizes_path=sizes_path)
+    return _render(f"cells/{name}.spice.j2", sizes_path=sizes_path, **{key: sizes.get(key) for key in SECTIONS})
+
+
+def cells(sizes, sizes_path="build/stup/sizes.json"):
+    return "".join(cell(name, sizes, sizes_path) for name in CELLS)
+
+
+def _cload(template, sizes):
+    try:
+        return f"{sizes['block']['cload'] * 1e12:g}p"
+    except (KeyError, TypeError):
+        raise NetlistError(f"{template}: the sizes lack block.cload") from None
 
 
 def _output_level(template, sizes):
@@ -44,8 +61,13 @@ def _output_level(template, sizes):
 
 def bench(name, sizes, sizes_path="build/stup/sizes.json"):
     template = f"benches/{name}.sp.j2"
-    return _render(template, sizes_path=sizes_path, output_voltage=_output_level(template, sizes), power_down=0,
-                   settle_us=SETTLE_US, edge_ns=EDGE_NS, dead_na=DEAD_NA, ramp_us=RAMP_US, hold_us=HOLD_US)
+    block = {}
+    if name in ("dc", "pd"):
+        block = dict(cload=_cload(template, sizes), ramp_us=BLOCK_RAMP_US, stop_us=BLOCK_STOP_US,
+                     check_us=BLOCK_CHECK_US, settle_mv=SETTLE_MV, held_v=HELD_V)
+    values = dict(output_voltage=_output_level(template, sizes), power_down=0, settle_us=SETTLE_US, edge_ns=EDGE_NS,
+                  dead_na=DEAD_NA, ramp_us=RAMP_US, hold_us=HOLD_US)
+    return _render(template, sizes_path=sizes_path, **(values | block))
 
 
 def bias_outputs(sizes, power_down=0):

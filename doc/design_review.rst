@@ -17,14 +17,14 @@ The table carries the findings of the plan's design review under their identifie
      - high
      - A resistor on top of a diode gives a small-signal feedback factor near 0.07, not 0.5, so a Miller capacitor sized with 0.5 puts the UGF near 2.6 kHz, under the 5 kHz row, and a quartered Miller capacitor no longer fails pm.
      - Resistive divider with R1/R2 = 0.3 and a PTAT current sunk at the tap, small-signal factor 0.77, used by every loop formula.
-     - Not built yet. The divider (stup_divider) and the loop sizing will carry an AC run of the divider against the sizing's factor within 10%, the Tian UGF at tt against the prediction within 25%, and the Miller-quartered fault failing pm.
-     - open
+     - The divider stup_divider is built with R1/R2 = 1/3, a factor of 0.75. ``make dividers`` reads 0.75 from an AC run of the divider at 18 points (doc/dividers.md). The loop sizing will carry the Tian UGF at tt against the prediction within 25% and the Miller-quartered fault failing pm.
+     - divider done, loop open
    * - DR2
      - high
      - With the compensated diode divider the output moves 13 to 18 mV per mV of offset, and 30 samples leave the 1.2 to 1.8 V window at sf_cold and at fs, 125 C.
      - The resistive divider has an offset gain of 1.3, and the window budget counts every matched pair at its real gain.
-     - Not built yet. The DC sizing of the whole block will print dVout/dVos from a 1 mV source beside ngspice, and the vout_mc row runs at all six corners.
-     - open
+     - ``make size`` injects 1 mV at every matched pair and prints the gain, 1.350 for the input pair against 1 + R1/R2 = 1.333, and a window of 1.319 to 1.644 V with 3 sigma. ``tests/test_block.py`` holds the injected gain within 25% of 1 + R1/R2. The vout_mc row runs 30 samples at the six corners, both supplies and both loads on the schematic, 1.367 to 1.646 V in 720 runs.
+     - schematic done, layout open
    * - DR3
      - high
      - A Tian probe cannot be cut into a net inside the flat extracted netlist.
@@ -35,19 +35,19 @@ The table carries the findings of the plan's design review under their identifie
      - high
      - ngspice keeps res_xhigh_po flat over temperature, so bias_iref can pass in simulation and fail on silicon at ff_hot.
      - The reference current is centred at 79 nA at tt, so that bias_iref holds with the resistor flat and with the model card's TC. The limitation lies in the models and stays listed as a miss.
-     - ``make resistor-tc`` writes ``doc/resistor_tc.md``: the segment reads the same at -40, 27 and 125 C, and the bias bench with a stand-in resistor that carries the card's TC for the corner's resistor corner stays inside 40 to 160 nA at ss_cold (42.4 nA) and ff_hot (156.7 nA). ``make char`` gives the segment and the card's figures at all three resistor corners. The iddq and loop benches get the same stand-in runs with the top cell.
-     - bias done, top open
+     - ``make resistor-tc`` writes ``doc/resistor_tc.md``: the segment reads the same at -40, 27 and 125 C, and the bias bench with a stand-in resistor that carries the card's TC for the corner's resistor corner stays inside 40 to 160 nA at ss_cold (42.4 nA) and ff_hot (156.7 nA). ``make char`` gives the segment and the card's figures at all three resistor corners. ``make size`` runs the whole block with the same stand-in at ff_hot, 3.6 V, 1.171 uA against the 1.5 uA limit. The loop bench gets the same stand-in run with the loop sizing.
+     - bias and I_DDq done, loop open
    * - DR5
      - high
      - At ss_cold and 1.8 V the OTA's input pair leaves its tail with no headroom.
-     - Headroom sized at the cold corners with a body bias that falls with temperature or a native level shift.
-     - Not built yet (stup_ota). The bias cell's own mirror is checked by the sizing step, which prints the mirror and output VSD at ss_cold and sf_cold against 4 VT.
-     - open
+     - The pair's well is a node of its own, sunk to ground by a long NMOS copy of the load current, so that the source-well junctions carry a small forward current and lower the pair's threshold.
+     - ``make size`` fails below 4 VT and prints the tail VSD at 1.8 V with Vref raised by 3 sigma, 178 mV at ss_cold and 224 mV at sf_cold, and the well current, 5.6% of the drain current at ff_hot and 6.7% at sf_hot. ``tests/test_block.py`` runs both cases again. The bias cell's own mirror and output are checked in the same step.
+     - schematic done, layout open
    * - DR6
      - medium
      - R sized from n VT ln(m) / R misses the kit's devices by a large factor.
      - R comes from an ngspice sweep of the actual core at tt, and the sizing holds its prediction within 10% of ngspice. The formula's value is printed beside, 1.55 times the simulated current.
-     - ``tests/test_sizing.py`` runs the committed core at tt and reproduces the sized current within 5%, and checks the sized resistor against the model card's expressions within 1%.
+     - ``tests/test_sizing.py`` runs the committed core at tt and reproduces the sized current within 5%, and checks the sized resistor against the model card's expressions within 1%. The block's sizing reads the bias sizes, and ``make size`` prints each device's ID, VGS, gm and region, Vout and I_DDq beside ngspice, all within a factor of two.
      - done
    * - DR7
      - medium
@@ -59,8 +59,8 @@ The table carries the findings of the plan's design review under their identifie
      - medium
      - An uncascoded bias copy moves 5 to 10% from 1.8 to 3.6 V, which gives about 6 mV/V of line regulation against the 3.22 mV/V stretch row.
      - The reference branch of the mirror, the copy that feeds the reference diode and the drain of the m-times device M1 are cascoded. Without the last one the core moved 3% from 1.8 to 3.6 V at tt. The PTAT sink sits at the divider tap, whose voltage does not follow VDD.
-     - The bias bench on the extracted cell prints iptat_na at 1.8 and 3.6 V at every corner. With the bypass device of the first cell it moved less than 0.5% at each. Without it, iptat moves up to 0.93% (ss_cold), about 2.7 mV/V of line regulation through the 0.525 V drop I_P R1, listed as ``miss:design:iptat_supply``. The line bench against the sizing's prediction within 25% comes with the top cell.
-     - bias open, top open
+     - The bias bench on the extracted cell prints iptat_na at 1.8 and 3.6 V at every corner. With the bypass device of the first cell it moved less than 0.5% at each. Without it, iptat moves up to 0.93% (ss_cold), about 2.7 mV/V of line regulation through the 0.525 V drop I_P R1, listed as ``miss:design:iptat_supply``. ``make size`` predicts 1.583 mV/V for the block at tt and ngspice gives 1.694 mV/V. ``tests/test_block.py`` holds the slope from the dc bench at 1.8 and 3.6 V within 25% of the prediction. The line bench of the line_reg row is not built yet.
+     - bias open, block DC done, line bench open
    * - DR9
      - medium
      - With the start-up device removed, a dead bias still leaves Vout inside the window at 1.8 V.
@@ -71,8 +71,8 @@ The table carries the findings of the plan's design review under their identifie
      - low
      - A short device leaks up to 2.5 nA per um at 3.6 V and 125 C, and ``mult=`` on a kit device multiplies only its mismatch.
      - Devices that hold VDD in power-down have L of 1 um or more, and multiples are repeated instances.
-     - ``tests/test_netlist.py`` finds no ``m=`` or ``mult=`` on any instance of the committed netlists and benches. The pd bench at ff_hot comes with the top cell.
-     - netlists done, pd open
+     - ``tests/test_netlist.py`` finds no ``m=`` or ``mult=`` on any instance of the committed netlists and benches. ``tests/test_block.py`` runs the pd bench at ff_hot, 0.51 nA, and lists every device with more than 1 V across it and L under 1 um. The nine pass devices of 0.5 um are the only ones and stand as ``miss:design:pass_length_in_power_down``.
+     - netlists done, pd done, pass length open
    * - DR11
      - high
      - The first bias cell woke 3 to 6 us after a 1 ns edge to 3.6 V, and its tail output then peaked at 4.87 uA at tt against about 40 nA settled, which the push-pull mirror would copy onto the pass gate.
@@ -83,8 +83,8 @@ The table carries the findings of the plan's design review under their identifie
      - medium
      - The first bias cell drew 389 nA at tt and 626 nA at ff_hot and 3.6 V, because the bypass branch cost a whole reference current and the start-up chain about 40 nA.
      - The sizing step sizes both bypass choices and keeps the one with the lower supply current at ff_hot, which is no bypass (e = 0). The start-up draws only the native keeper's current once the reference runs.
-     - ``make size`` prints the supply current at the six corners and both supplies, and at ff_hot with the card's TC, and fails above ``supply_max`` (500 nA) or a start-up current above ``startup_supply_max`` (5 nA). It gives 275.4 nA at tt and 433.8 nA at ff_hot, 3.6 V (28.9% of the I_DDq limit), 544.9 nA with the TC, and at most 0.26 nA of start-up current. ``tests/test_sizing.py`` checks the ff_hot figure against a second simulation that sums the branches. The iddq row comes with the top cell.
-     - bias done, iddq open
+     - ``make size`` prints the supply current at the six corners and both supplies, and at ff_hot with the card's TC, and fails above ``supply_max`` (500 nA) or a start-up current above ``startup_supply_max`` (5 nA). It gives 275.4 nA at tt and 433.8 nA at ff_hot, 3.6 V (28.9% of the I_DDq limit), 544.9 nA with the TC, and at most 0.26 nA of start-up current. ``tests/test_sizing.py`` checks the ff_hot figure against a second simulation that sums the branches. The whole block draws 0.602 uA at tt and 0.931 uA at ff_hot, 3.6 V in the iddq row on the schematic, and 1.171 uA with the card's TC in ``make size``.
+     - bias done, block on the schematic done
    * - R2-1
      - high
      - From dropout at 1.35 V the gate is near 0 V, so a step of VDD to 3.6 V leaves VSG at 1.35 V whatever the coupling, and the output passes 2.0 V in under 2 us. The ramp row starts only from 0 V.
@@ -107,5 +107,5 @@ The table carries the findings of the plan's design review under their identifie
      - medium
      - In power-down the feedback divider still draws about 66 nA from vout, which the ipd row, measured from VDD, never sees.
      - A power-down switch at the foot of the divider, and a pd bench that drives vout from 1.8 V and adds that current to ipd_na.
-     - Not built yet (stup_divider and the pd bench).
-     - open
+     - The foot switch is in stup_divider, and the pd bench holds vout at 1.8 V and adds its current. ``tests/test_block.py`` checks the sum with a stand-in block. The ipd stretch row reads 0.064 to 0.954 nA at the six corners on the schematic.
+     - schematic done, layout open

@@ -17,7 +17,9 @@ def instance_lines(path):
 
 
 def test_committed_views_exist():
-    assert [path.name for path in committed()] == ["stup_bias.spice", "bias.sp", "bias_startup.sp"]
+    cells = [f"{name}.spice" for name in netlist.CELLS]
+    benches = [f"{name}.sp" for name in netlist.BENCHES]
+    assert [path.name for path in committed()] == sorted(cells) + sorted(benches)
 
 
 @pytest.mark.parametrize("path", committed(), ids=lambda path: path.name)

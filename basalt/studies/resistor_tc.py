@@ -33,8 +33,9 @@ def card(corner, kit_name="sky130A"):
 
 def stand_in(text, values):
     def replace(match):
-        name, first, second = match[1], match[2], match[3]
-        return f"r{name[1:]} {first} {second} {values[name]:.6g}"
+        name, first, second, length = match[1], match[2], match[3], match[5]
+        value = values[length] if length in values else values[name]
+        return f"r{name[1:]} {first} {second} {value:.6g}"
     return RESISTOR.sub(replace, text)
 
 
@@ -53,9 +54,11 @@ def segment(corner, length, folder, name):
 def with_card_tc(text, corner, folder, name):
     parts = segments(text)
     values = card(corner)
-    total, heads = segment(dict(corner, temp=values["tnom_body"]), parts[0][4], folder, f"segment_{name}_nominal")
-    carried = passives.card_segment(total - heads, heads, corner["temp"], values)
-    return stand_in(text, {part[0]: carried for part in parts}), values
+    carried = {}
+    for index, length in enumerate(sorted({part[4] for part in parts}, key=float)):
+        total, heads = segment(dict(corner, temp=values["tnom_body"]), length, folder, f"segment_{name}_nominal_{index}")
+        carried[length] = passives.card_segment(total - heads, heads, corner["temp"], values)
+    return stand_in(text, carried), values
 
 
 def bias_deck(corner, cell, level):

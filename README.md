@@ -2,7 +2,7 @@
 
 basalt-sizer sizes, draws and signs off a sub-microampere start-up regulator (STUP) on the SkyWater SKY130 process with its 5 V devices. A STUP powers an SoC for its first microseconds, until the band-gap and the main regulator have settled. The tool turns a specification file into sized netlists, ngspice benches, gdstk layouts and sign-off results. The circuit follows the new regulator of the start-up regulators thesis ("Design and verification of low quiescent current, general purpose, start-up regulators for SoC", chapter 6).
 
-The first cell is the bias reference `stup_bias`, a beta multiplier with its start-up circuit and power-down switches. Its data sheet is [doc/stup_bias.md](doc/stup_bias.md). The sizing reads device tables that the tool builds from the kit's models, described in [doc/characterisation.md](doc/characterisation.md).
+The first cell is the bias reference `stup_bias`, a beta multiplier with its start-up circuit and power-down switches. Its data sheet is [doc/stup_bias.md](doc/stup_bias.md). The whole block `stup` adds the reference diode and divider, the OTA with its push-pull stage and the pass device. Its DC design is described in [doc/stup.md](doc/stup.md), and the loop is not sized yet. The sizing reads device tables that the tool builds from the kit's models, described in [doc/characterisation.md](doc/characterisation.md).
 
 ## Requirements
 
@@ -31,7 +31,7 @@ The default specification is `specs/stup.toml`. Another one is chosen with `make
 | --- | --- |
 | `make char` | the device tables in `char/` and `doc/characterisation.md`, all corners in parallel |
 | `make char-benchmark` | the run-time comparison of `doc/characterisation.md` |
-| `make size` | `build/stup/sizes.json` and the sizing table on the terminal |
+| `make size` | `build/stup/sizes.json` and the sizing tables of the bias cell and the whole block on the terminal |
 | `make netlist` | `build/cells/*.spice` and `build/benches/*.sp` from the Jinja2 templates |
 | `make update` | copies the netlists and benches just written over the committed ones in `cells/` and `benches/` |
 | `make layout` | `build/gds/stup_bias.gds` |

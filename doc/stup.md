@@ -1,0 +1,100 @@
+# stup
+
+stup is the start-up regulator as a whole. It regulates vout at 1.5 V from a supply of 1.8 to 3.6 V with a quiescent current under 1.5 uA, after the new regulator of the start-up regulators thesis (chapter 6). A PMOS-input OTA compares a MOS-diode reference of 0.75 V with the output divided by two, and a push-pull stage drives the gate of a PMOS pass device. The bias comes from stup_bias, described in its own data sheet (doc/stup_bias.md).
+
+This sheet covers the DC design. The Miller capacitor is a provisional 2.5 pF that keeps the loop stable in the settled benches, and the loop compensation, the PSRR path and their benches are not built yet. No cell but stup_bias is drawn yet, so every figure here comes from the schematic.
+
+## Circuit
+
+| Cell | Devices | Role |
+| --- | --- | --- |
+| stup_bias | beta multiplier with start-up | I_ref of 79 nA at tt, the diode and tail currents of I_ref / 2 and the PTAT sink at the tap |
+| stup_divider | reference diode, R1 over R2, foot switch | Vref at 0.75 V and the tap vfb at half of vsense |
+| stup_ota | input pair on its own well, NMOS loads, push-pull stage, power-down switches | drives the pass gate |
+| stup_pass | 9 pfet_g5v0d10v5 of 1/0.5 um in parallel | carries the load from vdd to vout |
+| stup_mim | two cap_mim_m3_1 of 25 x 25 um | Miller capacitor from the OTA output to vout |
+
+### Reference and divider
+
+The reference is one nfet_g5v0d10v5 diode of 2.33/4 um fed with I_ref / 2 from the bias cell. Its width comes from a sweep at tt, 27 C, which puts Vref at 0.75 V. Vref falls with temperature, from 0.840 V at -40 C to 0.620 V at 125 C.
+
+The divider is R1 over R2 in res_xhigh_po of 0.35 um, and the bias cell sinks its PTAT current I_P at the tap. The output is then
+
+    Vout = Vref (1 + R1/R2) + I_P R1
+
+The rising I_P R1 cancels the falling Vref when R1/R2 takes the value that makes Vout equal at -40 and 125 C. From Vref and I_P at -40, 27 and 125 C that value is 0.339, and the nearest ratio of whole units with at most 16 units of R2 is 1 to 3. R1 then follows from Vref/Vout = 0.5 at 27 C. Each unit is 4 pieces of 147.99 um, so R1 is 4.37 Mohm and R2 13.10 Mohm at tt, and the small-signal feedback factor R2/(R1 + R2) is 0.75. The piece length is corrected once with the whole block running, which brings Vref/Vout from 0.50020 to 0.50000.
+
+The units are interleaved pieces of one size so that R1 and R2 can be drawn in common centroid. The three dividers of the design's table are compared on the kit's devices in doc/dividers.md. The thesis's two stacked MOS diodes leave the window at 125 C, and a resistor on top of a diode has a feedback factor of 0.068 and multiplies every offset by 14.8.
+
+### OTA and push-pull stage
+
+The input pair is eight pfet_g5v0d10v5 of 10/0.5 um on each side, biased with I_ref / 2 from the bias cell. The pair sits in weak inversion. Vref drives the side whose drain is the OTA output ota, and vfb drives the side whose drain is the diode-connected load mg. The loads are nfet_g5v0d10v5 of 2/8 um.
+
+The push-pull stage copies both load currents with the ratio m = 4, as in thesis figure 6.3. Four copies of the load on ota pull down a PMOS diode of 2/1 um, whose mirror pulls the pass gate up, and four copies of the load on mg pull the gate down. The gate therefore moves from 0 V to almost VDD, and it sits at 0 V when the pass device needs its whole drive.
+
+At 1.8 V and the cold corners the tail would be left with no headroom if the pair's well sat on its sources (DR5). The pair's well is instead a node of its own, sunk to ground by two nfet_g5v0d10v5 of 0.42/20 um in series with their gates on mg. The sink draws the well a little below the sources, so the source-well junctions conduct the sink current, and the forward body bias lowers the pair's threshold. The sink copies the load current, so the well current follows the pair's own current and stays near 6% of it.
+
+### Pass device
+
+The pass device is sized for 100 uA at 1.8 V with vout at least 1.2 V at sf_hot and sf_cold, with the gate at the level that the push-pull stage really reaches. A sweep of one device's width in the whole block finds the width at which vout crosses 1.2 V. The worst corner is sf_cold, which needs 5.03 um, and a margin of 1.6 gives nine units of 1 um, 1.79 times the width needed.
+
+### Power-down
+
+With pd high, an inverter gives pdb low. The bias cell switches itself off, NMOS switches pull ota and mg to ground, and a PMOS switch pulls the pass gate to VDD. The switch at the foot of R2 opens, so that vout sees no load through the divider. Every switch has L = 1 um. The pass device holds VDD against vout with L = 0.5 um, which the power-down rule for such devices does not allow (see Limitations).
+
+## Pins
+
+| Pin | Direction | Use |
+| --- | --- | --- |
+| vdd | supply | 1.8 to 3.6 V |
+| vss | ground | substrate |
+| vout | output | 1.5 V, 1 to 100 uA into 0.1 to 1 nF |
+| vsense | input | top of the divider, tied to vout outside the cell. A loop-gain probe goes between the two. |
+| pd | input | high (vdd) switches the block off and leaves vout high-impedance |
+
+## Sizing
+
+`make size` sizes the bias cell first and then the block, from `specs/stup.toml`, and writes `build/stup/sizes.json` and the budget table. It sizes the reference diode, the divider, its piece length with the whole block and the pass device in that order. It then runs the block settled at the six corners, both supplies and both loads, the mismatch gains, the headroom and the body current, and compares its own predictions with ngspice. It fails when the Vout window with mismatch leaves 1.2 to 1.8 V, when the tail has less than 4 VT at a headroom corner, when the well current reaches 10% of the pair's drain current, or when I_DDq passes 1.5 uA.
+
+The mismatch budget injects 1 mV at the gate of each matched pair, or stretches each matched resistor by 1%, in the whole block at tt, and takes the change of Vout as its gain. Each pair's sigma comes from the Pelgrom constants in the specification file, and the budget is the root sum of squares. The same sources with their gains give the rise of Vref that the headroom runs add.
+
+## Results
+
+The figures come from the `make size` run that wrote the committed netlists, and from the sign-off run `signoff run signoff/stup.toml` on the schematic.
+
+| Figure | Condition | Value | Limit |
+| --- | --- | --- | --- |
+| Vout | tt, 2.7 V, 100 uA | 1.500 V | 1.2 to 1.8 V |
+| Vout | six corners, 1.8 and 3.6 V, 1 and 100 uA | 1.405 (sf_hot) to 1.557 V (fs_cold) | 1.2 to 1.8 V |
+| Vout, 30 mismatch samples | six corners, both supplies, both loads, 720 runs | 1.367 to 1.646 V | 1.2 to 1.8 V |
+| Vout sigma from mismatch | budget at tt | 28.9 mV | |
+| Vout window with 3 sigma | budget | 1.319 to 1.644 V | 1.2 to 1.8 V |
+| I_DDq | tt, 2.7 V, 100 uA | 0.602 uA | 1.5 uA |
+| I_DDq | ff_hot, 3.6 V, 1 uA | 0.931 uA | 1.5 uA |
+| I_DDq with the card's resistor TC | ff_hot, 3.6 V | 1.171 uA | 1.5 uA |
+| tail VSD with Vref raised by 3 sigma | ss_cold and sf_cold, 1.8 V | 178 and 224 mV | 4 VT, 80 mV |
+| well current over drain current | ff_hot and sf_hot | 5.6% and 6.7% | 10% |
+| line slope | tt, 1.8 to 3.6 V, 1 uA | 1.694 mV/V | |
+| power-down current with vout held at 1.8 V | six corners, 3.6 V | 0.064 to 0.954 nA (sf_hot) | 10 nA |
+
+The mismatch budget is dominated by the bias cell's PMOS mirror, whose error moves I_P and with it the drop I_P R1, at a gain of 11.4 mV per mV. The Monte Carlo of the sign-off run agrees with the budget. Its 30 samples give a sigma of 28.0 to 30.0 mV at each corner, supply and load.
+
+The prediction beside each figure uses the device tables of `make char` for each device's ID, VGS, gm and region at tt, and Vref, I_P and the divider for Vout and I_DDq at each corner. Every figure lies within a factor of two of ngspice. Vout and I_DDq agree within 4%. The furthest is the input pair's VGS, predicted 1.23 times the simulated value, because the tables hold the pair with its body on its source while the block biases its well forward.
+
+## Benches
+
+| Bench | Prints | Conditions |
+| --- | --- | --- |
+| dc | `vout`, `iddq_ua` | CL of 100 pF, IL an ideal sink, VDD ramped from 0 V over 10 us, read at 299 us |
+| pd | `ipd_na` | pd high, vout held at 1.8 V, read at 299 us |
+
+No operating-point analysis finds the block's own root. With the kit's res_xhigh_po, plain, source-stepped and gmin-stepped operating points land on roots far from the circuit's, so both benches run a transient from every node at 0 V and read the block settled. The dc bench voids a run whose vout still moves more than 1 mV over the last 60 us. `iddq_ua` is the supply current less IL, and the sink draws IL in full above 1 V of vout and less below, so that the output can rise from 0 V. The ramp lasts 10 us, because with 1 us a Newton step in 2 of 720 mismatch samples put kilovolts across a divider piece, where the body resistance of res_xhigh_po turns negative, and those runs settled at 4.17 V.
+
+The pd bench adds the current that the held vout delivers into the block to the supply current, since the divider and every device on vout would otherwise hide there.
+
+## Limitations
+
+- The Miller capacitor is provisional until the loop is sized, and the loop, PSRR, supply ramp, load step and start-up benches are not built yet.
+- The bias cell's `ready` output is not yet used. The OTA tail and the push-pull stage run as soon as the bias does.
+- The nine pass devices have L = 0.5 um and hold VDD against vout in power-down. Their leakage is inside the 0.95 nA measured at sf_hot, but they break the rule that such devices have L of 1 um or more, listed as `miss:design:pass_length_in_power_down`.
+- ngspice keeps res_xhigh_po flat over temperature. The I_DDq figure with the card's TC comes from a stand-in resistor (doc/resistor_tc.md).
