@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 SIGNOFF = signoff/stup.toml
 
-.PHONY: all setup char char-rebuild char-benchmark size netlist benches update layout signoff test studies resistor-tc startup-ramps clean
+.PHONY: all setup char char-rebuild char-benchmark size netlist benches update layout signoff test studies resistor-tc startup-ramps dividers clean
 
 all: setup char size netlist layout
 
@@ -46,13 +46,16 @@ test: layout netlist char-rebuild
 	$(PYTHON) -m pytest -q
 	signoff run -j $(JOBS) $(SIGNOFF)
 
-studies: resistor-tc startup-ramps
+studies: resistor-tc startup-ramps dividers
 
 resistor-tc:
 	$(PYTHON) -m basalt.studies.resistor_tc
 
 startup-ramps:
 	$(PYTHON) -m basalt.studies.startup_ramps
+
+dividers: build/stup/sizes.json
+	$(PYTHON) -m basalt.studies.dividers
 
 clean:
 	rm -rf build

@@ -37,6 +37,7 @@ The default specification is `specs/stup.toml`. Another one is chosen with `make
 | `make layout` | `build/gds/stup_bias.gds` |
 | `make signoff` | `signoff run -j N signoff/stup.toml`, report in `build/signoff/stup/` |
 | `make resistor-tc` | `doc/resistor_tc.md`, the bias current, supply current and start-up with a resistor that carries the model card's TC |
+| `make dividers` | `doc/dividers.md`, the three output dividers on the kit's devices |
 | `make startup-ramps` | `doc/startup_ramps.md`, the bias start-up over supply ramps of 1 ns to 100 ms, outside CI |
 
 The committed netlists and benches in `cells/` and `benches/` are generated files. Sign-off compares them with the ones that `make netlist` writes, so a change of the specification or of a template is followed by `make update`. The tables in `char/` and the characterisation report are generated too. `make test` builds them again under `build/char/`, and sign-off compares them with the committed ones, so a change of the characterisation is followed by `make char`.
