@@ -5,7 +5,7 @@ import jinja2
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 CELLS = ("stup_bias", "stup_divider", "stup_ota", "stup_pass", "stup_mim", "stup")
-BENCHES = ("bias", "bias_startup", "dc", "pd")
+BENCHES = ("bias", "bias_startup", "dc", "pd", "loop", "psrr")
 SECTIONS = ("bias", "reference", "divider", "ota", "pass_device", "mim")
 SETTLE_US = 200
 EDGE_NS = 50
@@ -17,6 +17,11 @@ BLOCK_STOP_US = 300
 BLOCK_CHECK_US = 240
 SETTLE_MV = 1
 HELD_V = 1.8
+AC_POINTS = 20
+AC_START_HZ = 1
+AC_STOP_HZ = "100meg"
+OP_WINDOW_V = (1.0, 2.0)
+BALANCE_V = 0.01
 
 
 def environment():
@@ -52,6 +57,36 @@ def _cload(template, sizes):
         raise NetlistError(f"{template}: the sizes lack block.cload") from None
 
 
+def _bilinear(values, supplies, loads):
+    # Bilinear in the supply and the load between the typical operating points at the corners of that grid.
+    (low_supply, high_supply), (low_load, high_load) = supplies, loads
+    a, b, c, d = values
+    across = f"(vdd-{low_supply:g})/{high_supply - low_supply:g}"
+    along = f"(iload-{low_load:g})/{high_load - low_load:g}"
+    return (f"{{{a:.4g}+({c - a:.4g})*{across}+({b - a:.4g})*{along}"
+            f"+({d - c - b + a:.4g})*{across}*{along}}}")
+
+
+def _nodesets(template, sizes):
+    try:
+        vout, vref = sizes["block"]["vout"], sizes["block"]["vref"]
+        divider = sizes["divider"]
+        tap = divider["r1_units"] * divider["segments"]
+        pieces = (divider["r1_units"] + divider["r2_units"]) * divider["segments"]
+    except (KeyError, TypeError):
+        raise NetlistError(f"{template}: the sizes lack the block's levels or the divider") from None
+    point = sizes["block"].get("operating_point")
+    if point:
+        if len(point["supplies"]) != 2 or len(point["loads"]) != 2:
+            raise NetlistError(f"{template}: the operating points need two supplies and two loads")
+        return [(node, _bilinear(values, point["supplies"], point["loads"])) for node, values in sorted(point["nodes"].items())]
+    levels = [("vout", vout), ("xdut.vref", vref), ("xdut.vfb", vref), ("xdut.ota", vref), ("xdut.xota.mg", vref)]
+    levels += [(f"xdut.xdivider.rd{k}", vout - (vout - vref) * k / tap if k < tap else vref * (pieces - k) / (pieces - tap))
+               for k in range(1, pieces) if k != tap]
+    levels.append(("xdut.xdivider.foot", 0))
+    return [(node, f"{level:.4g}") for node, level in levels]
+
+
 def _output_level(template, sizes):
     try:
         return sizes["bias"]["output_voltage"]
@@ -65,6 +100,10 @@ def bench(name, sizes, sizes_path="build/stup/sizes.json"):
     if name in ("dc", "pd"):
         block = dict(cload=_cload(template, sizes), ramp_us=BLOCK_RAMP_US, stop_us=BLOCK_STOP_US,
                      check_us=BLOCK_CHECK_US, settle_mv=SETTLE_MV, held_v=HELD_V)
+    if name in ("loop", "psrr"):
+        block = dict(points=AC_POINTS, start_hz=f"{AC_START_HZ:g}", stop_hz=AC_STOP_HZ, op_low=OP_WINDOW_V[0],
+                     op_high=OP_WINDOW_V[1], balance_v=BALANCE_V, stop_us=BLOCK_STOP_US,
+                     nodesets=_nodesets(template, sizes))
     values = dict(output_voltage=_output_level(template, sizes), power_down=0, settle_us=SETTLE_US, edge_ns=EDGE_NS,
                   dead_na=DEAD_NA, ramp_us=RAMP_US, hold_us=HOLD_US)
     return _render(template, sizes_path=sizes_path, **(values | block))

@@ -79,6 +79,10 @@ def device(count=False, low_w=0.42e-6):
     return fields
 
 
+def capacitor():
+    return {"w": Field("m", 2e-6, 50e-6), "l": Field("m", 2e-6, 50e-6), "count": Field(kind=int, low=1, high=64)}
+
+
 SCHEMA = {
     "kit": Field(choices=["sky130A"]),
     "bias": {
@@ -153,7 +157,11 @@ SCHEMA = {
         "corners": Field(kind=list),
     },
     "compensation": {
-        "miller": {"w": Field("m", 2e-6, 50e-6), "l": Field("m", 2e-6, 50e-6), "count": Field(kind=int, low=1, high=64)},
+        "miller": capacitor(),
+        "q_reduction": capacitor(),
+        "back_gate": capacitor(),
+        "back_gate_resistor": {"w": Field("m", 0.35e-6, 0.35e-6), "l": Field("m", 1e-6, 200e-6),
+                               "segments": Field(kind=int, low=1, high=16)},
     },
     "characterisation": {
         "processes": Values(choices=["tt", "ss", "ff", "sf", "fs"]),

@@ -17,8 +17,8 @@ The table carries the findings of the plan's design review under their identifie
      - high
      - A resistor on top of a diode gives a small-signal feedback factor near 0.07, not 0.5, so a Miller capacitor sized with 0.5 puts the UGF near 2.6 kHz, under the 5 kHz row, and a quartered Miller capacitor no longer fails pm.
      - Resistive divider with R1/R2 = 0.3 and a PTAT current sunk at the tap, small-signal factor 0.77, used by every loop formula.
-     - The divider stup_divider is built with R1/R2 = 1/3, a factor of 0.75. ``make dividers`` reads 0.75 from an AC run of the divider at 18 points (doc/dividers.md). The loop sizing will carry the Tian UGF at tt against the prediction within 25% and the Miller-quartered fault failing pm.
-     - divider done, loop open
+     - The divider stup_divider is built with R1/R2 = 1/3, a factor of 0.75. ``tests/test_small_signal.py`` holds an AC run of the divider against R2/(R1 + R2) of the sizing within 10%, and the Tian UGF at tt, 2.7 V, 500 pF and 50 uA against beta gm1 / (2 pi Cc) within 25%, with gm1 from the device tables and Cc from an AC run of its cell. The run with Cc quartered and the fault are not done yet.
+     - factor done, quartered run open
    * - DR2
      - high
      - With the compensated diode divider the output moves 13 to 18 mV per mV of offset, and 30 samples leave the 1.2 to 1.8 V window at sf_cold and at fs, 125 C.
@@ -29,13 +29,13 @@ The table carries the findings of the plan's design review under their identifie
      - high
      - A Tian probe cannot be cut into a net inside the flat extracted netlist.
      - The cell gets the sense pin vsense at the top of the divider, and the probe sits between vout and vsense.
-     - Not built yet. The loop bench on the schematic will compare the vsense probe with a probe at the internal feedback node, within 1% in UGF and 1 degree in PM.
-     - open
+     - ``tests/test_small_signal.py`` runs the loop bench on the schematic at tt with the probe between vout and vsense, and again with it between the divider tap and the OTA input, and holds them within 1% in UGF and 1 degree in PM. The same file checks the bench's Tian combination against a two-pole loop worked by hand.
+     - schematic done, layout open
    * - DR4
      - high
      - ngspice keeps res_xhigh_po flat over temperature, so bias_iref can pass in simulation and fail on silicon at ff_hot.
      - The reference current is centred at 79 nA at tt, so that bias_iref holds with the resistor flat and with the model card's TC. The limitation lies in the models and stays listed as a miss.
-     - ``make resistor-tc`` writes ``doc/resistor_tc.md``: the segment reads the same at -40, 27 and 125 C, and the bias bench with a stand-in resistor that carries the card's TC for the corner's resistor corner stays inside 40 to 160 nA at ss_cold (42.4 nA) and ff_hot (156.7 nA). ``make char`` gives the segment and the card's figures at all three resistor corners. ``make size`` runs the whole block with the same stand-in at ff_hot, 3.6 V, 1.171 uA against the 1.5 uA limit. The loop bench gets the same stand-in run with the loop sizing.
+     - ``make resistor-tc`` writes ``doc/resistor_tc.md``: the segment reads the same at -40, 27 and 125 C, and the bias bench with a stand-in resistor that carries the card's TC for the corner's resistor corner stays inside 40 to 160 nA at ss_cold (42.4 nA) and ff_hot (156.7 nA). ``make char`` gives the segment and the card's figures at all three resistor corners. ``make size`` runs the whole block with the same stand-in at ff_hot, 3.6 V, 1.335 uA against the 1.5 uA limit. The loop bench gets the same stand-in run with the loop sizing.
      - bias and I_DDq done, loop open
    * - DR5
      - high
@@ -83,7 +83,7 @@ The table carries the findings of the plan's design review under their identifie
      - medium
      - The first bias cell drew 389 nA at tt and 626 nA at ff_hot and 3.6 V, because the bypass branch cost a whole reference current and the start-up chain about 40 nA.
      - The sizing step sizes both bypass choices and keeps the one with the lower supply current at ff_hot, which is no bypass (e = 0). The start-up draws only the native keeper's current once the reference runs.
-     - ``make size`` prints the supply current at the six corners and both supplies, and at ff_hot with the card's TC, and fails above ``supply_max`` (500 nA) or a start-up current above ``startup_supply_max`` (5 nA). It gives 275.4 nA at tt and 433.8 nA at ff_hot, 3.6 V (28.9% of the I_DDq limit), 544.9 nA with the TC, and at most 0.26 nA of start-up current. ``tests/test_sizing.py`` checks the ff_hot figure against a second simulation that sums the branches. The whole block draws 0.602 uA at tt and 0.931 uA at ff_hot, 3.6 V in the iddq row on the schematic, and 1.171 uA with the card's TC in ``make size``.
+     - ``make size`` prints the supply current at the six corners and both supplies, and at ff_hot with the card's TC, and fails above ``supply_max`` (500 nA) or a start-up current above ``startup_supply_max`` (5 nA). It gives 275.4 nA at tt and 433.8 nA at ff_hot, 3.6 V (28.9% of the I_DDq limit), 544.9 nA with the TC, and at most 0.26 nA of start-up current. ``tests/test_sizing.py`` checks the ff_hot figure against a second simulation that sums the branches. With the push-pull ratio of 6 the whole block draws 0.679 uA at tt and 1.062 uA at ff_hot, 3.6 V, and 1.335 uA with the card's TC, in ``make size``. The iddq row runs on the schematic.
      - bias done, block on the schematic done
    * - R2-1
      - high

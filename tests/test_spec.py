@@ -310,7 +310,7 @@ LIMITS = [
     ("ota.pair.l", r'^pair = .*$', 'pair = {{w = "10 um", l = "{}", count = 8}}', ["0.5 um", "20 um"],
      ["0.49 um", "20.1 um"]),
     ("ota.pair.count", r'^pair = .*$', 'pair = {{w = "10 um", l = "0.5 um", count = {}}}', ["1", "64"], ["0", "65"]),
-    ("ota.push_pull_ratio", r'^push_pull_ratio = 4$', 'push_pull_ratio = {}', ["1", "16"], ["0", "17"]),
+    ("ota.push_pull_ratio", r'^push_pull_ratio = 6$', 'push_pull_ratio = {}', ["1", "16"], ["0", "17"]),
     ("ota.well_sink.w", r'^well_sink = .*$', 'well_sink = {{w = "{}", l = "20 um", count = 2}}', ["0.42 um"],
      ["0.41 um"]),
     ("ota.switch.l", OTA_SWITCH, 'switch = {{w = "1 um", l = "{}"}}', ["0.5 um", "20 um"], ["0.49 um", "20.1 um"]),

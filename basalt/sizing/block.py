@@ -176,14 +176,16 @@ def sized_sections(spec, bias_sizes):
     ota = spec["ota"]
     return {
         "bias": bias_sizes,
-        "block": {"cload": spec["block"]["cload"]},
+        "block": {"cload": spec["block"]["cload"], "vout": spec["block"]["vout"], "vref": spec["reference"]["voltage"]},
         "reference": {"w": None, "l": micron(spec["reference"]["diode"]["l"]), "units": spec["reference"]["diode"]["units"]},
         "divider": {"r1_units": None, "r2_units": None, "segments": spec["divider"]["resistor"]["segments"], "l": None,
                     "w": micron(spec["divider"]["resistor"]["w"]), "switch": device(spec["divider"]["switch"])},
         "ota": {"pair": device(ota["pair"]), "load": device(ota["load"]), "m": ota["push_pull_ratio"],
-                "mirror": device(ota["mirror"]), "well_sink": device(ota["well_sink"]), "switch": device(ota["switch"])},
+                "mirror": device(ota["mirror"]), "well_sink": device(ota["well_sink"]), "switch": device(ota["switch"]),
+                "back_gate": {"segments": spec["compensation"]["back_gate_resistor"]["segments"],
+                              "l": micron(spec["compensation"]["back_gate_resistor"]["l"])}},
         "pass_device": {"w": micron(spec["pass"]["w"]), "l": micron(spec["pass"]["l"]), "count": None},
-        "mim": {"miller": device(spec["compensation"]["miller"])},
+        "mim": {name: device(spec["compensation"][name]) for name in ("miller", "q_reduction", "back_gate")},
     }
 
 
@@ -435,6 +437,35 @@ def block_probes(sizes, report):
     return probes, groups
 
 
+NODE = re.compile(r"^(xdut\.[\w.]+) = (\S+)$", re.M)
+
+
+def operating_point(block, spec, sizes, typical, rows, folder):
+    # The small-signal benches start every node from these points, so each is checked against its settled run.
+    supplies, loads = spec["block"]["supplies"], spec["block"]["loads"]
+    deck = netlist.bench("psrr", sizes).split("\n", 1)[1].split("\n.control\n")[0]
+    nodes = {}
+    for vdd in supplies:
+        for load in loads:
+            name = f"operating_point_{vdd:g}_{load * 1e6:g}u"
+            header = spice.header(dict(typical, vdd=vdd)) + f".param iload={load:g}\n.param cload={sizes['block']['cload']:g}\n"
+            text = f"* {name}\n{header}{block.cells()}{deck}\n.control\nop\nprint all\n.endc\n.end\n"
+            found = spice.run(text, folder, name, ["vout"])
+            settled = next(row for row in rows if row["corner"] == "tt" and math.isclose(row["vdd"], vdd)
+                           and math.isclose(row["load"], load))
+            if abs(found["vout"] - settled["vout"]) > netlist.SETTLE_MV * 1e-3:
+                raise SizingError(f"the operating point at tt, {vdd:g} V and {load * 1e6:g} uA gives vout "
+                                  f"{found['vout']:.4f} V against {settled['vout']:.4f} V settled")
+            for node, value in NODE.findall((folder / f"{name}.log").read_text()):
+                if "#" not in node:
+                    nodes.setdefault(node, []).append(float(value))
+            nodes.setdefault("vout", []).append(found["vout"])
+    count = len(supplies) * len(loads)
+    if not nodes or any(len(values) != count for values in nodes.values()):
+        raise SizingError("the operating points at tt do not list the same nodes")
+    return {"supplies": supplies, "loads": loads, "nodes": nodes}
+
+
 def corner_cases(spec, corners):
     supplies, loads = spec["block"]["supplies"], spec["block"]["loads"]
     return [(f"block_{name}_{vdd:g}_{load * 1e6:g}u", corner, vdd, load) for name, corner in corners.items()
@@ -470,6 +501,7 @@ def size(spec, bias_sizes, bias_report, folder, limits=corner_table.LIMITS, log=
             for (name, corner, vdd, load), values in zip(cases, found)]
     typical_row = rows[-1]
     rows = rows[:-1]
+    sizes["block"]["operating_point"] = operating_point(block, spec, sizes, typical, rows, folder)
     report["corners"] = [{key: row[key] for key in ("corner", "vdd", "load", "vout", "iddq_ua", "vref", "gate", "ota",
                                                       "tail_vsd", "forward_v")} for row in rows]
 
@@ -508,8 +540,8 @@ def size(spec, bias_sizes, bias_report, folder, limits=corner_table.LIMITS, log=
 
     # headroom with Vref raised by its own mismatch
     shift = block_spec["sigma"] * vref_sigma
-    raised = block.cells([("xota vdd vss pd tail vref vfb ota gate pdb stup_ota",
-                           f"xota vdd vss pd tail vrefh vfb ota gate pdb stup_ota\nvraise vrefh vref {shift:.6g}")])
+    raised = block.cells([("xota vdd vss pd tail vref vfb ota gate pdb mg bg stup_ota",
+                           f"xota vdd vss pd tail vrefh vfb ota gate pdb mg bg stup_ota\nvraise vrefh vref {shift:.6g}")])
     headroom_corners = corner_table.pick(corners, spec["ota"]["headroom_corners"])
     supply = min(block_spec["supplies"])
     heads = block.settled([(f"headroom_{corner['name']}", corner, supply, max(block_spec["loads"]))

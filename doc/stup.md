@@ -2,7 +2,7 @@
 
 stup is the start-up regulator as a whole. It regulates vout at 1.5 V from a supply of 1.8 to 3.6 V with a quiescent current under 1.5 uA, after the new regulator of the start-up regulators thesis (chapter 6). A PMOS-input OTA compares a MOS-diode reference of 0.75 V with the output divided by two, and a push-pull stage drives the gate of a PMOS pass device. The bias comes from stup_bias, described in its own data sheet (doc/stup_bias.md).
 
-This sheet covers the DC design. The Miller capacitor is a provisional 2.5 pF that keeps the loop stable in the settled benches, and the loop compensation, the PSRR path and their benches are not built yet. No cell but stup_bias is drawn yet, so every figure here comes from the schematic.
+This sheet covers the DC design and the loop. The compensation parts are design choices of the specification file, checked by the loop and PSRR benches over the whole grid, and no sizing step chooses them yet. No cell but stup_bias is drawn yet, so every figure here comes from the schematic.
 
 ## Circuit
 
@@ -12,7 +12,7 @@ This sheet covers the DC design. The Miller capacitor is a provisional 2.5 pF th
 | stup_divider | reference diode, R1 over R2, foot switch | Vref at 0.75 V and the tap vfb at half of vsense |
 | stup_ota | input pair on its own well, NMOS loads, push-pull stage, power-down switches | drives the pass gate |
 | stup_pass | 9 pfet_g5v0d10v5 of 1/0.5 um in parallel | carries the load from vdd to vout |
-| stup_mim | two cap_mim_m3_1 of 25 x 25 um | Miller capacitor from the OTA output to vout |
+| stup_mim | cap_mim_m3_1 capacitors | Miller capacitor, Q-reduction capacitor and the back-gate capacitor |
 
 ### Reference and divider
 
@@ -30,9 +30,24 @@ The units are interleaved pieces of one size so that R1 and R2 can be drawn in c
 
 The input pair is eight pfet_g5v0d10v5 of 10/0.5 um on each side, biased with I_ref / 2 from the bias cell. The pair sits in weak inversion. Vref drives the side whose drain is the OTA output ota, and vfb drives the side whose drain is the diode-connected load mg. The loads are nfet_g5v0d10v5 of 2/8 um.
 
-The push-pull stage copies both load currents with the ratio m = 4, as in thesis figure 6.3. Four copies of the load on ota pull down a PMOS diode of 2/1 um, whose mirror pulls the pass gate up, and four copies of the load on mg pull the gate down. The gate therefore moves from 0 V to almost VDD, and it sits at 0 V when the pass device needs its whole drive.
+The push-pull stage copies both load currents with the ratio m = 6, against 4 in thesis figure 6.3. Six copies of the load on ota pull down a PMOS diode of 2/1 um, whose mirror pulls the pass gate up, and six copies of the load on mg pull the gate down. The gate therefore moves from 0 V to almost VDD, and it sits at 0 V when the pass device needs its whole drive.
 
 At 1.8 V and the cold corners the tail would be left with no headroom if the pair's well sat on its sources (DR5). The pair's well is instead a node of its own, sunk to ground by two nfet_g5v0d10v5 of 0.42/20 um in series with their gates on mg. The sink draws the well a little below the sources, so the source-well junctions conduct the sink current, and the forward body bias lowers the pair's threshold. The sink copies the load current, so the well current follows the pair's own current and stays near 6% of it.
+
+### Compensation
+
+The loop is compensated after the Lau, Mok and Leung scheme (start-up regulators thesis, section 6.4).
+
+| Part | Devices | Value at tt | Role |
+| --- | --- | --- | --- |
+| Miller capacitor Cc | two cap_mim_m3_1 of 20.8 x 20.8 um | 1.76 pF | from ota to vout, sets the dominant pole and UGF = beta gm1 / (2 pi Cc) |
+| Q-reduction capacitor CQ | one cap_mim_m3_1 of 7.8 x 7.8 um | 0.13 pF | from the pass gate to mg, damps the complex pole pair of the gate and output nodes |
+| back-gate resistor | two res_xhigh_po of 0.35 x 147.99 um | 2.2 Mohm | ties the well of the output mirror device M8 to vdd |
+| back-gate capacitor C_PSRR | one cap_mim_m3_1 of 22 x 22 um | 0.98 pF | holds M8's well against supply ripple above about 74 kHz |
+
+M2, M4 and M6 form a feed-forward path from vfb to the pass gate, which puts a left-half-plane zero at gm4 / (2 pi Cc). Without CQ the complex pole pair at 100 pF and 100 uA peaks so high that the supply gain reached +27 dB near 1.6 MHz in a trial at fs_cold and 1.8 V, with m = 4 and 2.5 pF of Miller capacitance. CQ damps it, but it also lowers the pair's frequency, which costs phase margin at 1 nF and 1 uA. The ratio m = 6 raises gm5 and with it the pair's frequency, for 80 nA more supply current than m = 4. Above the corner of the back-gate network, supply ripple reaches M8's source but not its well, so M8 drives the pass gate after the supply more strongly. In the same trial with 50 fF of CQ it took 2.2 dB off the supply gain.
+
+The values were chosen from runs of the loop and psrr benches over the grid with ideal capacitors and resistor in their place. The table of Results gives the figures of the drawn devices.
 
 ### Pass device
 
@@ -60,7 +75,7 @@ The mismatch budget injects 1 mV at the gate of each matched pair, or stretches 
 
 ## Results
 
-The figures come from the `make size` run that wrote the committed netlists, and from the sign-off run `signoff run signoff/stup.toml` on the schematic.
+The figures come from the `make size` run that wrote the committed netlists, from the sign-off run `signoff run signoff/stup.toml` on the schematic, and for the loop rows from `signoff sim signoff/stup.toml loop --schematic` and the same for psrr. The Monte Carlo and power-down figures come from the sign-off run with m = 4, before the compensation was added.
 
 | Figure | Condition | Value | Limit |
 | --- | --- | --- | --- |
@@ -69,13 +84,16 @@ The figures come from the `make size` run that wrote the committed netlists, and
 | Vout, 30 mismatch samples | six corners, both supplies, both loads, 720 runs | 1.367 to 1.646 V | 1.2 to 1.8 V |
 | Vout sigma from mismatch | budget at tt | 28.9 mV | |
 | Vout window with 3 sigma | budget | 1.319 to 1.644 V | 1.2 to 1.8 V |
-| I_DDq | tt, 2.7 V, 100 uA | 0.602 uA | 1.5 uA |
-| I_DDq | ff_hot, 3.6 V, 1 uA | 0.931 uA | 1.5 uA |
-| I_DDq with the card's resistor TC | ff_hot, 3.6 V | 1.171 uA | 1.5 uA |
+| I_DDq | tt, 2.7 V, 100 uA | 0.679 uA | 1.5 uA |
+| I_DDq | ff_hot, 3.6 V, 1 uA | 1.062 uA | 1.5 uA |
+| I_DDq with the card's resistor TC | ff_hot, 3.6 V | 1.335 uA | 1.5 uA |
 | tail VSD with Vref raised by 3 sigma | ss_cold and sf_cold, 1.8 V | 178 and 224 mV | 4 VT, 80 mV |
 | well current over drain current | ff_hot and sf_hot | 5.6% and 6.7% | 10% |
 | line slope | tt, 1.8 to 3.6 V, 1 uA | 1.694 mV/V | |
 | power-down current with vout held at 1.8 V | six corners, 3.6 V | 0.064 to 0.954 nA (sf_hot) | 10 nA |
+| UGF | six corners, 1.8 and 3.6 V, 100 pF and 1 nF, 1 and 100 uA | 17.8 (sf_hot, 1.8 V, 100 pF, 100 uA) to 40.7 kHz | at least 5 kHz |
+| phase margin | the same grid | 33.2 degrees at least (ff_hot, 3.6 V, 1 nF, 1 uA) | at least 15 degrees |
+| supply-to-output gain | the same grid, 1 Hz to 100 MHz | -1.74 dB at most (sf_cold, 3.6 V, 100 pF, 100 uA) | at most 0 dB |
 
 The mismatch budget is dominated by the bias cell's PMOS mirror, whose error moves I_P and with it the drop I_P R1, at a gain of 11.4 mV per mV. The Monte Carlo of the sign-off run agrees with the budget. Its 30 samples give a sigma of 28.0 to 30.0 mV at each corner, supply and load.
 
@@ -87,14 +105,20 @@ The prediction beside each figure uses the device tables of `make char` for each
 | --- | --- | --- |
 | dc | `vout`, `iddq_ua` | CL of 100 pF, IL an ideal sink, VDD ramped from 0 V over 10 us, read at 299 us |
 | pd | `ipd_na` | pd high, vout held at 1.8 V, read at 299 us |
+| loop | `ugf_khz`, `pm_deg` | Tian probe between vout and vsense, AC from 1 Hz to 100 MHz |
+| psrr | `psrr_db`, `psrr_peak_khz` | AC source on vdd from 1 Hz to 100 MHz, the highest gain to vout and its frequency |
 
 No operating-point analysis finds the block's own root. With the kit's res_xhigh_po, plain, source-stepped and gmin-stepped operating points land on roots far from the circuit's, so both benches run a transient from every node at 0 V and read the block settled. The dc bench voids a run whose vout still moves more than 1 mV over the last 60 us. `iddq_ua` is the supply current less IL, and the sink draws IL in full above 1 V of vout and less below, so that the output can rise from 0 V. The ramp lasts 10 us, because with 1 us a Newton step in 2 of 720 mismatch samples put kilovolts across a divider piece, where the body resistance of res_xhigh_po turns negative, and those runs settled at 4.17 V.
 
 The pd bench adds the current that the held vout delivers into the block to the supply current, since the divider and every device on vout would otherwise hide there.
 
+The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. `make size` computes the operating point at tt at both supplies and both loads and checks each against its settled run within 1 mV. The benches then set every node of the block to the bilinear interpolation of those points in VDD and IL, leave gmin stepping out, and keep the operating point that each AC sweep found. A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. A second sweep found a different operating point from the first in trials, so the loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
+
 ## Limitations
 
-- The Miller capacitor is provisional until the loop is sized, and the loop, PSRR, supply ramp, load step and start-up benches are not built yet.
+- No sizing step chooses the compensation yet, and the loop figures are not predicted beside ngspice. The UGF at sf_hot, 1.8 V, 100 pF and 100 uA is 17.8 kHz, under the 20 kHz that the loop sizing aims for.
+- The phase margin is taken at the first unity crossing only.
+- The supply ramp, load step and start-up benches are not built yet.
 - The bias cell's `ready` output is not yet used. The OTA tail and the push-pull stage run as soon as the bias does.
 - The nine pass devices have L = 0.5 um and hold VDD against vout in power-down. Their leakage is inside the 0.95 nA measured at sf_hot, but they break the rule that such devices have L of 1 um or more, listed as `miss:design:pass_length_in_power_down`.
 - ngspice keeps res_xhigh_po flat over temperature. The I_DDq figure with the card's TC comes from a stand-in resistor (doc/resistor_tc.md).
