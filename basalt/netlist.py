@@ -13,6 +13,7 @@ DEAD_NA = 2
 RAMP_US = 1
 HOLD_US = 60
 BLOCK_RAMP_US = 10
+BLOCK_MAX_STEP_NS = 100
 BLOCK_STOP_US = 300
 BLOCK_CHECK_US = 240
 SETTLE_MV = 1
@@ -99,7 +100,7 @@ def bench(name, sizes, sizes_path="build/stup/sizes.json"):
     block = {}
     if name in ("dc", "pd"):
         block = dict(cload=_cload(template, sizes), ramp_us=BLOCK_RAMP_US, stop_us=BLOCK_STOP_US,
-                     check_us=BLOCK_CHECK_US, settle_mv=SETTLE_MV, held_v=HELD_V)
+                     check_us=BLOCK_CHECK_US, settle_mv=SETTLE_MV, held_v=HELD_V, max_step_ns=BLOCK_MAX_STEP_NS)
     if name in ("loop", "psrr"):
         block = dict(points=AC_POINTS, start_hz=f"{AC_START_HZ:g}", stop_hz=AC_STOP_HZ, op_low=OP_WINDOW_V[0],
                      op_high=OP_WINDOW_V[1], balance_v=BALANCE_V, stop_us=BLOCK_STOP_US,

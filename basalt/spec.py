@@ -79,10 +79,6 @@ def device(count=False, low_w=0.42e-6):
     return fields
 
 
-def capacitor():
-    return {"w": Field("m", 2e-6, 50e-6), "l": Field("m", 2e-6, 50e-6), "count": Field(kind=int, low=1, high=64)}
-
-
 SCHEMA = {
     "kit": Field(choices=["sky130A"]),
     "bias": {
@@ -157,11 +153,15 @@ SCHEMA = {
         "corners": Field(kind=list),
     },
     "compensation": {
-        "miller": capacitor(),
-        "q_reduction": capacitor(),
-        "back_gate": capacitor(),
+        "miller": {"count": Field(kind=int, low=1, high=16)},
+        "q_reduction": {"count": Field(kind=int, low=1, high=16), "candidates": Values("F", 10e-15, 1e-12)},
+        "back_gate": {"count": Field(kind=int, low=1, high=16), "corner": Field("Hz", 10e3, 10e6)},
         "back_gate_resistor": {"w": Field("m", 0.35e-6, 0.35e-6), "l": Field("m", 1e-6, 200e-6),
                                "segments": Field(kind=int, low=1, high=16)},
+        "ugf_min": Field("Hz", 5e3, 1e6),
+        "pm_min": Field(low=15, high=90),
+        "psrr_max": Field(low=-60, high=0),
+        "typical": {"vdd": Field("V", 1.8, 3.6), "cload": Field("F", 100e-12, 1e-9), "iload": Field("A", 1e-6, 100e-6)},
     },
     "characterisation": {
         "processes": Values(choices=["tt", "ss", "ff", "sf", "fs"]),

@@ -17,13 +17,13 @@ The table carries the findings of the plan's design review under their identifie
      - high
      - A resistor on top of a diode gives a small-signal feedback factor near 0.07, not 0.5, so a Miller capacitor sized with 0.5 puts the UGF near 2.6 kHz, under the 5 kHz row, and a quartered Miller capacitor no longer fails pm.
      - Resistive divider with R1/R2 = 0.3 and a PTAT current sunk at the tap, small-signal factor 0.77, used by every loop formula.
-     - The divider stup_divider is built with R1/R2 = 1/3, a factor of 0.75. ``tests/test_small_signal.py`` holds an AC run of the divider against R2/(R1 + R2) of the sizing within 10%, and the Tian UGF at tt, 2.7 V, 500 pF and 50 uA against beta gm1 / (2 pi Cc) within 25%, with gm1 from the device tables and Cc from an AC run of its cell. The run with Cc quartered and the fault are not done yet.
-     - factor done, quartered run open
+     - The divider stup_divider is built with R1/R2 = 1/3, a factor of 0.75. ``tests/test_small_signal.py`` holds an AC run of the divider against R2/(R1 + R2) of the sizing within 10%, and the Tian UGF at tt, 2.7 V, 500 pF and 50 uA against beta gm1 / (2 pi Cc) within 25%, with gm1 from the device tables and Cc from an AC run of its cell. ``make size`` sizes Cc from beta gm1 and runs the grid with Cc quartered, which takes PM below 15 degrees at every corner at 1 nF and 1 uA (5.8 to 8.3 degrees). The fault ``miller_quartered`` comes with the MIM layout.
+     - loop done, fault open
    * - DR2
      - high
      - With the compensated diode divider the output moves 13 to 18 mV per mV of offset, and 30 samples leave the 1.2 to 1.8 V window at sf_cold and at fs, 125 C.
      - The resistive divider has an offset gain of 1.3, and the window budget counts every matched pair at its real gain.
-     - ``make size`` injects 1 mV at every matched pair and prints the gain, 1.350 for the input pair against 1 + R1/R2 = 1.333, and a window of 1.319 to 1.644 V with 3 sigma. ``tests/test_block.py`` holds the injected gain within 25% of 1 + R1/R2. The vout_mc row runs 30 samples at the six corners, both supplies and both loads on the schematic, 1.367 to 1.646 V in 720 runs.
+     - ``make size`` injects 1 mV at every matched pair and prints the gain, 1.350 for the input pair against 1 + R1/R2 = 1.333, and a window of 1.319 to 1.644 V with 3 sigma. ``tests/test_block.py`` holds the injected gain within 25% of 1 + R1/R2. The vout_mc row runs 30 samples at the six corners, both supplies and both loads on the schematic, 1.363 to 1.640 V in 720 runs.
      - schematic done, layout open
    * - DR3
      - high
@@ -71,7 +71,7 @@ The table carries the findings of the plan's design review under their identifie
      - low
      - A short device leaks up to 2.5 nA per um at 3.6 V and 125 C, and ``mult=`` on a kit device multiplies only its mismatch.
      - Devices that hold VDD in power-down have L of 1 um or more, and multiples are repeated instances.
-     - ``tests/test_netlist.py`` finds no ``m=`` or ``mult=`` on any instance of the committed netlists and benches. ``tests/test_block.py`` runs the pd bench at ff_hot, 0.51 nA, and lists every device with more than 1 V across it and L under 1 um. The nine pass devices of 0.5 um are the only ones and stand as ``miss:design:pass_length_in_power_down``.
+     - ``tests/test_netlist.py`` finds no ``m=`` or ``mult=`` on any instance of the committed netlists and benches. ``tests/test_block.py`` runs the pd bench at ff_hot, 0.53 nA at 3.6 V in the sign-off run, and lists every device with more than 1 V across it and L under 1 um. The nine pass devices of 0.5 um are the only ones and stand as ``miss:design:pass_length_in_power_down``.
      - netlists done, pd done, pass length open
    * - DR11
      - high
@@ -107,5 +107,5 @@ The table carries the findings of the plan's design review under their identifie
      - medium
      - In power-down the feedback divider still draws about 66 nA from vout, which the ipd row, measured from VDD, never sees.
      - A power-down switch at the foot of the divider, and a pd bench that drives vout from 1.8 V and adds that current to ipd_na.
-     - The foot switch is in stup_divider, and the pd bench holds vout at 1.8 V and adds its current. ``tests/test_block.py`` checks the sum with a stand-in block. The ipd stretch row reads 0.064 to 0.954 nA at the six corners on the schematic.
+     - The foot switch is in stup_divider, and the pd bench holds vout at 1.8 V and adds its current. ``tests/test_block.py`` checks the sum with a stand-in block. The ipd stretch row reads 0.070 to 0.971 nA at the six corners on the schematic.
      - schematic done, layout open

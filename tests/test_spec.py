@@ -220,6 +220,8 @@ REFERENCE_TEMP = r'^temp = 27(?=\ndiode)'
     (r'^margin = 1.6\n', "pass.margin"),
     (r'^l = "0.5 um"\n', "pass.l"),
     (r'^miller = .*$', "compensation.miller.count"),
+    (r'^ugf_min = .*\n', "compensation.ugf_min"),
+    (r'^back_gate = .*$', "compensation.back_gate.corner"),
 ])
 def test_block_sections_missing_key(tmp_path, old, key):
     short = {"block.avt.pfet_g5v0d10v5": 'avt = {nfet_g5v0d10v5 = "8.2 mV"}',
@@ -227,7 +229,8 @@ def test_block_sections_missing_key(tmp_path, old, key):
              "divider.resistor.segments": 'resistor = {w = "0.35 um"}',
              "divider.switch.l": 'switch = {w = "1 um"}',
              "ota.pair.count": 'pair = {w = "10 um", l = "0.5 um"}',
-             "compensation.miller.count": 'miller = {w = "25 um", l = "25 um"}'}.get(key, "")
+             "compensation.miller.count": 'miller = {}',
+             "compensation.back_gate.corner": 'back_gate = {count = 1}'}.get(key, "")
     with pytest.raises(spec.SpecError, match=rf"^{re.escape(key)}: missing key$"):
         spec.load(edited(tmp_path, old, short))
 
@@ -240,7 +243,7 @@ def test_block_sections_missing_key(tmp_path, old, key):
     (r'^ratio = 0.5$', 'ratio = 0.5\nr1_units = 3', "divider.r1_units"),
     (OTA_SWITCH, 'switch = {w = "1 um", l = "1 um", count = 2}', "ota.switch.count"),
     (r'^margin = 1.6$', 'margin = 1.6\ngain = 2', "pass.gain"),
-    (r'^miller = .*$', 'miller = {w = "25 um", l = "25 um", count = 2, m = 2}', "compensation.miller.m"),
+    (r'^miller = .*$', 'miller = {count = 2, w = "25 um"}', "compensation.miller.w"),
 ])
 def test_block_sections_unknown_key(tmp_path, old, new, key):
     with pytest.raises(spec.SpecError, match=rf"^{re.escape(key)}: unknown key$"):
@@ -258,7 +261,11 @@ def test_block_sections_unknown_key(tmp_path, old, new, key):
      "divider.resistor.w", "A, expected m"),
     (r'^pair = .*$', 'pair = {w = "10 um", l = "0.5 uV", count = 8}', "ota.pair.l", "V, expected m"),
     (r'^w = "1 um"$', 'w = "1 uF"', "pass.w", "F, expected m"),
-    (r'^miller = .*$', 'miller = {w = "25 uA", l = "25 um", count = 2}', "compensation.miller.w", "A, expected m"),
+    (r'^back_gate = .*$', 'back_gate = {count = 1, corner = "75 kV"}', "compensation.back_gate.corner",
+     "V, expected Hz"),
+    (r'^ugf_min = .*$', 'ugf_min = "20 kF"', "compensation.ugf_min", "F, expected Hz"),
+    (r'^q_reduction = .*$', 'q_reduction = {count = 1, candidates = ["75 fA"]}', "compensation.q_reduction.candidates[0]",
+     "A, expected F"),
 ])
 def test_block_sections_wrong_unit(tmp_path, old, new, key, unit):
     with pytest.raises(spec.SpecError, match=rf"^{re.escape(key)}: .* is in ({unit})"):
@@ -268,8 +275,10 @@ def test_block_sections_wrong_unit(tmp_path, old, new, key, unit):
 @pytest.mark.parametrize("old, new, key, message", [
     (r'^margin = 1.6$', 'margin = "1.6"', "pass.margin", "expected a number"),
     (r'^sigma = 3$', 'sigma = true', "block.sigma", "expected a number"),
-    (r'^miller = .*$', 'miller = {w = "25 um", l = "25 um", count = 2.5}', "compensation.miller.count",
-     "expected a whole number"),
+    (r'^miller = .*$', 'miller = {count = 2.5}', "compensation.miller.count", "expected a whole number"),
+    (r'^pm_min = .*$', 'pm_min = "30"', "compensation.pm_min", "expected a number"),
+    (r'^q_reduction = .*$', 'q_reduction = {count = 1, candidates = ["100 fF", "75 fF"]}',
+     "compensation.q_reduction.candidates", "the values must be distinct"),
     (r'^cload = .*$', 'cload = 1e-10', "block.cload", "expected a value in F"),
     (r'^loads = .*$', 'loads = ["100 uA", "1 uA"]', "block.loads", "the values must be distinct"),
     (r'^supplies = .*$', 'supplies = []', "block.supplies", "expected a list of at least one value"),
@@ -319,12 +328,14 @@ LIMITS = [
     ("pass.w", r'^w = "1 um"$', 'w = "{}"', ["0.42 um", "10 um"], ["0.41 um", "10.1 um"]),
     ("pass.l", r'^l = "0.5 um"$', 'l = "{}"', ["0.5 um", "1 um"], ["0.49 um", "1.01 um"]),
     ("pass.margin", r'^margin = 1.6$', 'margin = {}', ["1.05", "1.95"], ["1.04", "1.96"]),
-    ("compensation.miller.w", r'^miller = .*$', 'miller = {{w = "{}", l = "25 um", count = 2}}', ["2 um", "50 um"],
-     ["1.9 um", "51 um"]),
-    ("compensation.miller.l", r'^miller = .*$', 'miller = {{w = "25 um", l = "{}", count = 2}}', ["2 um", "50 um"],
-     ["1.9 um", "51 um"]),
-    ("compensation.miller.count", r'^miller = .*$', 'miller = {{w = "25 um", l = "25 um", count = {}}}', ["1", "64"],
-     ["0", "65"]),
+    ("compensation.miller.count", r'^miller = .*$', 'miller = {{count = {}}}', ["1", "16"], ["0", "17"]),
+    ("compensation.ugf_min", r'^ugf_min = .*$', 'ugf_min = "{}"', ["5 kHz", "1 MHz"], ["4.9 kHz", "1.01 MHz"]),
+    ("compensation.pm_min", r'^pm_min = .*$', 'pm_min = {}', ["15", "90"], ["14.9", "90.1"]),
+    ("compensation.psrr_max", r'^psrr_max = .*$', 'psrr_max = {}', ["-60", "0"], ["-60.1", "0.1"]),
+    ("compensation.back_gate.corner", r'^back_gate = .*$', 'back_gate = {{count = 1, corner = "{}"}}',
+     ["10 kHz", "10 MHz"], ["9.9 kHz", "10.1 MHz"]),
+    ("compensation.q_reduction.candidates", r'^q_reduction = .*$', 'q_reduction = {{count = 1, candidates = ["{}"]}}',
+     ["10 fF", "1 pF"], ["9.9 fF", "1.01 pF"]),
 ]
 
 
@@ -337,7 +348,8 @@ def leaf(loaded, key):
 def reading(key, value):
     if " " not in value:
         return float(value)
-    return spec.quantity(key, value, value.split()[1][-1])
+    word = value.split()[1]
+    return spec.quantity(key, value, "Hz" if word.endswith("Hz") else word[-1])
 
 
 @pytest.mark.parametrize("key, old, line, value", [(key, old, line, value) for key, old, line, good, _ in LIMITS
@@ -391,6 +403,7 @@ def test_block_sections_read():
     assert loaded["ota"]["pair"] == pytest.approx({"w": 10e-6, "l": 0.5e-6, "count": 8})
     assert loaded["pass"]["corners"] == ["sf_hot", "sf_cold"]
     assert loaded["compensation"]["miller"]["count"] == 2
+    assert loaded["compensation"]["ugf_min"] == pytest.approx(20e3)
 
 
 def test_pass_corners_empty(tmp_path):

@@ -7,9 +7,10 @@ import numpy as np
 
 from .. import corners as corner_table
 from .. import netlist, spice
-from ..char import lookup
+from ..char import lookup, passives
 from ..char.fit import thermal_voltage
 from ..studies import resistor_tc
+from . import loop
 from .bias import SizingError, _settled, device, micron
 
 REFERENCE_WIDTHS = np.geomspace(0.5, 20.0, 9)
@@ -20,6 +21,7 @@ INJECTED = 1e-3
 STRETCHED = 0.01
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PROVISIONAL_MIM = {"miller": 1.75e-12, "q_reduction": 125e-15, "back_gate": 1e-12}
 
 
 def fraction(target, largest):
@@ -185,8 +187,16 @@ def sized_sections(spec, bias_sizes):
                 "back_gate": {"segments": spec["compensation"]["back_gate_resistor"]["segments"],
                               "l": micron(spec["compensation"]["back_gate_resistor"]["l"])}},
         "pass_device": {"w": micron(spec["pass"]["w"]), "l": micron(spec["pass"]["l"]), "count": None},
-        "mim": {name: device(spec["compensation"][name]) for name in ("miller", "q_reduction", "back_gate")},
+        "mim": {},
     }
+
+
+def provisional_mim(spec, passive_table="char/passives.csv"):
+    # The settled DC runs need a stable loop before the loop is sized, so the capacitors start from values that
+    # earlier grid runs found stable.
+    row = next(entry for entry in passives.load(passive_table) if entry["corner"] == "typ")
+    return {name: loop.square(capacitance, spec["compensation"][name]["count"], row)
+            for name, capacitance in PROVISIONAL_MIM.items()}
 
 
 def typical_corner(spec, corners, temp=None):
@@ -477,6 +487,7 @@ def size(spec, bias_sizes, bias_report, folder, limits=corner_table.LIMITS, log=
     corners = corner_table.load(limits)
     block_spec = spec["block"]
     sizes = sized_sections(spec, bias_sizes)
+    sizes["mim"] = provisional_mim(spec)
     sizes["pass_device"]["count"] = 16
     block = Block(spec, sizes, folder, corners, jobs)
     typical = typical_corner(spec, corners)
@@ -572,6 +583,10 @@ def size(spec, bias_sizes, bias_report, folder, limits=corner_table.LIMITS, log=
                                         groups, jobs)
     report["line"] = line(spec, sizes, report, rows, corners, folder, jobs)
     log(table(sizes, report, block_spec["prediction_factor"]))
+
+    # loop compensation
+    report["loop"] = loop.size(spec, sizes, bias_report, report["divider"], corners, folder, jobs, tables, limits)
+    log(loop.table(report["loop"], sizes))
     return sizes, report
 
 

@@ -31,7 +31,7 @@ The default specification is `specs/stup.toml`. Another one is chosen with `make
 | --- | --- |
 | `make char` | the device tables in `char/` and `doc/characterisation.md`, all corners in parallel |
 | `make char-benchmark` | the run-time comparison of `doc/characterisation.md` |
-| `make size` | `build/stup/sizes.json` and the sizing tables of the bias cell and the whole block on the terminal |
+| `make size` | `build/stup/sizes.json` and the sizing tables of the bias cell, the whole block and its loop on the terminal |
 | `make netlist` | `build/cells/*.spice` and `build/benches/*.sp` from the Jinja2 templates |
 | `make update` | copies the netlists and benches just written over the committed ones in `cells/` and `benches/` |
 | `make layout` | `build/gds/stup_bias.gds` |

@@ -2,7 +2,7 @@
 
 stup is the start-up regulator as a whole. It regulates vout at 1.5 V from a supply of 1.8 to 3.6 V with a quiescent current under 1.5 uA, after the new regulator of the start-up regulators thesis (chapter 6). A PMOS-input OTA compares a MOS-diode reference of 0.75 V with the output divided by two, and a push-pull stage drives the gate of a PMOS pass device. The bias comes from stup_bias, described in its own data sheet (doc/stup_bias.md).
 
-This sheet covers the DC design and the loop. The compensation parts are design choices of the specification file, checked by the loop and PSRR benches over the whole grid, and no sizing step chooses them yet. No cell but stup_bias is drawn yet, so every figure here comes from the schematic.
+This sheet covers the DC design and the loop. No cell but stup_bias is drawn yet, so every figure here comes from the schematic.
 
 ## Circuit
 
@@ -40,14 +40,29 @@ The loop is compensated after the Lau, Mok and Leung scheme (start-up regulators
 
 | Part | Devices | Value at tt | Role |
 | --- | --- | --- | --- |
-| Miller capacitor Cc | two cap_mim_m3_1 of 20.8 x 20.8 um | 1.76 pF | from ota to vout, sets the dominant pole and UGF = beta gm1 / (2 pi Cc) |
-| Q-reduction capacitor CQ | one cap_mim_m3_1 of 7.8 x 7.8 um | 0.13 pF | from the pass gate to mg, damps the complex pole pair of the gate and output nodes |
-| back-gate resistor | two res_xhigh_po of 0.35 x 147.99 um | 2.2 Mohm | ties the well of the output mirror device M8 to vdd |
-| back-gate capacitor C_PSRR | one cap_mim_m3_1 of 22 x 22 um | 0.98 pF | holds M8's well against supply ripple above about 74 kHz |
+| Miller capacitor Cc | two cap_mim_m3_1 of 19.5 x 19.5 um | 1.54 pF | from ota to vout, sets the dominant pole and UGF = beta gm1 / (2 pi Cc) |
+| Q-reduction capacitor CQ | one cap_mim_m3_1 of 6.9 x 6.9 um | 99 fF | from the pass gate to mg, damps the complex pole pair of the gate and output nodes |
+| back-gate resistor | two res_xhigh_po of 0.35 x 147.99 um | 2.18 Mohm | ties the well of the output mirror device M8 to vdd |
+| back-gate capacitor C_PSRR | one cap_mim_m3_1 of 21.9 x 21.9 um | 0.97 pF | holds M8's well against supply ripple above 75 kHz |
 
-M2, M4 and M6 form a feed-forward path from vfb to the pass gate, which puts a left-half-plane zero at gm4 / (2 pi Cc). Without CQ the complex pole pair at 100 pF and 100 uA peaks so high that the supply gain reached +27 dB near 1.6 MHz in a trial at fs_cold and 1.8 V, with m = 4 and 2.5 pF of Miller capacitance. CQ damps it, but it also lowers the pair's frequency, which costs phase margin at 1 nF and 1 uA. The ratio m = 6 raises gm5 and with it the pair's frequency, for 80 nA more supply current than m = 4. Above the corner of the back-gate network, supply ripple reaches M8's source but not its well, so M8 drives the pass gate after the supply more strongly. In the same trial with 50 fF of CQ it took 2.2 dB off the supply gain.
+M2, M4 and M6 form a feed-forward path from vfb to the pass gate, which puts a left-half-plane zero at gm4 / (2 pi Cc). Every loop formula uses the small-signal feedback factor R2/(R1 + R2) = 0.75. The complex pole pair of the gate and output nodes lies at sqrt(gm5 gm_out / ((Cg + CQ) CL)) / (2 pi). Without CQ it peaks so high at 100 pF and 100 uA that the supply gain reached +27 dB near 1.6 MHz in a trial at fs_cold and 1.8 V, with m = 4 and 2.5 pF of Miller capacitance. CQ damps it, but it also lowers the pair's frequency, which costs phase margin at 1 nF and 1 uA. The ratio m = 6 raises gm5 and with it the pair's frequency, for 80 nA more supply current than m = 4. Above the corner of the back-gate network, supply ripple reaches M8's source but not its well, so M8 drives the pass gate after the supply more strongly. In the same trial with 50 fF of CQ it took 2.2 dB off the supply gain.
 
-The values were chosen from runs of the loop and psrr benches over the grid with ideal capacitors and resistor in their place. The table of Results gives the figures of the drawn devices.
+The sizing step sets the parts in this order.
+
+1. Cc from beta gm1 / (2 pi Cc) for a UGF of 20 kHz, with the least gm1 of the grid's corners from the device tables. That gives 2.06 pF from 345 nS at ss_cold.
+2. Two corrections of Cc by the ratio of the least UGF of the grid to 20 kHz, with the middle CQ candidate. The loop benches gave 15.40 kHz with 2.06 pF and 19.70 kHz with 1.58 pF, and Cc ends at 1.54 pF.
+3. CQ among the candidates of the specification file, each run over the whole grid with both benches. Among the candidates with PM of at least 30 degrees and a supply gain of at most -0.5 dB, the one with the greatest PM is kept. If none meets both, the one with the least shortfall is kept and the table says so.
+4. C_PSRR for a corner of 75 kHz with the back-gate resistor as the kit's model gives it. The step fails unless the corner lies above the greatest UGF of the grid and below the frequency of the greatest supply gain.
+
+| CQ | Least UGF | Least PM | Greatest supply gain |
+| --- | --- | --- | --- |
+| 75 fF | 20.78 kHz | 37.37 degrees | +1.23 dB |
+| 100 fF (kept) | 20.45 kHz | 32.50 degrees | -0.91 dB |
+| 125 fF | 20.05 kHz | 28.86 degrees | -1.83 dB |
+| 150 fF | 19.76 kHz | 26.63 degrees | -2.42 dB |
+| 200 fF | 18.15 kHz | 23.21 degrees | -2.57 dB |
+
+With Cc quartered, PM falls below 15 degrees at every corner at 1 nF and 1 uA, to between 5.8 and 8.3 degrees, and stays above it elsewhere on the grid.
 
 ### Pass device
 
@@ -69,19 +84,19 @@ With pd high, an inverter gives pdb low. The bias cell switches itself off, NMOS
 
 ## Sizing
 
-`make size` sizes the bias cell first and then the block, from `specs/stup.toml`, and writes `build/stup/sizes.json` and the budget table. It sizes the reference diode, the divider, its piece length with the whole block and the pass device in that order. It then runs the block settled at the six corners, both supplies and both loads, the mismatch gains, the headroom and the body current, and compares its own predictions with ngspice. It fails when the Vout window with mismatch leaves 1.2 to 1.8 V, when the tail has less than 4 VT at a headroom corner, when the well current reaches 10% of the pair's drain current, or when I_DDq passes 1.5 uA.
+`make size` sizes the bias cell first and then the block, from `specs/stup.toml`, and writes `build/stup/sizes.json` and the budget table. It sizes the reference diode, the divider, its piece length with the whole block and the pass device in that order. It then runs the block settled at the six corners, both supplies and both loads, the mismatch gains, the headroom and the body current, and compares its own predictions with ngspice. It then computes the operating points that start the small-signal benches and sizes the compensation (see Compensation). It fails when the Vout window with mismatch leaves 1.2 to 1.8 V, when the tail has less than 4 VT at a headroom corner, when the well current reaches 10% of the pair's drain current, when I_DDq passes 1.5 uA, when a small-signal run of the grid is voided, or when the back-gate corner leaves its band.
 
 The mismatch budget injects 1 mV at the gate of each matched pair, or stretches each matched resistor by 1%, in the whole block at tt, and takes the change of Vout as its gain. Each pair's sigma comes from the Pelgrom constants in the specification file, and the budget is the root sum of squares. The same sources with their gains give the rise of Vref that the headroom runs add.
 
 ## Results
 
-The figures come from the `make size` run that wrote the committed netlists, from the sign-off run `signoff run signoff/stup.toml` on the schematic, and for the loop rows from `signoff sim signoff/stup.toml loop --schematic` and the same for psrr. The Monte Carlo and power-down figures come from the sign-off run with m = 4, before the compensation was added.
+The figures come from the `make size` run that wrote the committed netlists and from the sign-off run `signoff run signoff/stup.toml --only spec` on the schematic.
 
 | Figure | Condition | Value | Limit |
 | --- | --- | --- | --- |
 | Vout | tt, 2.7 V, 100 uA | 1.500 V | 1.2 to 1.8 V |
-| Vout | six corners, 1.8 and 3.6 V, 1 and 100 uA | 1.405 (sf_hot) to 1.557 V (fs_cold) | 1.2 to 1.8 V |
-| Vout, 30 mismatch samples | six corners, both supplies, both loads, 720 runs | 1.367 to 1.646 V | 1.2 to 1.8 V |
+| Vout | six corners, 1.8, 2.7 and 3.6 V, 1 and 100 uA | 1.405 (sf_hot) to 1.557 V (fs_cold) | 1.2 to 1.8 V |
+| Vout, 30 mismatch samples | six corners, both supplies, both loads, 720 runs | 1.363 to 1.640 V | 1.2 to 1.8 V |
 | Vout sigma from mismatch | budget at tt | 28.9 mV | |
 | Vout window with 3 sigma | budget | 1.319 to 1.644 V | 1.2 to 1.8 V |
 | I_DDq | tt, 2.7 V, 100 uA | 0.679 uA | 1.5 uA |
@@ -90,14 +105,16 @@ The figures come from the `make size` run that wrote the committed netlists, fro
 | tail VSD with Vref raised by 3 sigma | ss_cold and sf_cold, 1.8 V | 178 and 224 mV | 4 VT, 80 mV |
 | well current over drain current | ff_hot and sf_hot | 5.6% and 6.7% | 10% |
 | line slope | tt, 1.8 to 3.6 V, 1 uA | 1.694 mV/V | |
-| power-down current with vout held at 1.8 V | six corners, 3.6 V | 0.064 to 0.954 nA (sf_hot) | 10 nA |
-| UGF | six corners, 1.8 and 3.6 V, 100 pF and 1 nF, 1 and 100 uA | 17.8 (sf_hot, 1.8 V, 100 pF, 100 uA) to 40.7 kHz | at least 5 kHz |
-| phase margin | the same grid | 33.2 degrees at least (ff_hot, 3.6 V, 1 nF, 1 uA) | at least 15 degrees |
-| supply-to-output gain | the same grid, 1 Hz to 100 MHz | -1.74 dB at most (sf_cold, 3.6 V, 100 pF, 100 uA) | at most 0 dB |
+| power-down current with vout held at 1.8 V | six corners, 1.8 and 3.6 V | 0.070 to 0.971 nA (sf_hot, 3.6 V) | 10 nA |
+| UGF | six corners, 1.8 and 3.6 V, 100 pF and 1 nF, 1 and 100 uA | 20.45 (sf_hot, 1.8 V, 100 pF, 100 uA) to 46.5 kHz | at least 5 kHz |
+| phase margin | the same grid | 32.5 (ff_hot, 3.6 V, 1 nF, 1 uA) to 104.5 degrees | at least 15 degrees |
+| supply-to-output gain | the same grid, 1 Hz to 100 MHz | -17.8 to -0.91 dB (sf_cold, 3.6 V, 100 pF, 100 uA) | at most 0 dB |
 
-The mismatch budget is dominated by the bias cell's PMOS mirror, whose error moves I_P and with it the drop I_P R1, at a gain of 11.4 mV per mV. The Monte Carlo of the sign-off run agrees with the budget. Its 30 samples give a sigma of 28.0 to 30.0 mV at each corner, supply and load.
+The mismatch budget is dominated by the bias cell's PMOS mirror, whose error moves I_P and with it the drop I_P R1, at a gain of 11.4 mV per mV. The Monte Carlo of the sign-off run agrees with the budget. Its 30 samples give a sigma of 28.9 to 31.7 mV at each corner, supply and load.
 
-The prediction beside each figure uses the device tables of `make char` for each device's ID, VGS, gm and region at tt, and Vref, I_P and the divider for Vout and I_DDq at each corner. Every figure lies within a factor of two of ngspice. Vout and I_DDq agree within 4%. The furthest is the input pair's VGS, predicted 1.23 times the simulated value, because the tables hold the pair with its body on its source while the block biases its well forward.
+The prediction beside each DC figure uses the device tables of `make char` for each device's ID, VGS, gm and region at tt, and Vref, I_P and the divider for Vout and I_DDq at each corner. Every DC figure lies within a factor of two of ngspice. Vout and I_DDq agree within 4%. The furthest is the input pair's VGS, predicted 1.23 times the simulated value, because the tables hold the pair with its body on its source while the block biases its well forward.
+
+The loop's predictions at tt, 2.7 V, 500 pF and 50 uA and at the grid points of the least UGF, the least PM and the greatest supply gain are printed the same way. The UGF lies within 1.4 times of ngspice at all four. The PM at the point of the least PM and the frequency of the supply gain's peak at tt and at that point lie more than a factor of two off, and each stands in `signoff/pending` as a miss. At 1.8 V and 100 uA the pass device's current density lies outside the tables, so no PM or pair frequency is predicted there.
 
 ## Benches
 
@@ -116,7 +133,7 @@ The loop and psrr benches need an operating point, which the kit's res_xhigh_po 
 
 ## Limitations
 
-- No sizing step chooses the compensation yet, and the loop figures are not predicted beside ngspice. The UGF at sf_hot, 1.8 V, 100 pF and 100 uA is 17.8 kHz, under the 20 kHz that the loop sizing aims for.
+- The loop's predicted PM takes the complex pole pair as two real poles at its frequency, since the analysis gives its Q only as proportional to gm4 / CQ. Where the pair comes near the UGF, at 1 nF and 1 uA, the prediction is far too high (90.0 against 32.5 degrees at ff_hot and 3.6 V). The zero and the pair's frequency are not read from ngspice.
 - The phase margin is taken at the first unity crossing only.
 - The supply ramp, load step and start-up benches are not built yet.
 - The bias cell's `ready` output is not yet used. The OTA tail and the push-pull stage run as soon as the bias does.

@@ -51,7 +51,7 @@ With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD,
 
 The supply current comes from `make size` at tt with every output held at 0.75 V. It holds the two branches of the core, the two PMOS outputs, the cascode bias and the keeper. The sink current of iptat is drawn from the divider, not from vdd.
 
-The push-pull stage of the OTA takes no current from this cell. It mirrors the OTA's NMOS loads with the ratio m = 4, as in thesis figure 6.3.
+The push-pull stage of the OTA takes no current from this cell. It mirrors the OTA's NMOS loads with the ratio m = 6, where thesis figure 6.3 has 4.
 
 ## Sizing
 
