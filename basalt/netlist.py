@@ -103,8 +103,7 @@ def bench(name, sizes, sizes_path="build/stup/sizes.json"):
                      check_us=BLOCK_CHECK_US, settle_mv=SETTLE_MV, held_v=HELD_V, max_step_ns=BLOCK_MAX_STEP_NS)
     if name in ("loop", "psrr"):
         block = dict(points=AC_POINTS, start_hz=f"{AC_START_HZ:g}", stop_hz=AC_STOP_HZ, op_low=OP_WINDOW_V[0],
-                     op_high=OP_WINDOW_V[1], balance_v=BALANCE_V, stop_us=BLOCK_STOP_US,
-                     nodesets=_nodesets(template, sizes))
+                     op_high=OP_WINDOW_V[1], balance_v=BALANCE_V, nodesets=_nodesets(template, sizes))
     values = dict(output_voltage=_output_level(template, sizes), power_down=0, settle_us=SETTLE_US, edge_ns=EDGE_NS,
                   dead_na=DEAD_NA, ramp_us=RAMP_US, hold_us=HOLD_US)
     return _render(template, sizes_path=sizes_path, **(values | block))

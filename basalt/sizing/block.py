@@ -11,6 +11,7 @@ from ..char import lookup, passives
 from ..char.fit import thermal_voltage
 from ..studies import resistor_tc
 from . import loop
+from .loop import compared, outside
 from .bias import SizingError, _settled, device, micron
 
 REFERENCE_WIDTHS = np.geomspace(0.5, 20.0, 9)
@@ -82,13 +83,6 @@ def window(rows, sigma, limits):
     high = max(rows, key=lambda row: row["vout"])
     return {"low": low, "high": high, "low_v": low["vout"] - sigma, "high_v": high["vout"] + sigma,
             "margin_v": min(low["vout"] - sigma - limits[0], limits[1] - high["vout"] - sigma)}
-
-
-def outside(predicted, simulated, factor):
-    if predicted == 0 or simulated == 0 or (predicted > 0) != (simulated > 0):
-        return True
-    ratio = predicted / simulated
-    return not 1 / factor <= ratio <= factor
 
 
 def pass_count(needed, unit, margin):
@@ -585,7 +579,10 @@ def size(spec, bias_sizes, bias_report, folder, limits=corner_table.LIMITS, log=
     log(table(sizes, report, block_spec["prediction_factor"]))
 
     # loop compensation
-    report["loop"] = loop.size(spec, sizes, bias_report, report["divider"], corners, folder, jobs, tables, limits)
+    resistor = spec["compensation"]["back_gate_resistor"]
+    back_gate = piece_resistance(typical, micron(resistor["l"]), folder, "back_gate_piece") * resistor["segments"]
+    report["loop"] = loop.size(spec, sizes, bias_report, report["divider"], back_gate, corners, folder, jobs, tables,
+                               limits)
     log(loop.table(report["loop"], sizes))
     return sizes, report
 
@@ -630,12 +627,6 @@ def predicted_output(point, divider_report, resistance_scale):
     r1 = divider_report["r1_ohm"] * resistance_scale
     r2 = divider_report["r2_ohm"] * resistance_scale
     return point["vref"] * (1 + r1 / r2) + point["ip"] * r1, point["ip"] + point["vref"] / r2
-
-
-def compared(figure, where, predicted, simulated, factor, unit=""):
-    return {"figure": figure, "where": where, "predicted": predicted, "ngspice": simulated,
-            "ratio": predicted / simulated if simulated else math.inf, "unit": unit,
-            "outside": outside(predicted, simulated, factor)}
 
 
 def predictions(spec, sizes, bias_report, report, rows, typical_row, corners, folder, tables, groups, jobs):

@@ -142,13 +142,20 @@ def predict(plan, beta, miller, q_reduction, cload):
     return found
 
 
-def compared(figure, where, predicted, simulated, factor, unit):
+def outside(predicted, simulated, factor):
+    if predicted == 0 or simulated == 0 or (predicted > 0) != (simulated > 0):
+        return True
+    ratio = predicted / simulated
+    return not 1 / factor <= ratio <= factor
+
+
+def compared(figure, where, predicted, simulated, factor, unit=""):
     if simulated is None or predicted is None:
-        return {"figure": figure, "where": where, "predicted": predicted, "ngspice": None, "ratio": None,
+        return {"figure": figure, "where": where, "predicted": predicted, "ngspice": simulated, "ratio": None,
                 "unit": unit, "outside": False}
-    ratio = predicted / simulated if simulated else math.inf
-    return {"figure": figure, "where": where, "predicted": predicted, "ngspice": simulated, "ratio": ratio,
-            "unit": unit, "outside": not (simulated and 1 / factor <= ratio <= factor)}
+    return {"figure": figure, "where": where, "predicted": predicted, "ngspice": simulated,
+            "ratio": predicted / simulated if simulated else math.inf, "unit": unit,
+            "outside": outside(predicted, simulated, factor)}
 
 
 def typical_point(spec):
@@ -157,10 +164,10 @@ def typical_point(spec):
             ("vdd", f"{typical['vdd']:g}"))
 
 
-def predictions(tables, sizes, corners, bias_report, divider, beta, where, ngspice, factor):
+def predictions(tables, sizes, corners, bias_report, divider, beta, row, where, ngspice, factor):
     rows = []
-    miller = capacitance(sizes["mim"]["miller"], sizes["mim"]["row"])
-    q_reduction = capacitance(sizes["mim"]["q_reduction"], sizes["mim"]["row"])
+    miller = capacitance(sizes["mim"]["miller"], row)
+    q_reduction = capacitance(sizes["mim"]["q_reduction"], row)
     for title, (name, point) in where:
         values = dict(point)
         vdd, load, cload = value(values["vdd"]), value(values["iload"]), value(values["cload"])
@@ -179,13 +186,12 @@ def predictions(tables, sizes, corners, bias_report, divider, beta, where, ngspi
     return rows
 
 
-def size(spec, sizes, bias_report, divider, corners, folder, jobs=1, tables="char", limits=corner_table.LIMITS,
-         passive_table="char/passives.csv"):
+def size(spec, sizes, bias_report, divider, resistance, corners, folder, jobs=1, tables="char",
+         limits=corner_table.LIMITS, passive_table="char/passives.csv"):
     folder = Path(folder, "loop")
     compensation = spec["compensation"]
     targets = {"pm_min": compensation["pm_min"], "psrr_max": compensation["psrr_max"]}
     row = next(entry for entry in passives.load(passive_table) if entry["corner"] == "typ")
-    sizes["mim"]["row"] = {"c_area": row["c_area"], "c_perimeter": row["c_perimeter"]}
     beta = divider["r2_ohm"] / (divider["r1_ohm"] + divider["r2_ohm"])
     points = grid.expected_points(limits, "ugf")
     table_set = lookup.Tables(tables)
@@ -201,13 +207,6 @@ def size(spec, sizes, bias_report, divider, corners, folder, jobs=1, tables="cha
     report["least_gm1"] = {"gm1_s": least[0], "corner": least[1]}
 
     # back-gate capacitor for its corner frequency
-    resistor = compensation["back_gate_resistor"]
-    resistance = spice.run(
-        f"* back-gate resistor\n{spice.header(dict(corners['tt'], temp=27.0))}vr r0 0 0.1\n"
-        + "".join(f"xr{i} r{i} {'0' if i == resistor['segments'] - 1 else f'r{i + 1}'} 0 "
-                  f"sky130_fd_pr__res_xhigh_po_0p35 l={resistor['l'] * 1e6:g}\n" for i in range(resistor["segments"]))
-        + ".control\nop\nlet resistance = -0.1 / i(vr)\nprint resistance\n.endc\n.end\n",
-        folder, "back_gate_resistor", ["resistance"])["resistance"]
     back_gate = 1 / (2 * math.pi * resistance * compensation["back_gate"]["corner"])
     mim["back_gate"] = square(back_gate, compensation["back_gate"]["count"], row)
     report["back_gate"] = {"resistance_ohm": resistance, "capacitance_f": capacitance(mim["back_gate"], row),
@@ -267,12 +266,11 @@ def size(spec, sizes, bias_report, divider, corners, folder, jobs=1, tables="cha
               for key in ("ugf", "pm", "psrr")]
     typical_results = run_grid(sizes, corners, [where[0][1]], folder, jobs, tag="typical")
     ngspice.update({(result["bench"], result["corner"], result["point"]): result for result in typical_results})
-    report["predictions"] = predictions(table_set, sizes, corners, bias_report, divider, beta, where, ngspice,
+    report["predictions"] = predictions(table_set, sizes, corners, bias_report, divider, beta, row, where, ngspice,
                                         spec["block"]["prediction_factor"])
     report["grid"] = [{key: result.get(key) for key in ("bench", "corner", "ugf_khz", "pm_deg", "psrr_db",
                                                           "psrr_peak_khz")} | {"point": label(result["corner"], result["point"])}
                       for result in results]
-    sizes["mim"].pop("row")
     return report
 
 
