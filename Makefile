@@ -3,7 +3,7 @@ PYTHON ?= python3
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 SIGNOFF = signoff/stup.toml
 
-.PHONY: all setup char char-rebuild char-benchmark size netlist benches update layout signoff test studies resistor-tc startup-ramps dividers grid clean
+.PHONY: all setup char char-rebuild char-benchmark size netlist benches update layout signoff test studies resistor-tc startup-ramps dividers clean
 
 all: setup char size netlist layout
 
@@ -56,9 +56,6 @@ startup-ramps:
 
 dividers: build/stup/sizes.json
 	$(PYTHON) -m basalt.studies.dividers
-
-grid:
-	$(PYTHON) -m basalt.grid --out build/stup/grid.md
 
 clean:
 	rm -rf build

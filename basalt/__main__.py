@@ -3,14 +3,14 @@ import json
 import sys
 from pathlib import Path
 
-from . import corners, kit, netlist, spec, spice
+from . import corners, grid, kit, netlist, spec, spice
 from .char import passives, run as char_run
 from .char import report as char_report
 from .char.sweep import CharError
 from .sizing import bias, block
 
 FAILURES = (spec.SpecError, bias.SizingError, spice.SimulationError, kit.KitError, corners.CornerError,
-            netlist.NetlistError, CharError, passives.PassiveError, FileNotFoundError)
+            netlist.NetlistError, grid.GridError, CharError, passives.PassiveError, FileNotFoundError)
 
 
 def main(argv=None):

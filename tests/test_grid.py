@@ -1,151 +1,68 @@
-import subprocess
-import sys
-
 import pytest
 
 from basalt import grid
 
 LIMITS = "signoff/stup.limits.toml"
-HEADER = "row,where,value,unit,netlist"
-UNIT = {"ugf": "kHz", "pm": "deg", "psrr": "dB", "vout": "V"}
-PASSING = {"ugf": 20.0, "pm": 45.0, "psrr": -20.0, "vout": 1.5}
-JUST_PAST = {"ugf": 4.99, "pm": 14.99, "psrr": 0.01}
-JUST_INSIDE = {"ugf": 5.0, "pm": 15.0, "psrr": 0.0}
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold"]
 
 
-def where(corner, point, order=None):
-    pairs = sorted(point) if order == "sorted" else point
-    return " ".join([corner] + [f"{key}={value}" for key, value in pairs])
-
-
-def lines(row, changed=None, order=None):
-    changed = changed or {}
-    text = []
-    for corner, point in grid.expected_points(LIMITS, row):
-        place = where(corner, point, order)
-        text.append(f"{row},{place},{changed.get(place, PASSING[row])},{UNIT[row]},schematic")
-    return text
-
-
-def write(tmp_path, text):
-    path = tmp_path / "values.csv"
-    path.write_text("\n".join([HEADER] + text) + "\n")
+def limits(tmp_path, row):
+    corners = "".join(f'[[corner]]\nname = "{name}"\nprocess = "tt"\n\n' for name in ("tt", "cold"))
+    path = tmp_path / "limits.toml"
+    path.write_text(corners + row)
     return path
 
 
-def full(row=None, changed=None):
-    return [line for name in grid.ROWS for line in lines(name, changed if name == row else None)]
+def test_loop_grid_of_the_limits_file():
+    points = grid.expected_points(LIMITS, "ugf")
+    assert len(points) == 48
+    assert [corner for corner, _ in points[::8]] == CORNERS
+    assert points[0] == ("tt", (("vdd", 1.8), ("cload", "100p"), ("iload", "1u")))
+    assert points[-1] == ("fs_cold", (("vdd", 3.6), ("cload", "1n"), ("iload", "100u")))
 
 
-def places(row):
-    points = grid.expected_points(LIMITS, row)
-    return where(*points[5]), where(*points[-1])
+def test_samples_are_part_of_the_grid():
+    points = grid.expected_points(LIMITS, "vout_mc")
+    assert len(points) == 6 * 2 * 2 * 30
+    assert points[0][1][-1] == ("sample", 1) and points[29][1][-1] == ("sample", 30)
 
 
-@pytest.mark.parametrize("row", grid.ROWS)
-def test_one_point_just_past_the_limit(tmp_path, row):
-    _, place = places(row)
-    entry = grid.summarise(write(tmp_path, full(row, {place: JUST_PAST[row]})), LIMITS)[row]
-    assert (entry.verdict, entry.worst, entry.where, entry.points, entry.failing) == ("missed", JUST_PAST[row], place, 48, 1)
+def test_row_corners_narrow_the_grid(tmp_path):
+    path = limits(tmp_path, '[[spec]]\nname = "x"\ncorners = ["cold"]\nat = {vdd = [1.8, 3.6]}\n')
+    assert grid.expected_points(path, "x") == [("cold", (("vdd", 1.8),)), ("cold", (("vdd", 3.6),))]
 
 
-@pytest.mark.parametrize("row", grid.ROWS)
-def test_one_point_on_the_limit(tmp_path, row):
-    _, place = places(row)
-    entry = grid.summarise(write(tmp_path, full(row, {place: JUST_INSIDE[row]})), LIMITS)[row]
-    assert (entry.verdict, entry.worst, entry.where, entry.failing) == ("met", JUST_INSIDE[row], place, 0)
-
-
-@pytest.mark.parametrize("value", [1.19, 1.81])
-def test_both_limits_of_a_row(tmp_path, value):
-    _, place = places("vout")
-    entry = grid.summarise(write(tmp_path, lines("vout", {place: value})), LIMITS, rows=["vout"])["vout"]
-    assert (entry.verdict, entry.worst, entry.where, entry.failing) == ("missed", value, place, 1)
-
-
-@pytest.mark.parametrize("row, low, high", [("ugf", 6.0, 30.0), ("pm", 16.0, 60.0), ("psrr", -30.0, -1.0)])
-@pytest.mark.parametrize("swapped", [False, True])
-def test_unequal_values_in_both_orders(tmp_path, row, low, high, swapped):
-    first, second = places(row)
-    values = {first: high, second: low} if swapped else {first: low, second: high}
-    entry = grid.summarise(write(tmp_path, full(row, values)), LIMITS)[row]
-    worst = high if row == "psrr" else low
-    place = first if values[first] == worst else second
-    assert (entry.worst, entry.where, entry.least, entry.greatest) == (worst, place, low, high)
-
-
-def test_keys_in_another_order(tmp_path):
-    text = [line for row in grid.ROWS for line in lines(row, order="sorted")]
-    assert text[0] == "ugf,tt cload=100p iload=1u vdd=1.8,20.0,kHz,schematic"
-    text[0] = "ugf,tt cload=0.1n iload=1u vdd=1.80,20.0,kHz,schematic"
-    summary = grid.summarise(write(tmp_path, text), LIMITS)
-    assert [entry.verdict for entry in summary.values()] == ["met"] * 3
-
-
-def test_other_netlist_is_not_read(tmp_path):
-    text = full() + [line.replace("20.0", "1.0").replace("schematic", "extracted") for line in lines("ugf")]
-    assert grid.summarise(write(tmp_path, text), LIMITS)["ugf"].verdict == "met"
-    assert grid.summarise(write(tmp_path, text), LIMITS, rows=["ugf"], netlist="extracted")["ugf"].verdict == "missed"
+@pytest.mark.parametrize("text, number", [("100p", 1e-10), ("1n", 1e-9), ("0.1n", 1e-10), ("1U", 1e-6), ("2meg", 2e6),
+                                          ("1.80", 1.8), (3.6, 3.6), ("fast", "fast")])
+def test_level(text, number):
+    assert grid.level(text) == number
 
 
 BROKEN = {
-    "missing point": ("ugf: no value at 'tt vdd=3.6 cload=1n iload=100u'", lambda line: []),
-    "duplicated point": ("ugf: the point .* appears twice", lambda line: [line, line]),
-    "garbled line": ("line 9: cannot read", lambda line: ["ugf,tt vdd=3.6 cload=1n,20.0"]),
-    "garbled point": ("ugf: cannot read 'cload'", lambda line: [line.replace("cload=", "cload ")]),
-    "point outside the grid": ("ugf: the point .* is not in the grid", lambda line: [line.replace("vdd=3.6", "vdd=2.7")]),
-    "nan value": ("ugf: the value 'nan' .* is not a number", lambda line: [line.replace("20.0", "nan")]),
-    "empty value": ("ugf: the value '' .* is not a number", lambda line: [line.replace("20.0", "")]),
-    "text value": ("ugf: the value 'low' .* is not a number", lambda line: [line.replace("20.0", "low")]),
+    "unknown row": ('[[spec]]\nname = "y"\n', "has 0 rows of that name"),
+    "twice": ('[[spec]]\nname = "x"\n[[spec]]\nname = "x"\n', "has 2 rows of that name"),
+    "garbled": ('[[spec]\nname = "x"\n', "cannot be read"),
+    "grid not a list": ('[[spec]]\nname = "x"\nat = {vdd = 1.8}\n', "grid of vdd is not a list"),
+    "empty grid": ('[[spec]]\nname = "x"\nat = {vdd = []}\n', "grid of vdd is not a list"),
+    "samples": ('[[spec]]\nname = "x"\nsamples = 2.5\n', "sample count 2.5"),
+    "unknown corner": ('[[spec]]\nname = "x"\ncorners = ["nokit_hot"]\n', "corner 'nokit_hot' is not defined"),
 }
 
 
 @pytest.mark.parametrize("case", BROKEN)
-def test_broken_line(tmp_path, case):
-    message, change = BROKEN[case]
-    text = full()
-    assert text[7] == "ugf,tt vdd=3.6 cload=1n iload=100u,20.0,kHz,schematic"
+def test_broken_limits(tmp_path, case):
+    text, message = BROKEN[case]
     with pytest.raises(grid.GridError, match=message):
-        grid.summarise(write(tmp_path, text[:7] + change(text[7]) + text[8:]), LIMITS)
+        grid.expected_points(limits(tmp_path, text), "x")
 
 
-def test_row_without_lines(tmp_path):
-    text = [line for line in full() if not line.startswith("psrr,")]
-    with pytest.raises(grid.GridError, match="psrr: .* no line on the schematic netlist"):
-        grid.summarise(write(tmp_path, text), LIMITS)
+def test_no_corner(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "x"\n')
+    with pytest.raises(grid.GridError, match="names no corner"):
+        grid.expected_points(path, "x")
 
 
-def test_wrong_header(tmp_path):
-    path = write(tmp_path, full())
-    path.write_text(path.read_text().replace("netlist", "view", 1))
-    with pytest.raises(grid.GridError, match="header"):
-        grid.summarise(path, LIMITS)
-
-
-def test_missing_file(tmp_path):
+def test_missing_limits_file(tmp_path):
     with pytest.raises(grid.GridError, match="missing"):
-        grid.summarise(tmp_path / "values.csv", LIMITS)
-
-
-def command(*arguments):
-    return subprocess.run([sys.executable, "-m", "basalt.grid", "--limits", LIMITS, *arguments],
-                          capture_output=True, text=True)
-
-
-def test_command_on_a_missed_verdict(tmp_path):
-    _, place = places("pm")
-    values = write(tmp_path, full("pm", {place: 14.99}))
-    finished = command("--values", str(values), "--out", str(tmp_path / "grid.md"))
-    assert finished.returncode == 1
-    assert "| pm | at least 15 | 14.99 | deg |" in finished.stdout
-    assert (tmp_path / "grid.md").read_text().startswith(f"Generated by basalt.grid from {values}")
-
-
-def test_command_on_a_grid_error(tmp_path):
-    finished = command("--values", str(tmp_path / "values.csv"))
-    assert finished.returncode == 2 and finished.stdout == ""
-    assert finished.stderr.startswith("basalt.grid: values file") and finished.stderr.count("\n") == 1
-
-
-def test_command_on_met_verdicts(tmp_path):
-    assert command("--values", str(write(tmp_path, full()))).returncode == 0
+        grid.expected_points(tmp_path / "limits.toml", "ugf")

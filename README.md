@@ -36,7 +36,6 @@ The default specification is `specs/stup.toml`. Another one is chosen with `make
 | `make update` | copies the netlists and benches just written over the committed ones in `cells/` and `benches/` |
 | `make layout` | `build/gds/stup_bias.gds` |
 | `make signoff` | `signoff run -j N signoff/stup.toml`, report in `build/signoff/stup/` |
-| `make grid` | `build/stup/grid.md`, the worst UGF, PM and PSRR of the last sign-off run over its grid, which fails on a missing point |
 | `make resistor-tc` | `doc/resistor_tc.md`, the bias current, supply current and start-up with a resistor that carries the model card's TC |
 | `make dividers` | `doc/dividers.md`, the three output dividers on the kit's devices |
 | `make startup-ramps` | `doc/startup_ramps.md`, the bias start-up over supply ramps of 1 ns to 100 ms, outside CI |
