@@ -2,7 +2,7 @@
 
 basalt-sizer sizes, draws and signs off a sub-microampere start-up regulator (STUP) on the SkyWater SKY130 process with its 5 V devices. A STUP powers an SoC for its first microseconds, until the band-gap and the main regulator have settled. The tool turns a specification file into sized netlists, ngspice benches, gdstk layouts and sign-off results. The circuit follows the new regulator of the start-up regulators thesis ("Design and verification of low quiescent current, general purpose, start-up regulators for SoC", chapter 6).
 
-The first cell is the bias reference `stup_bias`, a beta multiplier with its start-up circuit and power-down switches. Its data sheet is [doc/stup_bias.md](doc/stup_bias.md). The whole block `stup` adds the reference diode and divider, the OTA with its push-pull stage and the pass device. Its DC design is described in [doc/stup.md](doc/stup.md), and the loop is not sized yet. The sizing reads device tables that the tool builds from the kit's models, described in [doc/characterisation.md](doc/characterisation.md).
+The first cell is the bias reference `stup_bias`, a beta multiplier with its start-up circuit and power-down switches. Its data sheet is [doc/stup_bias.md](doc/stup_bias.md). The whole block `stup` adds the reference diode and divider, the OTA with its push-pull stage and the pass device. Its DC design and its loop are described in [doc/stup.md](doc/stup.md). The sizing reads device tables that the tool builds from the kit's models, described in [doc/characterisation.md](doc/characterisation.md).
 
 ## Requirements
 
@@ -22,8 +22,10 @@ The first cell is the bias reference `stup_bias`, a beta multiplier with its sta
 
 Two commands do everything.
 
-    make        # install what is missing, then characterise, size, write netlists and benches, and draw the layout
+    make        # use python3.11 or a .venv made from it, then characterise, size, write netlists and benches, and draw the layout
     make test   # run the tests and the whole sign-off
+
+`make` runs the tool with `python3.11` when that interpreter imports the packages of the requirements. Otherwise it creates the virtual environment `.venv` from `python3.11`, installs the packages there, and uses `.venv` from then on. Another interpreter is given with `make PYTHON=/path/to/python`.
 
 The default specification is `specs/stup.toml`. Another one is chosen with `make SPEC=specs/other.toml`.
 
