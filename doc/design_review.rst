@@ -17,8 +17,8 @@ The table carries the findings of the plan's design review under their identifie
      - high
      - A resistor on top of a diode gives a small-signal feedback factor near 0.07, not 0.5, so a Miller capacitor sized with 0.5 puts the UGF near 2.6 kHz, under the 5 kHz row, and a quartered Miller capacitor no longer fails pm.
      - Resistive divider with R1/R2 = 0.3 and a PTAT current sunk at the tap, small-signal factor 0.77, used by every loop formula.
-     - The divider stup_divider is built with R1/R2 = 1/3, a factor of 0.75. ``tests/test_small_signal.py`` holds an AC run of the divider against R2/(R1 + R2) of the sizing within 10%, and the Tian UGF at tt, 2.7 V, 500 pF and 50 uA against beta gm1 / (2 pi Cc) within 25%, with gm1 from the device tables and Cc from an AC run of its cell. ``make size`` sizes Cc from beta gm1 and runs the grid with Cc quartered, which takes PM below 15 degrees at every corner at 1 nF and 1 uA (5.8 to 8.3 degrees). The fault ``miller_quartered`` comes with the MIM layout.
-     - loop done, fault open
+     - The divider stup_divider is built with R1/R2 = 1/3, a factor of 0.75. ``tests/test_small_signal.py`` holds an AC run of the divider against R2/(R1 + R2) of the sizing within 10%, and the Tian UGF at tt, 2.7 V, 500 pF and 50 uA against beta gm1 / (2 pi Cc) within 25%, with gm1 from the device tables and Cc from an AC run of its cell. ``make size`` sizes Cc from beta gm1 and runs the grid with Cc quartered, which takes PM below 15 degrees at every corner at 1 nF and 1 uA (5.8 to 8.3 degrees). The fault ``miller_quartered`` quarters Cc in the capacitor cell and fails pm in the sign-off run on the schematic.
+     - loop and fault done on the schematic, layout open
    * - DR2
      - high
      - With the compensated diode divider the output moves 13 to 18 mV per mV of offset, and 30 samples leave the 1.2 to 1.8 V window at sf_cold and at fs, 125 C.
@@ -85,6 +85,12 @@ The table carries the findings of the plan's design review under their identifie
      - The sizing step sizes both bypass choices and keeps the one with the lower supply current at ff_hot, which is no bypass (e = 0). The start-up draws only the native keeper's current once the reference runs.
      - ``make size`` prints the supply current at the six corners and both supplies, and at ff_hot with the card's TC, and fails above ``supply_max`` (500 nA) or a start-up current above ``startup_supply_max`` (5 nA). It gives 275.4 nA at tt and 433.8 nA at ff_hot, 3.6 V (28.9% of the I_DDq limit), 544.9 nA with the TC, and at most 0.26 nA of start-up current. ``tests/test_sizing.py`` checks the ff_hot figure against a second simulation that sums the branches. With the push-pull ratio of 6 the whole block draws 0.679 uA at tt and 1.062 uA at ff_hot, 3.6 V, and 1.335 uA with the card's TC, in ``make size``. The iddq row runs on the schematic.
      - bias done, block on the schematic done
+   * - DR17
+     - medium
+     - The project's grid summary read the sign-off's values, held each point against the limits and gave the ugf, pm and psrr rows a verdict of its own, a second judge beside the sign-off.
+     - The summary and its verdict are gone, and only the sign-off decides whether a row is met. Each of the three rows over the CL x IL x corner grid has a planted fault that must fail it.
+     - The faults ``miller_quartered`` (pm), ``miller_eightfold`` (ugf) and ``back_gate_capacitor_removed`` (psrr) run in every sign-off run. The Faults section of the regulator's data sheet names the grid point at which each fails by most, with its command and figure.
+     - done on the schematic
    * - R2-1
      - high
      - From dropout at 1.35 V the gate is near 0 V, so a step of VDD to 3.6 V leaves VSG at 1.35 V whatever the coupling, and the output passes 2.0 V in under 2 us. The ramp row starts only from 0 V.

@@ -17,5 +17,8 @@ It covered drc, lvs and pex of stup_bias, the bias and bias_startup rows at the 
 | bias_resistor_shorted_lvs | a met1 strap shorts the bias resistor in the layout | lvs |
 | bias_resistor_shorted_iref | the same patch | the bias_iref row |
 | bias_startup_removed | the start-up's kick chain is taken out of the bias netlist, and so out of the layout drawn from it | the bias_startup row |
+| miller_quartered | the Miller capacitor shrinks to a quarter in the capacitor cell | the pm row |
+| miller_eightfold | the Miller capacitor grows eightfold in the capacitor cell | the ugf row |
+| back_gate_capacitor_removed | the back-gate capacitor is left out of the capacitor cell | the psrr row |
 
-Each patch lies in `tests/faults/`, and signoff applies it to a copy of the project, rebuilds the layout with `make layout` and runs the named check there.
+Each patch lies in `tests/faults/`, and signoff applies it to a copy of the project and runs the named check there. For the three faults of the bias cell it first rebuilds the layout with `make layout`. The three faults of the capacitor cell change the committed schematic only, and their rows run on the schematic.

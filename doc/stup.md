@@ -131,6 +131,30 @@ The pd bench adds the current that the held vout delivers into the block to the 
 
 The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. `make size` computes the operating point at tt at both supplies and both loads and checks each against its settled run within 1 mV. The benches then set every node of the block to the bilinear interpolation of those points in VDD and IL, leave gmin stepping out, and keep the operating point that each AC sweep found. A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. A second sweep found a different operating point from the first in trials, so the loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
 
+## Faults
+
+Three planted faults give each loop and supply-gain verdict over the grid a case that must fail. Each is a patch in `tests/faults/` that changes the committed capacitor cell. The sign-off run applies it to a copy of the project and runs the named row there on the schematic, and the fault is caught when that row fails.
+
+| Fault | Change | Must fail | Failing points of the grid |
+| --- | --- | --- | --- |
+| miller_quartered | both Miller units shrink from 19.5 to 9.7 um a side, a quarter of Cc | pm | 12 of 48, every corner and supply at 1 nF and 1 uA |
+| miller_eightfold | sixteen Miller units of 19.5 um a side instead of two, eight times Cc | ugf | 47 of 48 |
+| back_gate_capacitor_removed | C_PSRR is left out, so M8's well follows vdd at every frequency | psrr | 4 of 48, at 100 pF and 100 uA, at the cold corners |
+
+The counts come from `signoff sim` over the whole grid at the six corners (`--at vdd=1.8,3.6 --at cload=100p,1n --at iload=1u,100u`), run in a copy of the project after `patch -p1 < tests/faults/NAME.patch`. The point at which each row fails by most is shown alone by these commands in the same copies.
+
+    signoff sim signoff/stup.toml loop --schematic --corner ff_hot --at vdd=3.6 --at cload=1n --at iload=1u
+    signoff sim signoff/stup.toml loop --schematic --corner sf_hot --at vdd=1.8 --at cload=100p --at iload=100u
+    signoff sim signoff/stup.toml psrr --schematic --corner sf_cold --at vdd=3.6 --at cload=100p --at iload=100u
+
+| Fault | Point | Figure with the fault | Figure as sized | Limit |
+| --- | --- | --- | --- | --- |
+| miller_quartered | ff_hot, 3.6 V, 1 nF, 1 uA | PM 5.77 degrees, UGF 37.0 kHz | PM 32.50 degrees | PM at least 15 degrees |
+| miller_eightfold | sf_hot, 1.8 V, 100 pF, 100 uA | UGF 2.64 kHz | UGF 20.45 kHz | UGF at least 5 kHz |
+| back_gate_capacitor_removed | sf_cold, 3.6 V, 100 pF, 100 uA | +1.21 dB at 1.26 MHz | -0.91 dB at 1.41 MHz | at most 0 dB |
+
+A quartered tail current was tried first as the UGF fault. Cutting the tail device's width to a quarter only halved the UGF, whose least value fell to 9.58 kHz at sf_hot, still above the row, and two of its runs at 1.8 V, 100 pF and 100 uA, at sf_cold and fs_cold, were voided. Four times Cc gave a least UGF of 5.27 kHz, since the sized loop has 4.09 times the row's 5 kHz at its least point, and so the fault takes eight times Cc.
+
 ## Limitations
 
 - The loop's predicted PM takes the complex pole pair as two real poles at its frequency, since the analysis gives its Q only as proportional to gm4 / CQ. Where the pair comes near the UGF, at 1 nF and 1 uA, the prediction is far too high (90.0 against 32.5 degrees at ff_hot and 3.6 V). The zero and the pair's frequency are not read from ngspice.
