@@ -13,6 +13,7 @@ from basalt.layout.netlist import NetlistError, parse, read
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells/stup_bias.spice"
 ODD_CASE = ROOT / "tests/cases/stup_bias_odd.spice"
+CASES = ROOT / "tests/cases"
 HEADER = ".subckt stup_bias vdd vss pd idiode itail iptat ready\n"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -45,6 +46,33 @@ def size(box):
 def gates(cell):
     """(width along y, length along x) in um of each poly over diffusion."""
     return [size(bounds(g)) for g in channels(cell)]
+
+
+def gap(a, b):
+    """How far apart two boxes are along x or along y, whichever is more; negative where they overlap."""
+    return max(a[0] - b[2], b[0] - a[2], a[1] - b[3], b[1] - a[3])
+
+
+def joined(cell, start):
+    """Every polygon on tap, li and metal that is joined to the tap polygon start through cuts."""
+    layers = [P.TAP, P.LI, P.MET1, P.MET2, P.MET3]
+    cuts = [P.LICON, P.MCON, P.VIA1, P.VIA2]
+    shapes = {layer: polygons(cell, layer) for layer in layers}
+    centres = {cut: [tuple((a + b) / 2 for a, b in zip(*p.bounding_box())) for p in polygons(cell, cut)] for cut in cuts}
+    found = {layer: set() for layer in layers}
+    found[P.TAP].add(start)
+    while True:
+        before = sum(map(len, found.values()))
+        for low, high, cut in zip(layers, layers[1:], cuts):
+            for here, there in ((low, high), (high, low)):
+                if not found[here]:
+                    continue
+                inside = gdstk.inside(centres[cut], [shapes[here][i] for i in found[here]])
+                points = [c for c, hit in zip(centres[cut], inside) if hit]
+                if points:
+                    found[there] |= {i for i, shape in enumerate(shapes[there]) if any(gdstk.inside(points, [shape]))}
+        if sum(map(len, found.values())) == before:
+            return {layer: [shapes[layer][i] for i in found[layer]] for layer in layers}
 
 
 def encloses(outer, inner, margin):
@@ -330,8 +358,7 @@ def test_kick_chain_is_drawn_in_stacks_within_the_nmos_row(drawn):
     chain = [d for d in cell.mos if d.name.startswith("xmks_")]
     per_stack = stup_bias.draw(cell).per_stack
     assert 1 <= per_stack <= len(chain)
-    (well,) = boxes(top, P.NWELL)
-    nmos = [box for box in boxes(top, P.DIFF) if box[3] < well[1]]
+    nmos = [box for box in boxes(top, P.DIFF) if not encloses(boxes(top, P.NWELL), [box], 0)]
     stacks = [box for box in nmos if round(box[3] - box[1], 3) == chain[0].w and box[2] - box[0] > chain[0].l]
     assert len(stacks) == -(-len(chain) // per_stack)
     resistor_top = max(box[3] for box in boxes(top, P.POLYRES))
@@ -351,22 +378,41 @@ def test_native_gate_is_marked_on_its_own_island(drawn):
         assert [b for b in map(bounds, channels(top)) if encloses([island], [b], 0)] == [gate]
 
 
-def test_capacitors_stand_over_the_pmos_row(drawn):
+def test_capacitors_stand_in_their_own_nwell(drawn):
     cell, top = drawn
     caps = [(d.w, d.l) for d in cell.mos if d.name.startswith("xmcap_")]
-    (well,) = boxes(top, P.NWELL)
-    inside = [bounds(g) for g in channels(top) if bounds(g)[1] > well[1]]
-    over = [b for b in inside if size(b) in caps]
-    assert len(over) == len(caps)
-    under = [b for b in inside if size(b) not in caps and b[0] < max(c[2] for c in over) and b[2] > min(c[0] for c in over)]
-    assert under and min(b[1] for b in over) > max(b[3] for b in under)
+    wells = boxes(top, P.NWELL)
+    assert len(wells) == 2
+    pfets = [bounds(g) for g in channels(top) if encloses(wells, [bounds(g)], 0)]
+    cap_well = next(well for well in wells if encloses([well], [b for b in pfets if size(b) in caps], 0))
+    (main_well,) = [well for well in wells if well != cap_well]
+    assert sorted(size(b) for b in pfets if encloses([cap_well], [b], 0)) == sorted(caps)
+    assert gap(cap_well, main_well) >= P.NWELL_SPACE / 1000 - 1e-6
+    (guard,) = [bounds(t) for t in polygons(top, P.TAP) if not encloses(wells, [bounds(t)], 0)]
+    (cap_tap,) = [bounds(t) for t in polygons(top, P.TAP) if encloses([cap_well], [bounds(t)], 0)]
+    assert gap(cap_well, guard) >= P.NWELL_TO_PTAP / 1000 - 1e-6
+    assert gap(cap_tap, guard) >= P.INWELL_TO_PTAP / 1000 - 1e-6
 
 
-def test_one_ground_ring_and_one_well_tie(drawn):
+def test_each_well_tap_reaches_its_own_net_alone(drawn):
+    cell, top = drawn
+    done = stup_bias.draw(cell)
+    if cell.path == NETLIST:
+        assert (done.plan.supply, done.plan.cap_well) == ("vdd", "pdb")
+    cap_well, main_well = sorted(boxes(top, P.NWELL), key=lambda well: well[1])
+    for well, net in ((main_well, done.plan.supply), (cap_well, done.plan.cap_well)):
+        (tap,) = [i for i, t in enumerate(polygons(top, P.TAP)) if encloses([well], [bounds(t)], 0)]
+        metal2 = {bounds(p) for p in joined(top, tap)[P.MET2]}
+        reached = {name for name, (y, x0, x1) in done.tracks.items()
+                   if tuple(round(v / 1000, 3) for v in (x0, y - P.M2_WIRE // 2, x1, y + P.M2_WIRE // 2)) in metal2}
+        assert reached == {net}
+
+
+def test_one_ground_ring_and_a_tie_for_each_well(drawn):
     _, top = drawn
-    assert len(polygons(top, P.NWELL)) == 1
+    assert len(polygons(top, P.NWELL)) == 2
     taps = gdstk.boolean(polygons(top, P.TAP), [], "or")
-    assert len(taps) == 2
+    assert len(taps) == 3
 
 
 def test_cli_writes_the_gds(tmp_path):
@@ -443,6 +489,16 @@ def test_capacitor_off_the_supply_fails():
     lines = default_lines(xmcap_2=f"xmcap_2 kd vstart vdd vdd {PFET} w=10 l=16")
     with pytest.raises(NetlistError, match="capacitors"):
         stup_bias.plan(parse(cell_text(*lines)))
+
+
+def test_capacitor_body_apart_from_its_drain_and_source_fails():
+    with pytest.raises(NetlistError, match=r"drain, source and body on one net.*vdd \(xmcap_1\)"):
+        stup_bias.plan(read(CASES / "stup_bias_cap_body.spice"))
+
+
+def test_capacitor_gate_on_its_well_net_fails():
+    with pytest.raises(NetlistError, match="xmcap_1: gate on pdb"):
+        stup_bias.plan(read(CASES / "stup_bias_cap_gate.spice"))
 
 
 def test_layout_draws_without_the_kick_chain():

@@ -39,6 +39,7 @@ TAP_TO_DIFF = 380  # diff/tap.15b MV ndiff to ptap 0.37; the kit's own cells kee
 NWELL_OVER_DIFF = 330  # diff/tap.17 and .19: nwell around MV pdiff and MV ntap
 NWELL_TO_PTAP = 430  # diff/tap.11 asks 0.13; the kit's HV table 0.43
 INWELL_TO_PTAP = 760  # diff/tap.20: MV diffusion in an nwell to ptap
+NWELL_SPACE = 2000  # nwell.8: HV nwell to another nwell (nwell.2a asks 1.27)
 TAP_WIDTH = 410  # a licon with licon.7's 0.12 on both sides
 # poly and gates
 GATE_MIN_L = 500  # poly.13, MV gate length

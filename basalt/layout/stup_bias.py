@@ -82,6 +82,7 @@ class Plan:
     ports: list
     supply: str
     ground: str
+    cap_well: str | None
 
 
 def plan(cell: Cell) -> Plan:
@@ -115,6 +116,7 @@ def plan(cell: Cell) -> Plan:
     pmos, nmos = row(PMOS_ROW, "p"), row(NMOS_ROW, "n")
     kick = take(KICK)
     caps = take(CAPS)
+    cap_names = {d.name for d in caps}
     resistors = take(RESISTOR)
     if unplaced := [d.name for d in cell.devices if d.name not in claimed]:
         raise NetlistError(f"{cell.name}: the layout has no place for {', '.join(unplaced)}")
@@ -126,15 +128,26 @@ def plan(cell: Cell) -> Plan:
         raise NetlistError(f"a device under the resistor prefix {RESISTOR} is no resistor")
     if not pmos or not nmos or not resistors:
         raise NetlistError(f"{cell.name} needs PMOS, NMOS and resistor devices")
-    bodies = {"p": {d.b for d in cell.mos if d.kind == "p"}, "n": {d.b for d in cell.mos if d.kind == "n"}}
+    bodies = {"p": {d.b for d in cell.mos if d.kind == "p" and d.name not in cap_names},
+              "n": {d.b for d in cell.mos if d.kind == "n"}}
     if len(bodies["p"]) != 1 or len(bodies["n"]) != 1:
-        raise NetlistError("all PMOS bodies must be on one net (the nwell's tie) and all NMOS bodies on one (the substrate's)")
+        raise NetlistError("all PMOS bodies but the capacitors' must be on one net (the main nwell's tie) "
+                           "and all NMOS bodies on one (the substrate's)")
     supply, ground = bodies["p"].pop(), bodies["n"].pop()
     if any(r.sub != ground for r in resistors):
         raise NetlistError(f"a resistor's substrate terminal is not {ground}, the net of the substrate ties")
-    if any(net != supply for d in caps for net in (d.d, d.s)):
-        raise NetlistError(f"the capacitors ({CAPS}) must have drain and source on {supply}, the nwell's net")
-    return Plan(pmos, nmos, [_unit(d) for d in kick], [_unit(d) for d in caps], resistors, cell.ports, supply, ground)
+    cap_well = None
+    if caps:
+        found = {net: sorted(d.name for d in caps if net in (d.d, d.s, d.b)) for d in caps for net in (d.d, d.s, d.b)}
+        if len(found) != 1:
+            nets = " and ".join(f"{net} ({', '.join(names)})" for net, names in sorted(found.items()))
+            raise NetlistError(f"the capacitors ({CAPS}) must have drain, source and body on one net, their own "
+                               f"nwell's tie, but have {nets}")
+        cap_well = found.popitem()[0]
+        if shorted := [d.name for d in caps if d.g == cap_well]:
+            raise NetlistError(f"{', '.join(shorted)}: gate on {cap_well}, the capacitors' own well net")
+    return Plan(pmos, nmos, [_unit(d) for d in kick], [_unit(d) for d in caps], resistors, cell.ports, supply, ground,
+                cap_well)
 
 
 def resistor_chain(resistors: list[Res], ground: str) -> list[tuple[Res, str]]:
@@ -364,24 +377,40 @@ def draw(cell: Cell) -> Drawn:
     pad_y = y_n - PAD_Y
     first_track = pad_y + P.VIA2_W // 2 + P.M2_OVER_VIA2_DIR + P.M2_SPACE + P.M2_WIRE // 2
 
-    # PMOS row size and the capacitors' place
+    # capacitors in their own nwell beside the guard ring
+    # The row is mirrored like the NMOS row, so that its gate pins rise to the channel as theirs do.
+    # Drain and source reach the ring's far side in li; the ring's corner carries the well net.
+    well_tie = None
+    if layout.caps:
+        ring_x0 = guard.outer[2] + max(P.INWELL_TO_PTAP, P.NWELL_TO_PTAP + P.NWELL_OVER_DIFF)
+        cap_x = ring_x0 + P.TAP_WIDTH + P.TAP_TO_DIFF
+        caps = P.mos_row(canvas.at(cap_x, y_n, mirror_y=True), layout.caps, ISLAND_GAP, pin_pitch=NMOS_PIN_PITCH)
+        cap_width = max(box[2] for box in caps.diffusion)
+        cap_height = max(box[3] for box in caps.diffusion)
+        well_tie = P.ntap_ring(canvas, (cap_x - P.TAP_TO_DIFF, y_n - cap_height - P.TAP_TO_DIFF,
+                                        cap_x + cap_width + P.TAP_TO_DIFF, y_n + P.RING_GAP))
+        for pin in caps.pins:
+            if pin.net == layout.cap_well:
+                x = cap_x + pin.x - P.CONT // 2
+                canvas.rect(P.LI, x, well_tie.li_centre[2] - P.CONT // 2, x + P.CONT, y_n)
+            else:
+                bottom_pins.append((pin.net, cap_x + pin.x, y_n - pin.y))
+        x0, y0, x1, y1 = well_tie.inner
+        canvas.rect(P.PSDM, x0 + P.IMPLANT_OVER, y0 + P.IMPLANT_OVER, x1 - P.IMPLANT_OVER, y1 - P.IMPLANT_OVER)
+        well_corner = well_tie.li_centre[0], well_tie.li_centre[3]
+        P.mcon_pad(canvas, *well_corner)
+        bottom_pins.append((layout.cap_well, *well_corner))
+
+    # PMOS row size
     pmos_probe = P.mos_row(P.Canvas(), layout.pmos, ISLAND_GAP)
     pmos_width = max(box[2] for box in pmos_probe.diffusion)
     band = max(box[3] for box in pmos_probe.diffusion)
     pmos_x = P.TAP_TO_DIFF
     ring_tie_x = -P.TAP_WIDTH + P.snap((P.TAP_WIDTH - P.CONT) / 2) + P.CONT // 2
-    cap_jogs, cap_gates = [], []
-    if layout.caps:
-        cap_probe = P.mos_row(P.Canvas(), layout.caps, ISLAND_GAP)
-        cap_width = max(box[2] for box in cap_probe.diffusion)
-        cap_x, under = _low_stretch(pmos_probe, pmos_width, cap_width)
-        cap_y = under + STARTUP_GAP
-        band = max(band, cap_y + max(box[3] for box in cap_probe.diffusion))
-        pmos_width = max(pmos_width, cap_x + cap_width)
-        cap_gates = [pin for pin in cap_probe.pins if pin.net != layout.supply]
-        taken = [pin.x for pin in pmos_probe.pins] + [ring_tie_x - pmos_x]
-        cap_jogs = _startup_jogs(cap_gates, cap_x, cap_y, taken, span=(cap_x - JOG_REACH, cap_x + cap_width + JOG_REACH))
     right = max(inner_right, pmos_x + pmos_width + P.TAP_TO_DIFF)
+    # The main ring reaches at least over the capacitors' well, so that the cell stays a rectangle.
+    if well_tie is not None:
+        right = max(right, well_tie.outer[2] - P.TAP_WIDTH)
 
     # tracks, one a net, packed from the left
     spans: dict[str, list[int]] = {}
@@ -389,8 +418,6 @@ def draw(cell: Cell) -> Drawn:
         spans.setdefault(net, []).append(x)
     for pin in pmos_probe.pins:
         spans.setdefault(pin.net, []).append(pmos_x + pin.x)
-    for net, _, x, _ in cap_jogs:
-        spans.setdefault(net, []).append(pmos_x + x)
     spans.setdefault(layout.supply, []).append(ring_tie_x)
     if missing := [port for port in layout.ports if port not in spans]:
         raise NetlistError(f"the ports {', '.join(missing)} reach no device")
@@ -404,20 +431,13 @@ def draw(cell: Cell) -> Drawn:
         P.wire(canvas, P.MET2, x0, y, x1, y, P.M2_WIRE)
     top_track = first_track + (len(ends) - 1) * TRACK_PITCH
     y_p = top_track + P.M2_WIRE // 2 + 300 + P.NWELL_OVER_DIFF + P.TAP_WIDTH + P.RING_GAP
+    if well_tie is not None:
+        y_p = max(y_p, well_tie.outer[3] + 2 * P.NWELL_OVER_DIFF + P.NWELL_SPACE + P.TAP_WIDTH + P.RING_GAP)
 
-    # PMOS row, capacitors and the nwell's ring
-    pmos_frame = canvas.at(pmos_x, y_p)
-    pmos = P.mos_row(pmos_frame, layout.pmos, ISLAND_GAP)
+    # PMOS row and the main nwell's ring
+    pmos = P.mos_row(canvas.at(pmos_x, y_p), layout.pmos, ISLAND_GAP)
     top_pins += [(pin.net, pmos_x + pin.x, y_p + pin.y) for pin in pmos.pins]
     tie = P.ntap_ring(canvas, (0, y_p - P.RING_GAP, right, y_p + band + P.TAP_TO_DIFF))
-    if layout.caps:
-        caps = P.mos_row(pmos_frame.at(cap_x, cap_y), layout.caps, ISLAND_GAP)
-        for pin in caps.pins:
-            if pin.net == layout.supply:
-                x = pmos_x + cap_x + pin.x - P.CONT // 2
-                canvas.rect(P.LI, x, y_p + cap_y, x + P.CONT, tie.li_centre[3] + P.CONT // 2)
-        _jog_wires(pmos_frame, cap_jogs, cap_gates, cap_y)
-        top_pins += [(net, pmos_x + x_clear, y_p + y_jog) for net, _, x_clear, y_jog in cap_jogs]
     if tie.outer[1] - P.NWELL_OVER_DIFF - guard.outer[3] < P.NWELL_TO_PTAP or tie.outer[1] - guard.outer[3] < P.INWELL_TO_PTAP:
         raise P.LayoutError("the channel leaves too little room between the nwell and the guard ring")
     P.mcon_pad(canvas, tie.li_centre[0], tie.li_centre[2])

@@ -22,7 +22,7 @@ A beta multiplier also rests in a state with no current (thesis section 4.1.1). 
 | --- | --- | --- |
 | kick | two nfet_g5v0d10v5 of 0.42/20 um in series, gates on vstart | pulls the PMOS mirror gate down while vstart is high |
 | sense | one nfet_g5v0d10v5 of 10/1 um, gate on M2's gate | discharges vstart once M2 conducts |
-| coupling capacitor | four pfet_g5v0d10v5 of 10/16 um, gates on vstart, the rest on vdd | lifts vstart with the supply edge or ramp |
+| coupling capacitor | four pfet_g5v0d10v5 of 10/16 um, gates on vstart, the rest on pdb | lifts vstart with the supply edge or ramp |
 | clamp | two diode-connected nfet_g5v0d10v5 of 2/1 um in series | holds vstart at about two gate-source voltages |
 | keeper | nfet_03v3_nvt of 0.42/0.9 um, gate on vss and source on M2's gate, behind an NMOS switch on pdb, into a PMOS mirror of 1/16 um devices onto vstart | pulls vstart up whenever M2's gate sits near 0 V |
 | ready | a NOR gate of vstart and pd | high once the start-up has released and the cell is on |
@@ -150,4 +150,4 @@ The cell turned on at every ramp. On slow ramps it wakes once the supply reaches
 
 ## Layout
 
-The layout measures 185.8 by 39.0 um (7250 um2). The native keeper sits on its own diffusion with the kit's native and low-threshold marks, and the coupling capacitors stand over the PMOS mirror row. DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same sign-off run.
+The layout measures 185.8 by 34.9 um (6490 um2). The native keeper sits on its own diffusion with the kit's native and low-threshold marks. The coupling capacitors stand beside the NMOS guard ring in an nwell of their own, which its own n-tap ring ties to pdb. It keeps at least the kit's 2.0 um between high-voltage nwells from the PMOS row's nwell. DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same sign-off run.
