@@ -5,7 +5,7 @@ import jinja2
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 CELLS = ("stup_bias", "stup_divider", "stup_ota", "stup_pass", "stup_mim", "stup")
-BENCHES = ("bias", "bias_startup", "dc", "pd", "loop", "psrr")
+BENCHES = ("bias", "bias_startup", "bias_release", "dc", "pd", "pd_release", "loop", "psrr")
 SECTIONS = ("bias", "reference", "divider", "ota", "pass_device", "mim")
 SETTLE_US = 200
 EDGE_NS = 50
@@ -23,6 +23,11 @@ AC_START_HZ = 1
 AC_STOP_HZ = "100meg"
 OP_WINDOW_V = (1.0, 2.0)
 BALANCE_V = 0.01
+RELEASE_HOLD_US = 200
+RELEASE_SLEEP_US = 20
+BIAS_RELEASE_RUN_US = 100
+BLOCK_RELEASE_RUN_US = 300
+BLOCK_RELEASE_READ_US = 100
 
 
 def environment():
@@ -51,11 +56,11 @@ def cells(sizes, sizes_path="build/stup/sizes.json"):
     return "".join(cell(name, sizes, sizes_path) for name in CELLS)
 
 
-def _cload(template, sizes):
+def _cload(template, sizes, key="cload"):
     try:
-        return f"{sizes['block']['cload'] * 1e12:g}p"
+        return f"{sizes['block'][key] * 1e12:g}p"
     except (KeyError, TypeError):
-        raise NetlistError(f"{template}: the sizes lack block.cload") from None
+        raise NetlistError(f"{template}: the sizes lack block.{key}") from None
 
 
 def _bilinear(values, supplies, loads):
@@ -88,6 +93,21 @@ def _nodesets(template, sizes):
     return [(node, f"{level:.4g}") for node, level in levels]
 
 
+def _window(template, sizes):
+    try:
+        return sizes["block"]["vout"], sizes["block"]["vout_min"]
+    except (KeyError, TypeError):
+        raise NetlistError(f"{template}: the sizes lack block.vout or block.vout_min") from None
+
+
+def _releases(hold_us, run_us, sleep_us, ramp_us):
+    # pd follows the supply up, falls in 1 ns after the hold, sleeps again once and falls again.
+    asleep, again = hold_us + run_us, hold_us + run_us + sleep_us
+    steps = [(0, "0"), (ramp_us, "{vdd}"), (hold_us, "{vdd}"), (hold_us + 0.001, "0"), (asleep, "0"),
+             (asleep + 0.001, "{vdd}"), (again, "{vdd}"), (again + 0.001, "0")]
+    return "pwl(" + " ".join(f"{time:g}u {level}" for time, level in steps) + ")"
+
+
 def _output_level(template, sizes):
     try:
         return sizes["bias"]["output_voltage"]
@@ -101,6 +121,16 @@ def bench(name, sizes, sizes_path="build/stup/sizes.json"):
     if name in ("dc", "pd"):
         block = dict(cload=_cload(template, sizes), ramp_us=BLOCK_RAMP_US, stop_us=BLOCK_STOP_US,
                      check_us=BLOCK_CHECK_US, settle_mv=SETTLE_MV, held_v=HELD_V, max_step_ns=BLOCK_MAX_STEP_NS)
+    if name == "bias_release":
+        block = dict(hold_us=RELEASE_HOLD_US, run_us=BIAS_RELEASE_RUN_US, sleep_us=RELEASE_SLEEP_US,
+                     power_down=_releases(RELEASE_HOLD_US, BIAS_RELEASE_RUN_US, RELEASE_SLEEP_US, RAMP_US))
+    if name == "pd_release":
+        vout, window_low = _window(template, sizes)
+        block = dict(cload=_cload(template, sizes, "release_cload"), ramp_us=BLOCK_RAMP_US, max_step_ns=BLOCK_MAX_STEP_NS,
+                     hold_us=RELEASE_HOLD_US, run_us=BLOCK_RELEASE_RUN_US, sleep_us=RELEASE_SLEEP_US,
+                     read_us=BLOCK_RELEASE_READ_US, vout=f"{vout:g}", load_resistor=f"{{{vout:g} / iload}}",
+                     window_low=f"{window_low:g}",
+                     power_down=_releases(RELEASE_HOLD_US, BLOCK_RELEASE_RUN_US, RELEASE_SLEEP_US, BLOCK_RAMP_US))
     if name in ("loop", "psrr"):
         block = dict(points=AC_POINTS, start_hz=f"{AC_START_HZ:g}", stop_hz=AC_STOP_HZ, op_low=OP_WINDOW_V[0],
                      op_high=OP_WINDOW_V[1], balance_v=BALANCE_V, nodesets=_nodesets(template, sizes))

@@ -119,6 +119,7 @@ SCHEMA = {
         "supplies": Values("V", 1.8, 3.6),
         "loads": Values("A", 1e-6, 100e-6),
         "cload": Field("F", 100e-12, 1e-9),
+        "release_cload": Field("F", 100e-12, 1e-9),
         "sigma": Field(low=3, high=6),
         "prediction_factor": Field(low=1.1, high=2),
         "avt": {"nfet_g5v0d10v5": Field("V", 1e-3, 50e-3), "pfet_g5v0d10v5": Field("V", 1e-3, 50e-3)},

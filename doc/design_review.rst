@@ -77,7 +77,7 @@ The table carries the findings of the plan's design review under their identifie
      - high
      - The first bias cell woke 3 to 6 us after a 1 ns edge to 3.6 V, and its tail output then peaked at 4.87 uA at tt against about 40 nA settled, which the push-pull mirror would copy onto the pass gate.
      - A new start-up. A MOS capacitor lifts the start node with the supply, two NMOS diodes clamp it at about two gate-source voltages, and it drives a kick of two 0.42/20 um devices in series. A native keeper holds the start node high whenever the reference sleeps. The ``ready`` output stays low until the start-up has released, for the OTA tail and the push-pull mirror.
-     - ``bias_startup`` prints ``t_on_us`` and ``peak_ratio``. The rows bias_t_on (at most 5 us) and bias_peak (at most 3 times the final value, a stretch row) run on the extracted cell at the six corners, both supplies and both ramps. t_on is met everywhere. The extracted cell turns on within 3.7 us everywhere. The peak after a 1 ns edge still exceeds 3 at tt, 3.6 V and at the cold corners, up to 18.0 at fs_cold, 3.6 V, and stands as ``miss:spec:bias_peak``. ``make startup-ramps`` runs ramps of 1 ns to 100 ms at ss_cold and ff_hot.
+     - ``bias_startup`` prints ``t_on_us`` and ``peak_ratio``. The rows bias_t_on (at most 5 us) and bias_peak (at most 3 times the final value, a stretch row) run on the extracted cell at the six corners, both supplies and both ramps. t_on is met everywhere. The extracted cell turns on within 4.1 us everywhere. The peak after a 1 ns edge still exceeds 3 at tt, 3.6 V and at the cold corners, up to 17.5 at fs_cold, 3.6 V, and stands as ``miss:spec:bias_peak``. ``make startup-ramps`` runs ramps of 1 ns to 100 ms at ss_cold and ff_hot.
      - turn-on done, peak open
    * - DR15
      - medium
@@ -85,6 +85,12 @@ The table carries the findings of the plan's design review under their identifie
      - The sizing step sizes both bypass choices and keeps the one with the lower supply current at ff_hot, which is no bypass (e = 0). The start-up draws only the native keeper's current once the reference runs.
      - ``make size`` prints the supply current at the six corners and both supplies, and at ff_hot with the card's TC, and fails above ``supply_max`` (500 nA) or a start-up current above ``startup_supply_max`` (5 nA). It gives 275.4 nA at tt and 433.8 nA at ff_hot, 3.6 V (28.9% of the I_DDq limit), 544.9 nA with the TC, and at most 0.26 nA of start-up current. ``tests/test_sizing.py`` checks the ff_hot figure against a second simulation that sums the branches. With the push-pull ratio of 6 the whole block draws 0.679 uA at tt and 1.062 uA at ff_hot, 3.6 V, and 1.335 uA with the card's TC, in ``make size``. The iddq row runs on the schematic.
      - bias done, block on the schematic done
+   * - DR16
+     - high
+     - Released from power-down with the supply at 3.6 V, the block did not start within 5 ms at fs_cold and took about 4 ms at tt, and released again with vout at 0.4 V it did not start within 500 us. The bias start-up reacted only to supply edges, and the native keeper's leakage could not lift the start node at tt and the cold corners.
+     - The coupling capacitor's plate moves from vdd to pdb, so the falling edge of pd lifts the start node as the supply edge does. A wider keeper, capacitors on both vdd and pdb and a capacitor with its body on vdd were tried and failed (the bias cell's data sheet).
+     - The ``bias_release`` bench releases the cell twice, and the rows bias_t_on_release and bias_t_on_release_mc (at most 5 us, 30 mismatch samples) run on the extracted cell at the six corners and both supplies, longest 4.08 us nominal and 4.55 us in a sample, at sf_hot and 1.8 V. The ``pd_release`` bench runs vout_pd_release and peak_pd_release on the top schematic. The block starts after both releases at every point, but the second release overshoots at 3.6 V and 1 uA, up to 2.67 V at fs_cold, and both rows stand in ``signoff/pending`` until the OTA waits for ``ready`` (DR11).
+     - start done, overshoot open
    * - DR17
      - medium
      - The project's grid summary read the sign-off's values, held each point against the limits and gave the ugf, pm and psrr rows a verdict of its own, a second judge beside the sign-off.

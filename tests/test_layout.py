@@ -485,7 +485,7 @@ def test_kick_chain_of_another_kind_fails(line):
         stup_bias.plan(parse(cell_text(*lines)))
 
 
-def test_capacitor_off_the_supply_fails():
+def test_capacitor_drain_on_another_net_fails():
     lines = default_lines(xmcap_2=f"xmcap_2 kd vstart vdd vdd {PFET} w=10 l=16")
     with pytest.raises(NetlistError, match="capacitors"):
         stup_bias.plan(parse(cell_text(*lines)))

@@ -172,7 +172,8 @@ def sized_sections(spec, bias_sizes):
     ota = spec["ota"]
     return {
         "bias": bias_sizes,
-        "block": {"cload": spec["block"]["cload"], "vout": spec["block"]["vout"], "vref": spec["reference"]["voltage"]},
+        "block": {"cload": spec["block"]["cload"], "release_cload": spec["block"]["release_cload"],
+                  "vout": spec["block"]["vout"], "vout_min": spec["block"]["vout_min"], "vref": spec["reference"]["voltage"]},
         "reference": {"w": None, "l": micron(spec["reference"]["diode"]["l"]), "units": spec["reference"]["diode"]["units"]},
         "divider": {"r1_units": None, "r2_units": None, "segments": spec["divider"]["resistor"]["segments"], "l": None,
                     "w": micron(spec["divider"]["resistor"]["w"]), "switch": device(spec["divider"]["switch"])},
@@ -443,6 +444,11 @@ def block_probes(sizes, report):
 
 NODE = re.compile(r"^(xdut\.[\w.]+) = (\S+)$", re.M)
 
+# The reference's gates sit in weak inversion and move by up to 0.17 V between 27 and -40 or 125 C. Held at
+# their typical levels they start Newton at a thirtieth of the cold current, near the zero-current state, so
+# they get no nodeset.
+FREE_NODES = ("xdut.xbias.vbn", "xdut.xbias.vbp", "xdut.xbias.vcn")
+
 
 def operating_point(block, spec, sizes, typical, rows, folder):
     # The small-signal benches start every node from these points, so each is checked against its settled run.
@@ -461,7 +467,7 @@ def operating_point(block, spec, sizes, typical, rows, folder):
                 raise SizingError(f"the operating point at tt, {vdd:g} V and {load * 1e6:g} uA gives vout "
                                   f"{found['vout']:.4f} V against {settled['vout']:.4f} V settled")
             for node, value in NODE.findall((folder / f"{name}.log").read_text()):
-                if "#" not in node:
+                if "#" not in node and node not in FREE_NODES:
                     nodes.setdefault(node, []).append(float(value))
             nodes.setdefault("vout", []).append(found["vout"])
     count = len(supplies) * len(loads)

@@ -1,0 +1,121 @@
+import tomllib
+
+import pytest
+
+from basalt import netlist, spice
+
+RELEASE = 20e-6
+SLEEP = 60e-6
+AGAIN = 70e-6
+READ = 110e-6
+STOP = 111e-6
+
+
+def row(path, name):
+    rows = tomllib.loads(open(path).read())["spec"]
+    return next(entry for entry in rows if entry["name"] == name)
+
+
+def times():
+    return (f".csparam trelease = {RELEASE}\n.csparam tsleep = {SLEEP}\n.csparam tagain = {AGAIN}\n"
+            f".csparam tread = {READ}\n.csparam tstop = {STOP}\n")
+
+
+def current(first_on, again_on, final=40e-9):
+    # Off until each release's turn-on, on until the next sleep, and off for good where a turn-on is None.
+    steps = [(0, 0)]
+    if first_on is not None:
+        steps += [(RELEASE + first_on, 0), (RELEASE + first_on + 0.1e-6, final), (SLEEP, final), (SLEEP + 0.1e-6, 0)]
+    if again_on is not None:
+        steps += [(AGAIN + again_on, 0), (AGAIN + again_on + 0.1e-6, final)]
+    steps.append((STOP, steps[-1][1]))
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in steps) + ")"
+
+
+def bias(tmp_path, first_on, again_on):
+    measures = netlist.environment().get_template("benches/release_measures.j2").render(dead_na=netlist.DEAD_NA)
+    wave = current(first_on, again_on)
+    deck = (f"* synthetic release\n{times()}vdiode idiode 0 0\nvtail itail 0 0\n"
+            f"idiode 0 idiode {wave}\nitail 0 itail {wave}\n"
+            f".control\ntran 10n $&tstop\n{measures}.endc\n.end\n")
+    return spice.run(deck, tmp_path, "bias_release", ["iref_na", "t_on_us"])
+
+
+def output(tmp_path, wave):
+    measures = netlist.environment().get_template("benches/pd_release_measures.j2").render(window_low=1.2)
+    deck = (f"* synthetic release\n{times()}vout vout 0 {wave}\n"
+            f".control\ntran 10n $&tstop\n{measures}.endc\n.end\n")
+    return spice.run(deck, tmp_path, "pd_release", ["vout_end", "vout_peak"])
+
+
+def settles(first_peak, again_peak, end, start_again=0.4):
+    # From 0 V after the first release and from start_again after the second, each through a peak.
+    return (f"pwl(0 0 {RELEASE} 0 {RELEASE + 5e-6} {first_peak} {RELEASE + 15e-6} 1.5 {SLEEP} 1.5 "
+            f"{AGAIN - 1e-6} {start_again} {AGAIN} {start_again} {AGAIN + 5e-6} {again_peak} {AGAIN + 15e-6} {end})")
+
+
+@pytest.mark.parametrize("late, fails", [(4.9e-6, False), (5.1e-6, True)])
+def test_turn_on_either_side_of_the_limit(tmp_path, late, fails):
+    found = bias(tmp_path, late - 0.05e-6, 1e-6)
+    assert found["t_on_us"] == pytest.approx(late * 1e6, abs=0.02)
+    assert (found["t_on_us"] > row("signoff/stup.toml", "bias_t_on_release")["max"]) == fails
+
+
+@pytest.mark.parametrize("first_on, again_on", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_turn_on_is_the_later_release(tmp_path, first_on, again_on):
+    found = bias(tmp_path, first_on, again_on)
+    assert found["t_on_us"] == pytest.approx(3.05, abs=0.02)
+    assert found["first_on_us"] == pytest.approx(first_on * 1e6 + 0.05, abs=0.02)
+    assert found["again_on_us"] == pytest.approx(again_on * 1e6 + 0.05, abs=0.02)
+
+
+def test_a_cell_dead_after_the_second_release_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="t_again"):
+        bias(tmp_path, 1e-6, None)
+
+
+def test_a_cell_dead_after_the_first_release_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="t_first"):
+        bias(tmp_path, None, 1e-6)
+
+
+@pytest.mark.parametrize("end, fails", [(1.19, True), (1.21, False), (1.79, False), (1.81, True)])
+def test_output_either_side_of_the_window(tmp_path, end, fails):
+    found = output(tmp_path, settles(1.6, 1.6, end))
+    limits = row("signoff/stup.limits.toml", "vout_pd_release")
+    assert found["vout_end"] == pytest.approx(end, abs=1e-3)
+    assert (not limits["min"] <= found["vout_end"] <= limits["max"]) == fails
+
+
+@pytest.mark.parametrize("peak, fails", [(1.99, False), (2.01, True)])
+def test_peak_either_side_of_the_limit(tmp_path, peak, fails):
+    found = output(tmp_path, settles(peak, 1.6, 1.5))
+    assert found["vout_peak"] == pytest.approx(peak, abs=1e-3)
+    assert (found["vout_peak"] > row("signoff/stup.limits.toml", "peak_pd_release")["max"]) == fails
+
+
+@pytest.mark.parametrize("first_peak, again_peak", [(1.9, 1.7), (1.7, 1.9)])
+def test_peak_is_the_greater_release(tmp_path, first_peak, again_peak):
+    found = output(tmp_path, settles(first_peak, again_peak, 1.5))
+    assert found["vout_peak"] == pytest.approx(1.9, abs=1e-3)
+
+
+def test_partly_discharged_output_above_the_window_floor_passes(tmp_path):
+    found = output(tmp_path, settles(1.6, 1.55, 1.5, start_again=1.45))
+    assert found["vout_end"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_an_output_that_never_enters_the_window_fails(tmp_path):
+    wave = f"pwl(0 0 {RELEASE} 0 {RELEASE + 5e-6} 0.3 {STOP} 0.3)"
+    with pytest.raises(spice.SimulationError, match="t_enter"):
+        output(tmp_path, wave)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(spice.SimulationError, match="unparsable"):
+        spice.values("vout_peak = 1.5.1\n", ["vout_peak"])
+
+
+def test_missing_figure_fails():
+    with pytest.raises(spice.SimulationError, match="no value for t_on_us"):
+        spice.values("iref_na = 80\n", ["iref_na", "t_on_us"])

@@ -6,13 +6,13 @@ The `bias_startup` bench on the schematic of stup_bias, with the supply ramped f
 
 | Corner | VDD (V) | Ramp | Turn-on level (V) | Turn-on time from zero | t_on (us) | I_ref (nA) | Greatest peak over final |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | 1.8 | 1n | 1.80 | 1.1 us | 1.10 | 50.2 | 5.62 |
-| ss_cold | 1.8 | 1u | 1.80 | 1.95 us | 0.95 | 50.2 | 5.63 |
-| ss_cold | 1.8 | 100u | 1.30 | 72.2 us | 0.00 | 50.2 | 1.02 |
+| ss_cold | 1.8 | 1n | 1.80 | 1.11 us | 1.11 | 50.2 | 5.62 |
+| ss_cold | 1.8 | 1u | 1.80 | 1.96 us | 0.96 | 50.2 | 5.62 |
+| ss_cold | 1.8 | 100u | 1.30 | 72.5 us | 0.00 | 50.2 | 1.03 |
 | ss_cold | 1.8 | 10m | 1.22 | 6.77 ms | 0.00 | 50.2 | 1.00 |
 | ss_cold | 1.8 | 100m | 1.22 | 67.7 ms | 0.00 | 50.2 | 1.00 |
-| ff_hot | 3.6 | 1n | 3.60 | 0.503 us | 0.50 | 124.8 | 2.02 |
-| ff_hot | 3.6 | 1u | 3.60 | 1.01 us | 0.01 | 124.8 | 2.60 |
+| ff_hot | 3.6 | 1n | 3.60 | 0.526 us | 0.52 | 124.8 | 2.04 |
+| ff_hot | 3.6 | 1u | 3.60 | 1.02 us | 0.02 | 124.8 | 2.62 |
 | ff_hot | 3.6 | 100u | 1.22 | 34 us | 0.00 | 124.8 | 1.02 |
 | ff_hot | 3.6 | 10m | 0.97 | 2.69 ms | 0.00 | 124.8 | 1.00 |
 | ff_hot | 3.6 | 100m | 0.97 | 26.9 ms | 0.00 | 124.8 | 1.00 |

@@ -116,12 +116,24 @@ The prediction beside each DC figure uses the device tables of `make char` for e
 
 The loop's predictions at tt, 2.7 V, 500 pF and 50 uA and at the grid points of the least UGF, the least PM and the greatest supply gain are printed the same way. The UGF lies within 1.4 times of ngspice at all four. The PM at the point of the least PM and the frequency of the supply gain's peak at tt and at that point lie more than a factor of two off, and each stands in `signoff/pending` as a miss. At 1.8 V and 100 uA the pass device's current density lies outside the tables, so no PM or pair frequency is predicted there.
 
+### Release from power-down
+
+The rows vout_pd_release and peak_pd_release run on the schematic at the six corners, at 1.8 and 3.6 V and at 1 and 100 uA, in `signoff sim signoff/stup.toml bias_release pd_release -j 8`. After the first release, from a discharged output, the block enters the window at every point, 2.9 us (fs_cold, 3.6 V) to 34.1 us (sf_hot, 1.8 V) after pd falls, and peaks at no more than 1.567 V. The second release, after 20 us of power-down, overshoots at 1 uA.
+
+| Row | Limit | Range over 24 points | Worst at | Points outside |
+| --- | --- | --- | --- | --- |
+| vout_pd_release | 1.2 to 1.8 V | 1.405 to 2.490 V | fs_cold, 3.6 V, 1 uA | 5, all at 3.6 V and 1 uA |
+| peak_pd_release | at most 2.0 V | 1.405 to 2.667 V | fs_cold, 3.6 V, 1 uA | 5, all at 3.6 V and 1 uA |
+
+At 1.8 V and 1 uA the output rises to within 4 mV of the supply at tt and the three cold corners, which the limits do not catch only because the supply is 1.8 V. At 100 uA the load discharges the overshoot within the read time. In the waveforms at fs_cold, 3.6 V and 1 uA, the bias cell's start-up surge after the release drives iptat, which sinks current at the divider tap, far above its final value. The tap falls to about 0.02 V while vref overshoots to 1.02 V, the OTA pulls the pass gate down, and vout rises to 2.67 V, from which 1 uA discharges 1 nF at only 1 mV per us. The OTA tail and the push-pull mirror run while the kick acts. Holding them off until the bias cell's `ready` output is high, as the edge paths of DR11 call for, is the intended remedy and is not built yet. Smaller kicks were tried in the bias cell. With two of the four coupling capacitors and four sense devices the peak at fs_cold, 3.6 V and 1 uA fell to 2.17 V, still above the row, while the reference took up to 8.7 us to start after a release, beyond bias_t_on_release. Both rows stand in `signoff/pending` with these figures.
+
 ## Benches
 
 | Bench | Prints | Conditions |
 | --- | --- | --- |
 | dc | `vout`, `iddq_ua` | CL of 100 pF, IL an ideal sink, VDD ramped from 0 V over 10 us, read at 299 us |
 | pd | `ipd_na` | pd high, vout held at 1.8 V, read at 299 us |
+| pd_release | `vout_end`, `vout_peak` | CL of 1 nF, IL through 1.5 V / IL, VDD and pd ramped together from 0 V over 10 us. pd falls at 200 us, rises at 500 us for 20 us and falls again. vout_end is read 100 us after the second release, and vout_peak is the highest vout after either release. |
 | loop | `ugf_khz`, `pm_deg` | Tian probe between vout and vsense, AC from 1 Hz to 100 MHz |
 | psrr | `psrr_db`, `psrr_peak_khz` | AC source on vdd from 1 Hz to 100 MHz, the highest gain to vout and its frequency |
 
@@ -129,7 +141,9 @@ No operating-point analysis finds the block's own root. With the kit's res_xhigh
 
 The pd bench adds the current that the held vout delivers into the block to the supply current, since the divider and every device on vout would otherwise hide there.
 
-The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. `make size` computes the operating point at tt at both supplies and both loads and checks each against its settled run within 1 mV. The benches then set every node of the block to the bilinear interpolation of those points in VDD and IL, leave gmin stepping out, and keep the operating point that each AC sweep found. A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. A second sweep found a different operating point from the first in trials, so the loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
+The pd_release bench holds the greatest load capacitor of the grid, which the output charges and discharges slowest. The load resistor draws nothing while vout is at 0 V, so the block starts unaided. vout_peak rests on the time at which vout rises through 1.2 V after the first release, and a block that never enters the window makes that measure fail instead of printing a low peak. The supply ramps with pd high rather than stepping, because after a sharper edge the kit's res_xhigh_po can hold a divider piece on a wrong root (see the dc bench above).
+
+The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. `make size` computes the operating point at tt at both supplies and both loads and checks each against its settled run within 1 mV. The benches then set every node of the block to the bilinear interpolation of those points in VDD and IL, leave gmin stepping out, and keep the operating point that each AC sweep found. The three gate nodes of the bias cell's reference get no nodeset. They sit in weak inversion and move by up to 0.17 V between 27 C and the cold or hot corners. With their typical levels as nodesets, Newton's first attempt at fs_cold, 3.6 V, 100 pF and 100 uA overflowed the resistor body's expression, and ngspice's error voided the run. Without them no run of the grid is voided. A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. A second sweep found a different operating point from the first in trials, so the loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
 
 ## Faults
 
@@ -160,6 +174,7 @@ A quartered tail current was tried first as the UGF fault. Cutting the tail devi
 - The loop's predicted PM takes the complex pole pair as two real poles at its frequency, since the analysis gives its Q only as proportional to gm4 / CQ. Where the pair comes near the UGF, at 1 nF and 1 uA, the prediction is far too high (90.0 against 32.5 degrees at ff_hot and 3.6 V). The zero and the pair's frequency are not read from ngspice.
 - The phase margin is taken at the first unity crossing only.
 - The supply ramp, load step and start-up benches are not built yet.
+- After a second release of power-down with 1 uA, the output overshoots the window (see Release from power-down).
 - The bias cell's `ready` output is not yet used. The OTA tail and the push-pull stage run as soon as the bias does.
 - The nine pass devices have L = 0.5 um and hold VDD against vout in power-down. Their leakage is inside the 0.95 nA measured at sf_hot, but they break the rule that such devices have L of 1 um or more, listed as `miss:design:pass_length_in_power_down`.
 - ngspice keeps res_xhigh_po flat over temperature. The I_DDq figure with the card's TC comes from a stand-in resistor (doc/resistor_tc.md).

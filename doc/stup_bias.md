@@ -16,26 +16,40 @@ Three cascodes keep the current off the supply. The reference branch of the PMOS
 
 ### Start-up
 
-A beta multiplier also rests in a state with no current (thesis section 4.1.1). The start-up circuit removes that state with a node vstart that is high while the reference sleeps and low once it runs.
+A beta multiplier also rests in a state with no current (thesis section 4.1.1). The start-up circuit removes that state with a node vstart that is high while the reference sleeps and low once it runs. The cell reaches that state in two ways, on a supply edge or ramp and on the release of power-down with the supply steady, and the start-up covers both.
 
 | Part | Devices | Role |
 | --- | --- | --- |
 | kick | two nfet_g5v0d10v5 of 0.42/20 um in series, gates on vstart | pulls the PMOS mirror gate down while vstart is high |
 | sense | one nfet_g5v0d10v5 of 10/1 um, gate on M2's gate | discharges vstart once M2 conducts |
-| coupling capacitor | four pfet_g5v0d10v5 of 10/16 um, gates on vstart, the rest on pdb | lifts vstart with the supply edge or ramp |
+| coupling capacitor | four pfet_g5v0d10v5 of 10/16 um, gates on vstart, the rest on pdb | lifts vstart when pdb rises, with the supply or on the release of power-down |
 | clamp | two diode-connected nfet_g5v0d10v5 of 2/1 um in series | holds vstart at about two gate-source voltages |
 | keeper | nfet_03v3_nvt of 0.42/0.9 um, gate on vss and source on M2's gate, behind an NMOS switch on pdb, into a PMOS mirror of 1/16 um devices onto vstart | pulls vstart up whenever M2's gate sits near 0 V |
 | ready | a NOR gate of vstart and pd | high once the start-up has released and the cell is on |
 
-On a supply edge or ramp the capacitor carries vstart up with the supply. The clamp stops it at about two NMOS gate-source voltages, so the kick's drive depends far less on the supply than a gate at VDD would. The kick pulls the mirror gate down, the mirror charges M2's gate, and once M2 conducts the sense device discharges vstart and the kick turns off. On the extracted cell the reference passes half its final current at most 3.7 us after a 1 ns edge, at sf_hot and 1.8 V, where the clamp bleeds the start node fastest.
+The capacitor's other plate is pdb, the output of the pd inverter. While pd is low pdb follows the supply, and when pd falls pdb rises from 0 V to VDD, so both a supply edge and a release carry vstart up. The clamp stops it at about two NMOS gate-source voltages, so the kick's drive depends far less on the supply than a gate at VDD would. The kick pulls the mirror gate down, the mirror charges M2's gate, and once M2 conducts the sense device discharges vstart and the kick turns off. On the extracted cell the reference passes half its final current at most 4.0 us after a 1 ns edge and at most 4.1 us after a release, both at sf_hot and 1.8 V, where the clamp bleeds the start node fastest.
 
-The keeper sets the DC state. The native device conducts with its gate and source both near 0 V, so a sleeping reference always has current pushed into M2's gate and mirrored onto vstart. Once the reference runs, M2's gate sits 0.45 to 0.8 V above ground and the native device is off with its gate below its source. The keeper then draws under 0.3 nA at every corner and supply (`make size`), and the start-up as a whole draws nothing else, because vstart rests at 0 V and the NOR gate's inputs sit at the rails. At the hot corners the keeper alone restarts a cell whose kick is missing, 21 to 57 us after the edge (see Results). The NMOS switch in series keeps the native device's drain below 3.3 V and cuts the keeper in power-down.
+The keeper sets the DC state. The native device conducts with its gate and source both near 0 V, so a sleeping reference always has current pushed into M2's gate and mirrored onto vstart. Once the reference runs, M2's gate sits 0.45 to 0.8 V above ground and the native device is off with its gate below its source. The keeper then draws under 0.3 nA at every corner and supply (`make size`), and the start-up as a whole draws nothing else, because vstart rests at 0 V and the NOR gate's inputs sit at the rails. At the hot corners the keeper alone restarts a cell whose kick is missing, 21 to 57 us after the edge (see Results), but at tt and the cold corners its leakage is too small to lift vstart. The NMOS switch in series keeps the native device's drain below 3.3 V and cuts the keeper in power-down.
 
 The `ready` output lets the OTA tail and the push-pull mirror stay off until the start-up has released. It is low in power-down.
 
 ### Power-down
 
 With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD, and NMOS switches pull M2's gate and vstart to ground. The keeper's switch opens, and `ready` goes low. Every branch is then off, the cascode bias decays through its diode, and the outputs float. Every switch and logic device has L = 1 um. At ff_hot and 3.6 V the cell then draws 0.41 nA from vdd, and `ready` sits at 0 V (`tests/test_bias_ready.py`, which also checks that `ready` is low 100 ns after a 1 ns edge while the kick acts and high 40 us later, at ss_cold and ff_hot).
+
+### Release from power-down
+
+In power-down vstart is held at ground and every branch is off, so the zero-current state is where the cell stands when pd falls. The supply does not move, and a cell whose capacitor sits between vstart and vdd has only the keeper left to start it. In a run of the `bias_release` bench on the schematic of such a cell, the reference did not start within 100 us of the release at tt and at the three cold corners, and started after 71 to 93 us at ff_hot and sf_hot. The capacitor was moved to pdb, which carries the release's edge as well as the supply's. The options below were run on the schematic with the same bench (`signoff sim signoff/stup.toml bias_release --schematic` in a patched copy of the project).
+
+| Option | Change | Start after a release, on the schematic | Outcome |
+| --- | --- | --- | --- |
+| capacitor on vdd | capacitor between vstart and vdd | none within 100 us at tt and the cold corners, 71 to 93 us at ff_hot and sf_hot | fails |
+| wider keeper | native keeper 20 times wider, W = 8.4 um | none within 100 us at tt and the cold corners, 60 to 76 us at ff_hot and sf_hot | fails |
+| added capacitor | four more capacitors from vstart to pdb beside those on vdd | none at 1.8 V, where the two halves divide the edge and vstart reaches only 0.74 V | fails |
+| capacitor body on vdd | source and drain on pdb, nwell on vdd | none at 1.8 V, since the channel forms only once pdb passes a threshold and most of the edge is lost | fails |
+| capacitor on pdb, drawn | gate on vstart, source, drain and nwell on pdb | 0.28 to 2.47 us at every corner, the longest at sf_hot and 1.8 V | meets 5 us |
+
+A keeper whose current does not hang on leakage needs a bias of its own that would draw current in steady operation, while the capacitor on pdb draws nothing once pdb has settled. The drawn cell keeps the keeper for the slow ramp, on which no edge reaches vstart. Its figures on the extracted cell are in Results.
 
 ## Pins
 
@@ -95,42 +109,47 @@ The target lies near the row's 80 nA nominal and above the thesis's 75 nA. The k
 | --- | --- | --- |
 | `bias` | `iref_na` | VDD ramps from zero over 1 us, and the figures are read 60 us later with the outputs held at 0.75 V. iref_na is the sum of the two PMOS outputs, which together copy the reference branch 1:1. iptat_na, supply_na and ready_v are printed too. |
 | `bias_startup` | `iref_na`, `t_on_us`, `peak_ratio` | VDD ramps from zero over `tramp` with every node at 0 V, and iref_na is read 200 us after the ramp. t_on_us is the time after the end of the ramp at which I_ref last rises through half its final value, zero when it does so during the ramp. peak_ratio is the greatest of the three outputs' peaks over their final values, read from 50 ns after the end of the ramp. |
+| `bias_release` | `iref_na`, `t_on_us` | VDD ramps from zero over 1 us with pd high. pd falls in 1 ns at 200 us, rises again at 300 us for 20 us and falls again, and iref_na is read 100 us after the second release. t_on_us is the later of the two times from a release until I_ref last rises through half its level before the next event. A release after which the cell stays below 5 nA makes the measure fail. |
 
 The `bias` bench reads a settled transient instead of an operating point. The body of res_xhigh_po has a voltage coefficient that turns its resistance negative at kilovolts, and an operating point of this cell settled on such a root in 1 or 2 of 360 mismatch samples, whether it started from a nodeset near the reference's own state, with more Newton steps, without gmin stepping or with a shunt of 1e12 or 1e14 ohm on every node. A transient that starts with every node at 0 V never visits that root. A cell that never wakes makes the measure of t_on_us fail, which voids the run.
 
 ## Results
 
-The rows below come from the whole sign-off run of `make test` on the extracted layout (`build/signoff/stup/spec/values.csv`). bias_iref runs at the six corners at VDD of 1.8 and 3.6 V, bias_iref_mc at the same points in 30 mismatch samples each, and the start-up rows also at ramps of 1 ns and 100 us. Every run ended without an ngspice error.
+The rows below come from the whole sign-off run `signoff run -j 8 signoff/stup.toml` on the extracted layout (`build/signoff/stup/spec/values.csv`), and the two release rows from `signoff sim signoff/stup.toml bias_release pd_release -j 8`, also on the extracted cell. bias_iref and bias_t_on_release run at the six corners at VDD of 1.8 and 3.6 V, bias_iref_mc and bias_t_on_release_mc at the same points in 30 mismatch samples each, and the supply start-up rows also at ramps of 1 ns and 100 us. Every run ended without an ngspice error.
 
 | Row | Limit | Least | Greatest | Worst at |
 | --- | --- | --- | --- | --- |
 | bias_iref | 40 to 160 nA | 50.2 nA | 125.6 nA | ss_cold vdd=1.8 |
-| bias_iref_mc | 40 to 160 nA in every sample | 44.7 nA | 131.0 nA | ss_cold vdd=1.8 sample 8 |
+| bias_iref_mc | 40 to 160 nA in every sample | 46.7 nA | 135.8 nA | ss_cold vdd=1.8 sample 13 |
 | bias_startup | at least 40 nA | 50.2 nA | 125.5 nA | ss_cold tramp=100u vdd=1.8 |
-| bias_t_on | at most 5 us | 0.00 us | 3.65 us | sf_hot tramp=1n vdd=1.8 |
-| bias_peak (stretch) | at most 3 | 1.00 | 17.96 | fs_cold tramp=1n vdd=3.6, missed at 7 of 24 points |
+| bias_t_on | at most 5 us | 0.00 us | 4.03 us | sf_hot tramp=1n vdd=1.8 |
+| bias_t_on_release | at most 5 us | 0.43 us | 4.08 us | sf_hot vdd=1.8 |
+| bias_t_on_release_mc | at most 5 us in every sample | 0.42 us | 4.55 us | sf_hot vdd=1.8 sample 1 |
+| bias_peak (stretch) | at most 3 | 1.00 | 17.54 | fs_cold tramp=1n vdd=3.6, missed at 7 of 24 points |
 
 | Corner | I_ref at 1.8 V (nA) | I_ref at 3.6 V (nA) | 30 samples at 1.8 V (nA) | 30 samples at 3.6 V (nA) |
 | --- | --- | --- | --- | --- |
-| tt | 77.6 | 80.4 | 71.2 to 82.1 | 73.8 to 85.0 |
-| ss_cold | 50.2 | 52.9 | 44.7 to 54.2 | 47.2 to 56.9 |
-| ff_hot | 122.6 | 125.6 | 115.3 to 128.0 | 118.1 to 131.0 |
-| sf_cold | 50.5 | 53.1 | 45.0 to 54.5 | 47.4 to 57.2 |
-| sf_hot | 90.1 | 92.5 | 84.2 to 94.3 | 86.5 to 96.7 |
-| fs_cold | 50.7 | 53.4 | 45.0 to 54.7 | 47.3 to 57.5 |
+| tt | 77.6 | 80.4 | 73.2 to 86.3 | 75.9 to 89.2 |
+| ss_cold | 50.2 | 52.9 | 46.7 to 57.7 | 49.2 to 60.6 |
+| ff_hot | 122.6 | 125.6 | 117.0 to 132.7 | 119.9 to 135.8 |
+| sf_cold | 50.5 | 53.1 | 47.0 to 58.0 | 49.4 to 60.8 |
+| sf_hot | 90.1 | 92.5 | 85.8 to 98.2 | 88.1 to 100.8 |
+| fs_cold | 50.7 | 53.4 | 47.1 to 58.3 | 49.6 to 61.2 |
 
-| Corner | t_on, 1 ns to 1.8 V (us) | t_on, 1 ns to 3.6 V (us) | Peak over final, 1 ns to 1.8 V | Peak over final, 1 ns to 3.6 V |
-| --- | --- | --- | --- | --- |
-| tt | 1.42 | 0.34 | 2.82 | 5.46 |
-| ss_cold | 1.47 | 0.32 | 5.14 | 13.66 |
-| ff_hot | 2.43 | 0.39 | 1.07 | 1.90 |
-| sf_cold | 1.06 | 0.35 | 6.12 | 11.69 |
-| sf_hot | 3.65 | 0.68 | 1.00 | 1.77 |
-| fs_cold | 1.29 | 0.20 | 5.40 | 17.96 |
+| Corner | t_on, 1 ns to 1.8 V (us) | t_on, 1 ns to 3.6 V (us) | t_on after a release at 1.8 V (us) | t_on after a release at 3.6 V (us) | Peak over final, 1 ns to 1.8 V | Peak over final, 1 ns to 3.6 V |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.71 | 0.53 | 2.09 | 0.79 | 2.66 | 5.27 |
+| ss_cold | 1.74 | 0.44 | 2.18 | 0.62 | 4.87 | 13.36 |
+| ff_hot | 2.74 | 0.82 | 2.71 | 1.33 | 1.06 | 1.81 |
+| sf_cold | 1.24 | 0.47 | 1.54 | 0.68 | 5.90 | 11.45 |
+| sf_hot | 4.03 | 1.36 | 4.08 | 2.00 | 1.00 | 1.70 |
+| fs_cold | 1.58 | 0.30 | 2.04 | 0.43 | 5.03 | 17.54 |
+
+In 30 mismatch samples at each corner and supply the reference started after both releases every time. The longest times were 4.55 us at sf_hot and 1.8 V and 3.01 us at ff_hot and 1.8 V, and at every other point the spread stayed within 0.2 us of the nominal figure. The capacitor now follows the supply through the pd inverter, and the start after a 1 ns supply edge is slower than with the capacitor on vdd at every corner, by up to 0.68 us at sf_hot and 3.6 V.
 
 From 1.8 to 3.6 V, iptat moves at most 0.93% (ss_cold) and I_ref up to 5.2%, because the tail output is not cascoded. The first cell's iptat moved under 0.5%: its bypass device, whose drain sits at VDD, cancelled most of the core's own supply dependence, and in a probe on the schematic the bypass brought it back to 0.1 to 0.4%. The larger figure stands as a miss against the line regulation (DR8).
 
-The peak after a 1 ns edge stays within 3 times the final value only at the hot corners and at tt, 1.8 V. At the cold corners the clamp sits at about 2.1 V, so at 3.6 V the kick's gate is driven about 0.5 V harder than the coupling capacitor can lift it at 1.8 V, and the mirror gate falls well below its working level for about a microsecond. In a probe on the schematic with ten kick devices in series the peak stayed within 2, but the reference turned on 7 to 13 us after the edge at 1.8 V. With three devices the extracted cell took 7.0 us at sf_hot and 1.8 V, so the hot corners need the present strength to meet t_on. A probe that kicked M2's gate instead of the mirror gate, with the PTAT sink moved onto M1's resistor, kept the PMOS outputs within 1.1 times their final value but took 4 to 22 us to turn on, because M1's own current then has to pull the mirror gate down. The row is a stretch row and stands in `signoff/pending` with these figures. The `ready` output is low while the kick acts, so the OTA tail and the push-pull mirror can ignore it.
+The peak after a 1 ns edge stays within 3 times the final value only at the hot corners and at tt, 1.8 V. At the cold corners the clamp sits at about 2.1 V, so at 3.6 V the kick's gate is driven about 0.5 V harder than the coupling capacitor can lift it at 1.8 V, and the mirror gate falls well below its working level for about a microsecond. In a probe on the schematic of the cell with its capacitor on vdd, with ten kick devices in series the peak stayed within 2, but the reference turned on 7 to 13 us after the edge at 1.8 V. With three devices the extracted cell took 7.0 us at sf_hot and 1.8 V, so the hot corners need the present strength to meet t_on. A probe that kicked M2's gate instead of the mirror gate, with the PTAT sink moved onto M1's resistor, kept the PMOS outputs within 1.1 times their final value but took 4 to 22 us to turn on, because M1's own current then has to pull the mirror gate down. The row is a stretch row and stands in `signoff/pending` with these figures. The `ready` output is low while the kick acts, so the OTA tail and the push-pull mirror can ignore it.
 
 With the kick chain removed (fault `bias_startup_removed`), the cell stays without current at tt and at every cold corner, and the fault run fails bias_startup. On the schematic with the same patch, the keeper alone starts the cell 21 to 57 us after a 1 ns edge at ff_hot and sf_hot.
 
@@ -140,9 +159,9 @@ With the kick chain removed (fault `bias_startup_removed`), the cell stays witho
 
 | Ramp | ss_cold, 1.8 V: turn-on level | ss_cold: turn-on time from zero | ff_hot, 3.6 V: turn-on level | ff_hot: turn-on time from zero |
 | --- | --- | --- | --- | --- |
-| 1 ns | 1.80 V | 1.1 us | 3.60 V | 0.50 us |
-| 1 us | 1.80 V | 1.95 us | 3.60 V | 1.01 us |
-| 100 us | 1.30 V | 72.2 us | 1.22 V | 34 us |
+| 1 ns | 1.80 V | 1.11 us | 3.60 V | 0.53 us |
+| 1 us | 1.80 V | 1.96 us | 3.60 V | 1.02 us |
+| 100 us | 1.30 V | 72.5 us | 1.22 V | 34 us |
 | 10 ms | 1.22 V | 6.77 ms | 0.97 V | 2.69 ms |
 | 100 ms | 1.22 V | 67.7 ms | 0.97 V | 26.9 ms |
 
