@@ -115,7 +115,7 @@ The `bias` bench reads a settled transient instead of an operating point. The bo
 
 ## Results
 
-The rows below come from the whole sign-off run `signoff run -j 8 signoff/stup.toml` on the extracted layout (`build/signoff/stup/spec/values.csv`), and the two release rows from `signoff sim signoff/stup.toml bias_release pd_release -j 8`, also on the extracted cell. bias_iref and bias_t_on_release run at the six corners at VDD of 1.8 and 3.6 V, bias_iref_mc and bias_t_on_release_mc at the same points in 30 mismatch samples each, and the supply start-up rows also at ramps of 1 ns and 100 us. Every run ended without an ngspice error.
+The rows below come from the whole sign-off run of `make test` in CI on a clean clone, on the extracted layout (`build/signoff/stup/spec/values.csv`). bias_iref and bias_t_on_release run at the six corners at VDD of 1.8 and 3.6 V, bias_iref_mc and bias_t_on_release_mc at the same points in 30 mismatch samples each, and the supply start-up rows also at ramps of 1 ns and 100 us. Every run ended without an ngspice error.
 
 | Row | Limit | Least | Greatest | Worst at |
 | --- | --- | --- | --- | --- |
