@@ -444,9 +444,9 @@ def block_probes(sizes, report):
 
 NODE = re.compile(r"^(xdut\.[\w.]+) = (\S+)$", re.M)
 
-# The reference's gates sit in weak inversion and move by up to 0.17 V between 27 and -40 or 125 C. Held at
-# their typical levels they start Newton at a thirtieth of the cold current, near the zero-current state, so
-# they get no nodeset.
+# The reference's gates sit in weak inversion and move by up to 0.17 V between 27 and -40 or 125 C. With their
+# typical levels as nodesets, Newton's first attempt at fs_cold overflowed a resistor body's expression, which
+# voids the run, so they get no nodeset.
 FREE_NODES = ("xdut.xbias.vbn", "xdut.xbias.vbp", "xdut.xbias.vcn")
 
 
