@@ -5,7 +5,7 @@ import jinja2
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 CELLS = ("stup_bias", "stup_divider", "stup_ota", "stup_pass", "stup_mim", "stup")
-BENCHES = ("bias", "bias_startup", "bias_release", "dc", "pd", "pd_release", "loop", "psrr")
+BENCHES = ("bias", "bias_startup", "bias_release", "dc", "pd", "pd_release", "loop", "psrr", "ramp", "startup")
 SECTIONS = ("bias", "reference", "divider", "ota", "pass_device", "mim")
 SETTLE_US = 200
 EDGE_NS = 50
@@ -28,6 +28,21 @@ RELEASE_SLEEP_US = 20
 BIAS_RELEASE_RUN_US = 100
 BLOCK_RELEASE_RUN_US = 300
 BLOCK_RELEASE_READ_US = 100
+SUPPLY_OHM = 50
+RAMP_STEP_US = 1
+RAMP_RUN_US = 200
+RAMP_LEVELS = {"low": 0.6, "dropout": 1.35}
+SWEEP_FROM_V = 1.2
+SWEEP_TO_V = 2.4
+SWEEP_US = 600
+REGULATION_MV = 10
+BELOW_MV = 50
+INTERRUPT_AT_US = 300
+INTERRUPT_US = 1
+RAIL_MARGIN_V = 0.1
+GUARDED_NODES = ("vout", "xdut.vfb", "xdut.vref", "xdut.ota", "xdut.mg", "xdut.gate")
+STARTUP_READ_US = 100
+STARTUP_STOP_US = 150
 
 
 def environment():
@@ -108,6 +123,48 @@ def _releases(hold_us, run_us, sleep_us, ramp_us):
     return "pwl(" + " ".join(f"{time:g}u {level}" for time, level in steps) + ")"
 
 
+def _wave(points, peak_from):
+    # Seven corners of the supply's waveform, the last one ending the run.
+    if len(points) != 7:
+        raise NetlistError(f"a start of the ramp bench needs seven corners, not {len(points)}")
+    values = [(f"v{k}", level) for k, (_, level) in enumerate(points)]
+    values += [(f"t{k}", f"{time:g}u") for k, (time, _) in enumerate(points) if k]
+    return values + [("tfrom", f"{peak_from:g}u")]
+
+
+def _step(level):
+    step, edge = RAMP_STEP_US, 0.001
+    return [(0, level), (step, level), (step + edge, "$&vdd_level"), (step + 2 * edge, "$&vdd_level"),
+            (step + 3 * edge, "$&vdd_level"), (step + 4 * edge, "$&vdd_level"), (step + RAMP_RUN_US, "$&vdd_level")]
+
+
+def ramp_starts():
+    edge = 0.001
+    back = INTERRUPT_AT_US + INTERRUPT_US
+    high = "$&vdd_level"
+    starts = [dict(name="zero", about="from 0 V", parameters=_wave(_step(0), RAMP_STEP_US), guarded=False)]
+    starts += [dict(name=name, about=f"from the operating point at {level:g} V", parameters=_wave(_step(level), RAMP_STEP_US),
+                    guarded=True) for name, level in RAMP_LEVELS.items()]
+    sweep = [(0, 0), (BLOCK_RAMP_US, SWEEP_FROM_V), (BLOCK_RAMP_US + SWEEP_US, SWEEP_TO_V)]
+    sweep += [(BLOCK_RAMP_US + SWEEP_US + k * edge, SWEEP_TO_V) for k in range(1, 5)]
+    starts.append(dict(name="sweep", about=f"regulation point, supply rising from {SWEEP_FROM_V:g} to {SWEEP_TO_V:g} V",
+                       parameters=_wave(sweep, BLOCK_RAMP_US), guarded=False))
+    starts.append(dict(name="below", about=f"from the operating point {BELOW_MV:g} mV below the regulation point",
+                       parameters=_wave(_step("$&below"), RAMP_STEP_US), guarded=True))
+    interruption = [(0, 0), (BLOCK_RAMP_US, high), (INTERRUPT_AT_US, high), (INTERRUPT_AT_US + edge, 0), (back, 0),
+                    (back + edge, high), (back + RAMP_RUN_US, high)]
+    starts.append(dict(name="interrupt", about=f"a {INTERRUPT_US:g} us interruption of the settled supply",
+                       parameters=_wave(interruption, INTERRUPT_AT_US), guarded=False))
+    return starts
+
+
+def _window_high(template, sizes):
+    try:
+        return sizes["block"]["vout_max"]
+    except (KeyError, TypeError):
+        raise NetlistError(f"{template}: the sizes lack block.vout_max") from None
+
+
 def _output_level(template, sizes):
     try:
         return sizes["bias"]["output_voltage"]
@@ -131,6 +188,17 @@ def bench(name, sizes, sizes_path="build/stup/sizes.json"):
                      read_us=BLOCK_RELEASE_READ_US, vout=f"{vout:g}", load_resistor=f"{{{vout:g} / iload}}",
                      window_low=f"{window_low:g}",
                      power_down=_releases(RELEASE_HOLD_US, BLOCK_RELEASE_RUN_US, RELEASE_SLEEP_US, BLOCK_RAMP_US))
+    if name in ("ramp", "startup"):
+        vout, window_low = _window(template, sizes)
+        block = dict(supply_ohm=SUPPLY_OHM, max_step_ns=BLOCK_MAX_STEP_NS, vout=f"{vout:g}",
+                     load_resistor=f"{{{vout:g} / iload}}")
+    if name == "ramp":
+        block |= dict(parameters=[f"v{k}" for k in range(7)] + [f"t{k}" for k in range(1, 7)] + ["tfrom"],
+                      starts=ramp_starts(), regulation_mv=REGULATION_MV, below_mv=BELOW_MV,
+                      guarded_nodes=GUARDED_NODES, rail_margin=f"{RAIL_MARGIN_V:g}")
+    if name == "startup":
+        block |= dict(cload=_cload(template, sizes, "startup_cload"), read_us=STARTUP_READ_US, stop_us=STARTUP_STOP_US,
+                      window_low=f"{window_low:g}", window_high=f"{_window_high(template, sizes):g}")
     if name in ("loop", "psrr"):
         block = dict(points=AC_POINTS, start_hz=f"{AC_START_HZ:g}", stop_hz=AC_STOP_HZ, op_low=OP_WINDOW_V[0],
                      op_high=OP_WINDOW_V[1], balance_v=BALANCE_V, nodesets=_nodesets(template, sizes))

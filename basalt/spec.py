@@ -120,6 +120,7 @@ SCHEMA = {
         "loads": Values("A", 1e-6, 100e-6),
         "cload": Field("F", 100e-12, 1e-9),
         "release_cload": Field("F", 100e-12, 1e-9),
+        "startup_cload": Field("F", 100e-12, 1e-9),
         "sigma": Field(low=3, high=6),
         "prediction_factor": Field(low=1.1, high=2),
         "avt": {"nfet_g5v0d10v5": Field("V", 1e-3, 50e-3), "pfet_g5v0d10v5": Field("V", 1e-3, 50e-3)},

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries the findings of the plan's design review under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
+The table carries the findings of the plan's design review under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4, and the review of the first cut of the supply-edge protection under R3-1 to R3-8. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +79,24 @@ The table carries the findings of the plan's design review under their identifie
      - A new start-up. A MOS capacitor lifts the start node with the supply, two NMOS diodes clamp it at about two gate-source voltages, and it drives a kick of two 0.42/20 um devices in series. A native keeper holds the start node high whenever the reference sleeps. The ``ready`` output stays low until the start-up has released, for the OTA tail and the push-pull mirror.
      - ``bias_startup`` prints ``t_on_us`` and ``peak_ratio``. The rows bias_t_on (at most 5 us) and bias_peak (at most 3 times the final value, a stretch row) run on the extracted cell at the six corners, both supplies and both ramps. t_on is met everywhere. The extracted cell turns on within 4.1 us everywhere. The peak after a 1 ns edge still exceeds 3 at tt, 3.6 V and at the cold corners, up to 17.5 at fs_cold, 3.6 V, and stands as ``miss:spec:bias_peak``. ``make startup-ramps`` runs ramps of 1 ns to 100 ms at ss_cold and ff_hot.
      - turn-on done, peak open
+   * - DR12
+     - high
+     - At ff_hot, on a 1 ns edge from 0 V with the bias asleep, CQ kicks the push-pull mirror's gate node mg up and M6 pulls the pass gate down, and a plain gate coupling ratio of 0.5 lets the output cross 2.0 V.
+     - mg held at ground until the bias is ready, and a pass gate that follows the edge with a capacitive ratio to vdd of at least 0.8.
+     - The ramp bench's start from 0 V peaks at 1.738 V at most over the six corners on the schematic without either, since the bias and the loop are off together. The gate rises by about a tenth of a supply step. The first cut's 1 pF capacitor from the gate to vdd gave a ratio near 0.8 but made the loop unstable (R3-1), so neither part is built.
+     - open
+   * - DR13
+     - high
+     - From dropout the OTA output sits near 0 V, and a gate lift of bounded time only moves the peak later, because the Miller capacitor ties the OTA output to vout.
+     - A clamp holds the OTA output about 0.1 V below a replica of the push-pull input device's VGS.
+     - The ramp bench starts from the operating points at 1.35 V and 50 mV below the corner's regulation point and peaks at 1.786 to 3.013 V on the schematic without the clamp, above 2.0 V at every corner (``stup:spec:peak_ramp/schematic``). In probe runs at tt, 100 pF and 100 uA below regulation an ideal clamp 0.1 V below the working level gave 2.00 V and a replica clamp with the edge paths 1.87 V, against 2.61 V without. The clamp is not built (R3-4, R3-5), and the fault clamp_removed waits for it.
+     - open
+   * - DR14
+     - medium
+     - Holding the Miller capacitor out during start-up lets vout peak at 2.4 to 2.5 V when grounded, or shuts the pass device off at reconnection when floating.
+     - A boost of extra tail current while vout is low, off once vout is in the window.
+     - The startup bench runs both supplies and both ramps at 100 uA at the six corners. Without a boost the block settles within 28.8 us (sf_hot, 1.8 V, 1 ns), under the 50 us of the row startup_t_settle, because M3 holds the OTA output near 0 V while vout rises and the loop never slews Cc from the tail. The first cut's boost made start-up slower (R3-7), so none is built.
+     - met on the schematic without a boost
    * - DR15
      - medium
      - The first bias cell drew 389 nA at tt and 626 nA at ff_hot and 3.6 V, because the bypass branch cost a whole reference current and the start-up chain about 40 nA.
@@ -101,14 +119,14 @@ The table carries the findings of the plan's design review under their identifie
      - high
      - From dropout at 1.35 V the gate is near 0 V, so a step of VDD to 3.6 V leaves VSG at 1.35 V whatever the coupling, and the output passes 2.0 V in under 2 us. The ramp row starts only from 0 V.
      - The ramp bench of the top cell also starts from intermediate levels and after interruptions, prints the highest peak over all of them, and the pass gate gets a pull-up that works from dropout.
-     - Not built yet (top cell and its ramp bench).
-     - open
+     - The ramp bench runs five starts at each of the 24 points of peak_ramp on the schematic. The starts from dropout peak above 2.0 V at every corner, up to 3.013 V at fs_cold, 1 nF and 1 uA, and stand as ``miss:review:ramp_from_dropout`` until the clamp of DR13 is built.
+     - bench done, protection open
    * - R2-2
      - medium
      - vout_startup has no time limit, and a loop slewing a 2.5 pF Miller capacitor from a 40 nA tail needs about 95 us to reach 1.5 V.
      - The start-up bench reads vout at a stated time after the ramp, and the sizing carries a slewing budget or a start-up boost that meets it.
-     - Not built yet (top cell, start-up bench).
-     - open
+     - The startup bench reads vout 100 us after the ramp and prints ``t_settle_us``, the last entry into the window. vout_startup and the project's row startup_t_settle (at most 50 us) are met on the schematic at every point, 28.8 us at most. The loop does not slew Cc during start-up, and ``make size`` prints the slewing figure beside ngspice, more than a factor of two off (``miss:prediction:startup_slewing``).
+     - done on the schematic
    * - R2-3
      - medium
      - A complex pole pair near the UGF can lift the loop gain above one again at a frequency where the phase is -180 degrees, while the first crossing shows a large margin.
@@ -121,3 +139,51 @@ The table carries the findings of the plan's design review under their identifie
      - A power-down switch at the foot of the divider, and a pd bench that drives vout from 1.8 V and adds that current to ipd_na.
      - The foot switch is in stup_divider, and the pd bench holds vout at 1.8 V and adds its current. ``tests/test_block.py`` checks the sum with a stand-in block. The ipd stretch row reads 0.070 to 0.971 nA at the six corners on the schematic.
      - schematic done, layout open
+   * - R3-1
+     - high
+     - A capacitor of 1 pF from the pass gate to vdd pulls the complex pole pair below the UGF. PM at 1 nF and 1 uA fell from 44.1 to -4.1 degrees at sf_cold, 1.8 V and from 33.7 to -4.1 degrees at ff_hot, 3.6 V, and the output oscillated between 1.40 and 1.55 V at ff_hot.
+     - An active edge lift instead, a PMOS from vdd to the gate whose own gate is held by a small capacitor and released slowly, idle at rest.
+     - Loop runs of the first cut in the review. The loop bench and the pm row cover any coupling that is built. pm over every unity crossing waits for R2-3.
+     - open
+   * - R3-2
+     - high
+     - ``ready`` falls for 1.5 to 2 us on every fast supply edge while the bias runs. With the tail and mg held on it, a step from regulation at 2.0 V to 3.6 V at tt, 100 pF and 100 uA took vout from 1.50 to 0.57 V. With the hold released, CQ kicks mg from 0.76 to 1.10 V and the peak reaches 2.00 V.
+     - A latched start signal, set by ``ready`` and reset by pd or by the loss of the bias current, for the first wake only, and an upper clamp on mg at a replica of M4's VGS in place of the hold.
+     - A ramp start from regulation and the least vout after each step, both still to be added to the ramp bench.
+     - open
+   * - R3-3
+     - high
+     - Reconnecting the tail through a series switch, with the boost on, drives mg to 0.905 V and the gate to 0.93 V in a dropout start at sf_hot, 1 nF and 1 uA, and vout reaches 2.34 V.
+     - Divert the tail while not started instead of breaking it, and no boost.
+     - The below-regulation start at sf_hot with the peak of mg after ``ready`` returns.
+     - open
+   * - R3-4
+     - high
+     - The clamp's stack of two 5 V NMOS diodes needs about 1.52 V at tt, more when cold. At 1.35 V its reference sits at the rail and holds the OTA output at 0.43 V against a working level of 0.71 V.
+     - A follower and replica of nfet_03v3_nvt with a 5 V cascode, and the edge lift of R3-1.
+     - The operating point at 1.35 V at every corner with the OTA output against the clamp level, and the 1.35 V start at 1 uA and 100 pF.
+     - open
+   * - R3-5
+     - medium
+     - The clamp follower's idle current of 2.2 nA at ff_hot took the DC loop gain from 83.1 to 77.5 dB and moved vfb - vref to -5.1 mV.
+     - A replica at 1/8 to 1/16 of M5's current density, under 0.2 nA idle with the TC and 3 sigma.
+     - The loop gain with and without the follower at ff_hot, and vout_mc at ff_hot.
+     - open
+   * - R3-6
+     - medium
+     - The first cut added 79.5 nA at ff_hot and 3.6 V, 107.8 nA with the card's TC, for about 1.51 uA in all with the TC.
+     - No boost or detector, half the reference copy, at most 40 nA added with the TC.
+     - The iddq row and its TC stand-in with every protection circuit in place.
+     - open
+   * - R3-7
+     - medium
+     - The block settles within 28.8 us without a boost, and the first cut's boost made start-up slower and turned on in the dropout starts.
+     - No boost.
+     - The startup bench at every corner within 50 us, and the fault startup_removed, which fails vout_startup at 16 of 24 points in ``signoff sim`` with the kick chain removed.
+     - met without a boost
+   * - R3-8
+     - medium
+     - The ramp bench accepted operating points beyond the rails. At sf_cold, 100 pF and 1 uA the point 50 mV below regulation held vfb at -0.555 V with vout at 2.31 V, and that start peaked at 4.41 V.
+     - A start whose operating point has vout, vfb, vref, ota, mg or the gate more than 0.1 V beyond the rails voids the run.
+     - ``tests/test_ramp_measures.py`` and the ramp bench's check measure. The point stands voided in ``stup:spec:peak_ramp/schematic``. Nodesets that keep such starts on the circuit's own root are not built.
+     - guard done, nodesets open

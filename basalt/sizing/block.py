@@ -10,7 +10,7 @@ from .. import netlist, spice
 from ..char import lookup, passives
 from ..char.fit import thermal_voltage
 from ..studies import resistor_tc
-from . import loop
+from . import loop, startup
 from .loop import compared, outside
 from .bias import SizingError, _settled, device, micron
 
@@ -173,7 +173,8 @@ def sized_sections(spec, bias_sizes):
     return {
         "bias": bias_sizes,
         "block": {"cload": spec["block"]["cload"], "release_cload": spec["block"]["release_cload"],
-                  "vout": spec["block"]["vout"], "vout_min": spec["block"]["vout_min"], "vref": spec["reference"]["voltage"]},
+                  "startup_cload": spec["block"]["startup_cload"], "vout": spec["block"]["vout"],
+                  "vout_min": spec["block"]["vout_min"], "vout_max": spec["block"]["vout_max"], "vref": spec["reference"]["voltage"]},
         "reference": {"w": None, "l": micron(spec["reference"]["diode"]["l"]), "units": spec["reference"]["diode"]["units"]},
         "divider": {"r1_units": None, "r2_units": None, "segments": spec["divider"]["resistor"]["segments"], "l": None,
                     "w": micron(spec["divider"]["resistor"]["w"]), "switch": device(spec["divider"]["switch"])},
@@ -590,6 +591,10 @@ def size(spec, bias_sizes, bias_report, folder, limits=corner_table.LIMITS, log=
     report["loop"] = loop.size(spec, sizes, bias_report, report["divider"], back_gate, corners, folder, jobs, tables,
                                limits)
     log(loop.table(report["loop"], sizes))
+
+    # start-up time beside the slewing figure
+    report["startup"] = startup.compare(spec, sizes, bias_report, corners, folder, jobs)
+    log(startup.table(report["startup"]))
     return sizes, report
 
 

@@ -1,0 +1,185 @@
+import math
+import tomllib
+
+import pytest
+
+from basalt import netlist, spice
+
+SIZES = {"block": {"vout": 1.5, "vout_min": 1.2, "vout_max": 1.8, "startup_cload": 1e-9},
+         "bias": {"output_voltage": 0.75}}
+STARTS = ("zero", "low", "dropout", "below", "interrupt")
+RAMP = 1e-9
+SLOW_RAMP = 100e-6
+
+
+def row(path, name):
+    rows = tomllib.loads(open(path).read())["spec"]
+    return next(entry for entry in rows if entry["name"] == name)
+
+
+def without_block(bench, sources):
+    return "".join(sources if line.startswith("xdut ") else line + "\n" for line in bench.splitlines())
+
+
+def startup_deck(wave, ramp):
+    bench = netlist.bench("startup", SIZES)
+    return f"* synthetic start-up\n.param vdd=1.8 iload=100u tramp={ramp}\n" + without_block(bench, f"vout vout 0 {wave}\n")
+
+
+def settle(tmp_path, wave, ramp=RAMP):
+    return spice.run(startup_deck(wave, ramp), tmp_path, "startup", ["vout_end", "t_settle_us"])
+
+
+def enters(late, ramp=RAMP):
+    # Just below the window until late after the ramp, then inside it within 10 ns
+    return f"pwl(0 0 {ramp + late} 1.0 {ramp + late + 10e-9} 1.5)"
+
+
+def rings(swing, ramp):
+    return (f"pwl(0 0 10u 1.5 {ramp + 10e-6} 1.5 {ramp + 10.01e-6} {swing} {ramp + 30e-6} {swing} "
+            f"{ramp + 30.01e-6} 1.5)")
+
+
+def per_start(values):
+    # Each start is told apart by its supply corners. The sweep runs longest and settles at 1.5 V, the
+    # interruption begins at 300 us, and the other starts step up from rising levels.
+    return (f"{{t6 > 6e-4 ? 1.5 : tfrom > 1e-4 ? {values['interrupt']} : v0 > 1.5 ? {values['below']} : "
+            f"v0 > 1 ? {values['dropout']} : v0 > 0.3 ? {values['low']} : {values['zero']}}}")
+
+
+def inner_nodes(levels):
+    # The guarded nodes of the block, held by sources at levels inside the rails unless a case moves one.
+    levels = dict.fromkeys(netlist.GUARDED_NODES[1:], 0.7) | levels
+    return "".join(f"vinner{k} {node} 0 {level}\n" for k, (node, level) in enumerate(levels.items()))
+
+
+def ramp_deck(peaks=None, ends=None, dropout=0.3, inner=None):
+    peaks = dict.fromkeys(STARTS, 1.6) | (peaks or {})
+    ends = dict.fromkeys(STARTS, 1.5) | (ends or {})
+
+    # vout follows the supply less the dropout up to the start's final level, and each start adds a flat-topped
+    # peak 2 to 8 us after tfrom, so that the time points land on the top.
+    sources = (f".param peak = {per_start(peaks)}\n.param final = {per_start(ends)}\n"
+               f"bvout vout 0 v = min(max(v(supply) - {dropout}, 0), final)"
+               " + (peak - final) * max(0, min(1, (4u - abs(time - tfrom - 5u)) / 1u))\n" + inner_nodes(inner or {}))
+    bench = netlist.bench("ramp", SIZES)
+    return "* synthetic supply ramp\n.param vdd=3.6 cload=100p iload=100u\n" + without_block(bench, sources)
+
+
+def ramp(tmp_path, peaks=None, ends=None, dropout=0.3, inner=None):
+    return spice.run(ramp_deck(peaks, ends, dropout, inner), tmp_path, "ramp",
+                     ["vout_peak", "end_least", "end_greatest", "regulation"])
+
+
+@pytest.mark.parametrize("late, fails", [(49.9, False), (50.1, True)])
+def test_settling_either_side_of_the_limit(tmp_path, late, fails):
+    found = settle(tmp_path, enters(late * 1e-6))
+    assert found["t_settle_us"] == pytest.approx(late, abs=0.02)
+    assert (found["t_settle_us"] > row("signoff/stup.toml", "startup_t_settle")["max"]) == fails
+
+
+def test_end_level_is_read_after_the_ramp(tmp_path):
+    read = RAMP + netlist.STARTUP_READ_US * 1e-6
+    found = settle(tmp_path, f"pwl(0 0 10u 1.3 {read - 20e-6} 1.3 {read + 20e-6} 1.7)")
+    assert found["vout_end"] == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("swing, ramp", [(1.9, RAMP), (1.1, RAMP), (1.9, SLOW_RAMP)])
+def test_ringing_reads_the_last_entry(tmp_path, swing, ramp):
+    found = settle(tmp_path, rings(swing, ramp), ramp)
+    assert found["t_settle_us"] == pytest.approx(30, abs=0.02)
+
+
+def test_entry_during_the_ramp_reads_zero(tmp_path):
+    found = settle(tmp_path, "pwl(0 0 50u 1.5)", SLOW_RAMP)
+    assert found["t_settle_us"] == 0
+    assert found["vout_end"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_an_output_that_never_enters_the_window_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="t_entry"):
+        settle(tmp_path, "pwl(0 0 10u 1.19)")
+
+
+@pytest.mark.parametrize("level", [1.19, 1.81])
+def test_an_output_outside_the_window_at_the_end_fails(tmp_path, level):
+    wave = f"pwl(0 0 10u 1.5 {RAMP + 120e-6} 1.5 {RAMP + 121e-6} {level})"
+    with pytest.raises(spice.SimulationError, match="t_entry"):
+        settle(tmp_path, wave)
+
+
+@pytest.mark.parametrize("printed, reason", [("echo t_settle_us = 20.1.5", "unparsable"),
+                                             ("", "no value for t_settle_us")])
+def test_a_startup_deck_printing_garbage_or_nothing_fails(tmp_path, printed, reason):
+    deck = startup_deck(enters(20e-6), RAMP).replace("print vout_end t_settle_us", printed)
+    with pytest.raises(spice.SimulationError, match=reason):
+        spice.run(deck, tmp_path, "startup", ["vout_end", "t_settle_us"])
+
+
+def test_settling_after_a_1_us_ramp(tmp_path):
+    found = settle(tmp_path, enters(20e-6, 1e-6), 1e-6)
+    assert found["t_settle_us"] == pytest.approx(20, abs=0.02)
+
+
+@pytest.mark.parametrize("peaking", STARTS)
+def test_peak_is_the_greatest_start(tmp_path, peaking):
+    found = ramp(tmp_path, peaks={peaking: 1.9})
+    assert found["vout_peak"] == pytest.approx(1.9, abs=1e-3)
+    assert found[f"peak_{peaking}"] == pytest.approx(1.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("peak, fails", [(1.99, False), (2.01, True)])
+def test_peak_either_side_of_the_limit(tmp_path, peak, fails):
+    found = ramp(tmp_path, peaks={"dropout": peak})
+    assert found["vout_peak"] == pytest.approx(peak, abs=1e-3)
+    assert (found["vout_peak"] > row("signoff/stup.limits.toml", "peak_ramp")["max"]) == fails
+
+
+@pytest.mark.parametrize("least, greatest", [("zero", "interrupt"), ("interrupt", "zero")])
+def test_end_levels_pick_the_least_and_greatest_start(tmp_path, least, greatest):
+    found = ramp(tmp_path, ends={least: 1.3, greatest: 1.7})
+    assert found["end_least"] == pytest.approx(1.3, abs=1e-3)
+    assert found["end_greatest"] == pytest.approx(1.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, end, fails", [("ramp_end_least", 1.19, True), ("ramp_end_least", 1.21, False),
+                                              ("ramp_end_greatest", 1.79, False), ("ramp_end_greatest", 1.81, True)])
+def test_end_levels_either_side_of_the_window(tmp_path, name, end, fails):
+    limits = row("signoff/stup.toml", name)
+    found = ramp(tmp_path, ends={"low": end})[limits["figure"].partition(".")[2]]
+    assert found == pytest.approx(end, abs=1e-3)
+    assert (not limits.get("min", -math.inf) <= found <= limits.get("max", math.inf)) == fails
+
+
+@pytest.mark.parametrize("dropout, supply", [(0.3, 1.79), (0.5, 1.99)])
+def test_regulation_point_against_hand_value(tmp_path, dropout, supply):
+    # vout is 10 mV short of 1.5 V where the supply is 1.49 V plus the dropout.
+    assert ramp(tmp_path, dropout=dropout)["regulation"] == pytest.approx(supply, abs=1e-3)
+
+
+def test_below_start_begins_under_the_regulation_point(tmp_path):
+    # The peak of that start is its initial supply plus 0.2 V.
+    found = ramp(tmp_path, peaks={"below": "v0 + 0.2"})
+    assert found["peak_below"] == pytest.approx(found["regulation"] - netlist.BELOW_MV / 1000 + 0.2, abs=1e-3)
+
+
+def test_an_output_regulated_before_the_sweep_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="t_regulation"):
+        ramp(tmp_path, dropout=-0.5)
+
+
+def test_a_ramp_deck_printing_nothing_fails(tmp_path):
+    deck = ramp_deck().replace("print vout_peak", "echo vout_peak")
+    with pytest.raises(spice.SimulationError, match="no value for vout_peak"):
+        spice.run(deck, tmp_path, "ramp", ["vout_peak", "end_least", "end_greatest", "regulation"])
+
+
+@pytest.mark.parametrize("level", [-0.11, 3.71])
+def test_a_start_beyond_the_rails_voids_the_run(tmp_path, level):
+    with pytest.raises(spice.SimulationError):
+        ramp(tmp_path, inner={"xdut.vfb": level})
+
+
+def test_a_start_just_inside_the_rails_runs(tmp_path):
+    found = ramp(tmp_path, inner={"xdut.vfb": -0.09, "xdut.gate": 3.69})
+    assert found["vout_peak"] == pytest.approx(1.6, abs=1e-3)

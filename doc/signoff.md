@@ -20,5 +20,6 @@ It covered drc, lvs and pex of stup_bias, the bias and bias_startup rows at the 
 | miller_quartered | the Miller capacitor shrinks to a quarter in the capacitor cell | the pm row |
 | miller_eightfold | the Miller capacitor grows eightfold in the capacitor cell | the ugf row |
 | back_gate_capacitor_removed | the back-gate capacitor is left out of the capacitor cell | the psrr row |
+| startup_removed | the start-up's kick chain is taken out of the bias netlist that the top schematic uses | the vout_startup row |
 
-Each patch lies in `tests/faults/`, and signoff applies it to a copy of the project and runs the named check there. For the three faults of the bias cell it first rebuilds the layout with `make layout`. The three faults of the capacitor cell change the committed schematic only, and their rows run on the schematic.
+Each patch lies in `tests/faults/`, and signoff applies it to a copy of the project and runs the named check there. For the three faults of the bias cell it first rebuilds the layout with `make layout`. The three faults of the capacitor cell and startup_removed change the committed schematic only, and their rows run on the schematic. With the kick chain removed, vout never enters the window at 16 of the 24 points of vout_startup, whose runs then give no value.

@@ -84,7 +84,7 @@ With pd high, an inverter gives pdb low. The bias cell switches itself off, NMOS
 
 ## Sizing
 
-`make size` sizes the bias cell first and then the block, from `specs/stup.toml`, and writes `build/stup/sizes.json` and the budget table. It sizes the reference diode, the divider, its piece length with the whole block and the pass device in that order. It then runs the block settled at the six corners, both supplies and both loads, the mismatch gains, the headroom and the body current, and compares its own predictions with ngspice. It then computes the operating points that start the small-signal benches and sizes the compensation (see Compensation). It fails when the Vout window with mismatch leaves 1.2 to 1.8 V, when the tail has less than 4 VT at a headroom corner, when the well current reaches 10% of the pair's drain current, when I_DDq passes 1.5 uA, when a small-signal run of the grid is voided, or when the back-gate corner leaves its band.
+`make size` sizes the bias cell first and then the block, from `specs/stup.toml`, and writes `build/stup/sizes.json` and the budget table. It sizes the reference diode, the divider, its piece length with the whole block and the pass device in that order. It then runs the block settled at the six corners, both supplies and both loads, the mismatch gains, the headroom and the body current, and compares its own predictions with ngspice. It then computes the operating points that start the small-signal benches and sizes the compensation (see Compensation). Last it runs the start-up bench at each corner at 1.8 V after a 1 ns ramp and prints the settling time after the bias cell's `ready` beside the slewing figure. It fails when the Vout window with mismatch leaves 1.2 to 1.8 V, when the tail has less than 4 VT at a headroom corner, when the well current reaches 10% of the pair's drain current, when I_DDq passes 1.5 uA, when a small-signal run of the grid is voided, or when the back-gate corner leaves its band.
 
 The mismatch budget injects 1 mV at the gate of each matched pair, or stretches each matched resistor by 1%, in the whole block at tt, and takes the change of Vout as its gain. Each pair's sigma comes from the Pelgrom constants in the specification file, and the budget is the root sum of squares. The same sources with their gains give the rise of Vref that the headroom runs add.
 
@@ -127,6 +127,32 @@ The rows vout_pd_release and peak_pd_release run on the schematic at the six cor
 
 At 1.8 V and 1 uA the output rises to within 4 mV of the supply at tt and the three cold corners, which the limits do not catch only because the supply is 1.8 V. At 100 uA the load discharges the overshoot within the read time. In the waveforms at fs_cold, 3.6 V and 1 uA, the bias cell's start-up surge after the release drives iptat, which sinks current at the divider tap, far above its final value. The tap falls to about 0.02 V while vref overshoots to 1.02 V, the OTA pulls the pass gate down, and vout rises to 2.67 V, from which 1 uA discharges 1 nF at only 1 mV per us. The OTA tail and the push-pull mirror run while the kick acts. Holding them off until the bias cell's `ready` output is high, as the edge paths of DR11 call for, is the intended remedy and is not built yet. Smaller kicks were tried in the bias cell. With two of the four coupling capacitors and four sense devices the peak at fs_cold, 3.6 V and 1 uA fell to 2.17 V, still above the row, while the reference took up to 8.7 us to start after a release, beyond bias_t_on_release. Both rows stand in `signoff/pending` with these figures.
 
+### Supply ramp and start-up
+
+The rows peak_ramp, ramp_end_least, ramp_end_greatest, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup -j 3 --schematic`. The block as sized has none of the protection that the supply ramp calls for.
+
+| Row | Limit | Range | Worst at | Points outside |
+| --- | --- | --- | --- | --- |
+| peak_ramp | at most 2.0 V | 2.127 to 3.013 V | fs_cold, 1 nF, 1 uA, below regulation | 23 of 24, and 1 voided |
+| ramp_end_least | at least 1.2 V | 1.386 to 1.557 V | sf_hot, 1 nF, 1 uA | none, and 1 voided |
+| ramp_end_greatest | at most 1.8 V | 1.408 to 2.610 V | fs_cold, 1 nF, 1 uA | 6, all at 1 nF and 1 uA, and 1 voided |
+| vout_startup | 1.2 to 1.8 V | 1.405 to 1.557 V | sf_hot, 1.8 V, 1 ns | none |
+| startup_t_settle | at most 50 us | 0 to 28.8 us | sf_hot, 1.8 V, 1 ns | none |
+
+| Start | Highest peak over the corners | At |
+| --- | --- | --- |
+| from 0 V | 1.738 V | fs_cold, 1 nF, 1 uA |
+| from 0.6 V | 1.630 V | fs_cold, 1 nF, 1 uA |
+| from 1.35 V | 2.957 V | fs_cold, 1 nF, 1 uA |
+| 50 mV below regulation | 3.013 V | fs_cold, 1 nF, 1 uA |
+| 1 us interruption | 2.154 V | fs_cold, 1 nF, 100 uA |
+
+From 0 V the pass gate starts at 0 V, but the bias and the loop are off together, and the output stays within the window at every corner. From dropout the loop holds the gate near 0 V and the OTA output near 0 V. After the step the gate rises by only about a tenth of the supply step, and vout follows the step until the OTA output, lifted through Cc by vout itself, turns the push-pull stage on. The regulation point lies at 1.403 to 1.741 V, higher at 100 uA. At 1 uA only the load and the divider discharge the output after an overshoot, so it is still above 1.8 V 200 us after the step at 1 nF. The run at sf_cold, 100 pF and 1 uA is voided, because the operating point 50 mV below regulation holds vfb at about -0.56 V.
+
+The block starts from zero without a boost. The bias cell's `ready` rises 4.4 to 7.2 us after a 1 ns ramp to 1.8 V, and vout settles 14.1 to 28.8 us after the ramp. While vout rises, M3 holds the OTA output near 0 V, so the Miller capacitor is not slewed by the tail, and the slewing figure Cc x 1.2 V / I_tail (30 to 74 us) lies more than a factor of two above ngspice at five corners. `make size` prints the two side by side.
+
+A first cut of the protection (the clamp, a 1 pF capacitor from the gate to vdd, the tail and mg held on `ready`, and a boost of twelve reference copies) lowered the peak at tt, 100 pF and 100 uA below regulation from 2.61 to 1.87 V in probe runs, but its review found the loop unstable and the output falling to 0.56 V after a supply step while running. Its findings are rows R3-1 to R3-8 of the design review table, and none of it is in the block.
+
 ## Benches
 
 | Bench | Prints | Conditions |
@@ -136,12 +162,18 @@ At 1.8 V and 1 uA the output rises to within 4 mV of the supply at tt and the th
 | pd_release | `vout_end`, `vout_peak` | CL of 1 nF, IL through 1.5 V / IL, VDD and pd ramped together from 0 V over 10 us. pd falls at 200 us, rises at 500 us for 20 us and falls again. vout_end is read 100 us after the second release, and vout_peak is the highest vout after either release. |
 | loop | `ugf_khz`, `pm_deg` | Tian probe between vout and vsense, AC from 1 Hz to 100 MHz |
 | psrr | `psrr_db`, `psrr_peak_khz` | AC source on vdd from 1 Hz to 100 MHz, the highest gain to vout and its frequency |
+| ramp | `vout_peak`, `end_least`, `end_greatest`, `regulation` and each start's `peak_` | VDD through 50 ohm, IL through 1.5 V / IL. Five starts, each ending in a step to 3.6 V in 1 ns, and vout read over 200 us after it |
+| startup | `vout_end`, `t_settle_us` | VDD through 50 ohm ramped from 0 V over tramp with pd low, CL of 1 nF, IL through 1.5 V / IL. vout_end is read 100 us after the ramp |
 
 No operating-point analysis finds the block's own root. With the kit's res_xhigh_po, plain, source-stepped and gmin-stepped operating points land on roots far from the circuit's, so both benches run a transient from every node at 0 V and read the block settled. The dc bench voids a run whose vout still moves more than 1 mV over the last 60 us. `iddq_ua` is the supply current less IL, and the sink draws IL in full above 1 V of vout and less below, so that the output can rise from 0 V. The ramp lasts 10 us, because with 1 us a Newton step in 2 of 720 mismatch samples put kilovolts across a divider piece, where the body resistance of res_xhigh_po turns negative, and those runs settled at 4.17 V.
 
 The pd bench adds the current that the held vout delivers into the block to the supply current, since the divider and every device on vout would otherwise hide there.
 
 The pd_release bench holds the greatest load capacitor of the grid, which the output charges and discharges slowest. The load resistor draws nothing while vout is at 0 V, so the block starts unaided. vout_peak rests on the time at which vout rises through 1.2 V after the first release, and a block that never enters the window makes that measure fail instead of printing a low peak. The supply ramps with pd high rather than stepping, because after a sharper edge the kit's res_xhigh_po can hold a divider piece on a wrong root (see the dc bench above).
+
+The ramp bench runs its starts one after another in one deck, each from its own operating point with the supply waveform's corners set by `alterparam`. The first start rises from 0 V. The next two begin at the DC operating point with the supply at 0.6 and 1.35 V. A slow rise of the supply from 1.2 to 2.4 V over 600 us then finds the regulation point, the supply at which vout comes within 10 mV of its final value, and the fourth start begins at the operating point 50 mV below it, with the block in dropout. The fifth ramps the supply over 10 us, holds it until 300 us and interrupts it for 1 us. `vout_peak` is the highest vout over the five starts, and `end_least` and `end_greatest` are the least and greatest vout 200 us after each step. An operating point with vout, vfb, vref, ota, mg or the gate more than 0.1 V beyond the rails is a wrong root of res_xhigh_po, and the start's check measure then fails, which voids the run.
+
+The startup bench starts from every node at 0 V. `t_settle_us` is the time after the end of the ramp from which vout stays inside 1.2 to 1.8 V until the end of the run, 150 us after the ramp, and zero when vout entered during the ramp and stayed. An output that never enters the window, or that is outside it at the end of the run, makes the measure fail instead of printing a figure. Both benches use gear integration, since trapezoidal integration rings at nanoampere currents.
 
 The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. `make size` computes the operating point at tt at both supplies and both loads and checks each against its settled run within 1 mV. The benches then set every node of the block to the bilinear interpolation of those points in VDD and IL, leave gmin stepping out, and keep the operating point that each AC sweep found. The three gate nodes of the bias cell's reference get no nodeset. They sit in weak inversion and move by up to 0.17 V between 27 C and the cold or hot corners. With their typical levels as nodesets, Newton's first attempt at fs_cold, 3.6 V, 100 pF and 100 uA overflowed the resistor body's expression, and ngspice's error voided the run. Without them no run of the grid is voided. A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. A second sweep found a different operating point from the first in trials, so the loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
 
@@ -173,8 +205,9 @@ A quartered tail current was tried first as the UGF fault. Cutting the tail devi
 
 - The loop's predicted PM takes the complex pole pair as two real poles at its frequency, since the analysis gives its Q only as proportional to gm4 / CQ. Where the pair comes near the UGF, at 1 nF and 1 uA, the prediction is far too high (90.0 against 32.5 degrees at ff_hot and 3.6 V). The zero and the pair's frequency are not read from ngspice.
 - The phase margin is taken at the first unity crossing only.
-- The supply ramp, load step and start-up benches are not built yet.
+- The load-step bench is not built yet.
+- The block has no protection against supply edges from dropout yet. The clamp of the OTA output, the tail and mirror held until the bias is ready, a gate that follows the edge and the start-up boost wait for a design that passed its review (see Supply ramp and start-up).
 - After a second release of power-down with 1 uA, the output overshoots the window (see Release from power-down).
-- The bias cell's `ready` output is not yet used. The OTA tail and the push-pull stage run as soon as the bias does.
+- The bias cell's `ready` output is not yet used. The OTA tail and the push-pull stage run as soon as the bias does. `ready` also falls for 1.5 to 2 us on every fast supply edge while the bias runs, so it cannot gate the loop as it stands.
 - The nine pass devices have L = 0.5 um and hold VDD against vout in power-down. Their leakage is inside the 0.95 nA measured at sf_hot, but they break the rule that such devices have L of 1 um or more, listed as `miss:design:pass_length_in_power_down`.
 - ngspice keeps res_xhigh_po flat over temperature. The I_DDq figure with the card's TC comes from a stand-in resistor (doc/resistor_tc.md).
