@@ -129,7 +129,7 @@ At 1.8 V and 1 uA the output rises to within 4 mV of the supply at tt and the th
 
 ### Supply ramp and start-up
 
-The rows peak_ramp, ramp_end_least, ramp_end_greatest, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup -j 3 --schematic`. The block as sized has none of the protection that the supply ramp calls for.
+The rows peak_ramp, ramp_end_least, ramp_end_greatest, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup -j 3 --schematic`. ramp_end_least, ramp_end_greatest and startup_t_settle are the project's own rows and print as stretch rows, since the locked pending list takes no new sign-off row. The block as sized has none of the protection that the supply ramp calls for.
 
 | Row | Limit | Range | Worst at | Points outside |
 | --- | --- | --- | --- | --- |
