@@ -32,6 +32,7 @@ SUPPLY_OHM = 50
 RAMP_STEP_US = 1
 RAMP_RUN_US = 200
 RAMP_LEVELS = {"low": 0.6, "dropout": 1.35}
+REGULATED_V = 1.8
 SWEEP_FROM_V = 1.2
 SWEEP_TO_V = 2.4
 SWEEP_US = 600
@@ -142,19 +143,21 @@ def ramp_starts():
     edge = 0.001
     back = INTERRUPT_AT_US + INTERRUPT_US
     high = "$&vdd_level"
-    starts = [dict(name="zero", about="from 0 V", parameters=_wave(_step(0), RAMP_STEP_US), guarded=False)]
+    starts = [dict(name="zero", about="from 0 V", parameters=_wave(_step(0), RAMP_STEP_US), guarded=False, least=False)]
     starts += [dict(name=name, about=f"from the operating point at {level:g} V", parameters=_wave(_step(level), RAMP_STEP_US),
-                    guarded=True) for name, level in RAMP_LEVELS.items()]
+                    guarded=True, least=False) for name, level in RAMP_LEVELS.items()]
     sweep = [(0, 0), (BLOCK_RAMP_US, SWEEP_FROM_V), (BLOCK_RAMP_US + SWEEP_US, SWEEP_TO_V)]
     sweep += [(BLOCK_RAMP_US + SWEEP_US + k * edge, SWEEP_TO_V) for k in range(1, 5)]
     starts.append(dict(name="sweep", about=f"regulation point, supply rising from {SWEEP_FROM_V:g} to {SWEEP_TO_V:g} V",
-                       parameters=_wave(sweep, BLOCK_RAMP_US), guarded=False))
+                       parameters=_wave(sweep, BLOCK_RAMP_US), guarded=False, least=False))
     starts.append(dict(name="below", about=f"from the operating point {BELOW_MV:g} mV below the regulation point",
-                       parameters=_wave(_step("$&below"), RAMP_STEP_US), guarded=True))
+                       parameters=_wave(_step("$&below"), RAMP_STEP_US), guarded=True, least=True))
+    starts.append(dict(name="regulated", about=f"from the operating point at {REGULATED_V:g} V, regulating",
+                       parameters=_wave(_step(REGULATED_V), RAMP_STEP_US), guarded=True, least=True))
     interruption = [(0, 0), (BLOCK_RAMP_US, high), (INTERRUPT_AT_US, high), (INTERRUPT_AT_US + edge, 0), (back, 0),
                     (back + edge, high), (back + RAMP_RUN_US, high)]
     starts.append(dict(name="interrupt", about=f"a {INTERRUPT_US:g} us interruption of the settled supply",
-                       parameters=_wave(interruption, INTERRUPT_AT_US), guarded=False))
+                       parameters=_wave(interruption, INTERRUPT_AT_US), guarded=False, least=False))
     return starts
 
 

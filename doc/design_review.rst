@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries the findings of the plan's design review under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4, and the review of the first cut of the supply-edge protection under R3-1 to R3-8. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
+The table carries the findings of the plan's design review under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4, and the reviews of the first and second cuts of the supply-edge protection under R3-1 to R3-8 and R4-1 to R4-5. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,33 @@ The table carries the findings of the plan's design review under their identifie
      - A start whose operating point has vout, vfb, vref, ota, mg or the gate more than 0.1 V beyond the rails voids the run.
      - ``tests/test_ramp_measures.py`` and the ramp bench's check measure. The point stands voided in ``stup:spec:peak_ramp/schematic``. Nodesets that keep such starts on the circuit's own root are not built.
      - guard done, nodesets open
+   * - R4-1
+     - high
+     - A second cut without the gate capacitor and the boost, but with a pass-gate pull-up on supply edges, a switch that parts the PTAT sink from the tap for about 10 us after an edge, and the tail and mg still held on ``ready``, pulls the output to ground on a step from 1.8 to 3.6 V while it regulates. At tt, 100 pF and 100 uA vout fell to 0.048 V and came back into the window after 36.4 us, against 1.296 V at least without protection.
+     - No hold on raw ``ready``, no pull-up of bounded time and no tap switch.
+     - The ramp bench's start from the operating point at 1.8 V, and the stretch row ramp_least on the least vout after the steps from 1.8 V and from below regulation.
+     - open
+   * - R4-2
+     - high
+     - With the tap switch open, vfb rises from 0.75 to 1.06 V, so the loop aims at about 1.0 V. The switch closed again 2 to 4 us after a step from 1.8 V, while the PTAT sink was still surging, with vfb at 0.018 V at sf_cold.
+     - Bound the surge where it starts, in the bias cell (R4-4).
+     - The bias cell's start-up bench with a step of a running supply.
+     - open
+   * - R4-3
+     - high
+     - The second cut settles 97.7 us after a 1 ns ramp at sf_cold and 1.8 V, against 24.3 us without protection. The pull-up's slow release keeps the pass device off, and the clamp then holds the OTA output at its working level, so vout climbs at the Miller slew rate of the tail, about 13 mV per us.
+     - No pull-up of bounded time, and a clamp that leaves the start-up free.
+     - The startup bench and the stretch row startup_t_settle.
+     - open
+   * - R4-4
+     - high
+     - Every fast supply edge fires the bias cell's start-up again while the reference runs. ``ready`` falls for 1.5 to 2 us, vbn rises, and the PTAT sink pulls vfb to about 0.05 V for 2 to 6 us, so the loop drives the pass device fully on. This is the surge behind the overshoot of the dropout starts and of the second release of power-down.
+     - In the bias cell, a start-up that fires only while the reference current is absent, a ``ready`` taken from the reference current, and a kick bounded on every output, iptat among them.
+     - The bias cell's start-up bench with a step of a running supply, then the ramp bench. A study of such a cell on the schematic is recorded in the bias cell's data sheet.
+     - open
+   * - R4-5
+     - medium
+     - The second cut's timer for the tap switch needs about 6.8 Mohm of res_xhigh_po and 1.8 pF of MOS capacitance, an estimated 2500 to 3500 um², more than the three MIM capacitors together.
+     - Dropped with the tap switch.
+     - None needed once the switch is gone.
+     - closed

@@ -7,7 +7,7 @@ from basalt import netlist, spice
 
 SIZES = {"block": {"vout": 1.5, "vout_min": 1.2, "vout_max": 1.8, "startup_cload": 1e-9},
          "bias": {"output_voltage": 0.75}}
-STARTS = ("zero", "low", "dropout", "below", "interrupt")
+STARTS = ("zero", "low", "dropout", "below", "regulated", "interrupt")
 RAMP = 1e-9
 SLOW_RAMP = 100e-6
 
@@ -40,10 +40,11 @@ def rings(swing, ramp):
             f"{ramp + 30.01e-6} 1.5)")
 
 
-def per_start(values):
-    # Each start is told apart by its supply corners. The sweep runs longest and settles at 1.5 V, the
-    # interruption begins at 300 us, and the other starts step up from rising levels.
-    return (f"{{t6 > 6e-4 ? 1.5 : tfrom > 1e-4 ? {values['interrupt']} : v0 > 1.5 ? {values['below']} : "
+def per_start(values, sweep=1.5):
+    # Each start is told apart by its supply corners. The sweep runs longest and takes its own value, the
+    # interruption begins at 300 us, the regulating start steps up from 1.8 V and the others from other levels.
+    return (f"{{t6 > 6e-4 ? {sweep} : tfrom > 1e-4 ? {values['interrupt']} : abs(v0 - 1.8) < 1e-6 ? {values['regulated']} : "
+            f"v0 > 1.5 ? {values['below']} : "
             f"v0 > 1 ? {values['dropout']} : v0 > 0.3 ? {values['low']} : {values['zero']}}}")
 
 
@@ -53,22 +54,25 @@ def inner_nodes(levels):
     return "".join(f"vinner{k} {node} 0 {level}\n" for k, (node, level) in enumerate(levels.items()))
 
 
-def ramp_deck(peaks=None, ends=None, dropout=0.3, inner=None):
+def ramp_deck(peaks=None, ends=None, dropout=0.3, inner=None, dips=None):
     peaks = dict.fromkeys(STARTS, 1.6) | (peaks or {})
     ends = dict.fromkeys(STARTS, 1.5) | (ends or {})
+    dips = dict.fromkeys(STARTS, 0) | (dips or {})
 
     # vout follows the supply less the dropout up to the start's final level, and each start adds a flat-topped
-    # peak 2 to 8 us after tfrom, so that the time points land on the top.
-    sources = (f".param peak = {per_start(peaks)}\n.param final = {per_start(ends)}\n"
+    # peak 2 to 8 us after tfrom, so that the time points land on the top, and a flat-bottomed dip of the given
+    # depth 22 to 28 us after tfrom.
+    sources = (f".param peak = {per_start(peaks)}\n.param final = {per_start(ends)}\n.param dip = {per_start(dips, 0)}\n"
                f"bvout vout 0 v = min(max(v(supply) - {dropout}, 0), final)"
-               " + (peak - final) * max(0, min(1, (4u - abs(time - tfrom - 5u)) / 1u))\n" + inner_nodes(inner or {}))
+               " + (peak - final) * max(0, min(1, (4u - abs(time - tfrom - 5u)) / 1u))"
+               " - dip * max(0, min(1, (4u - abs(time - tfrom - 25u)) / 1u))\n" + inner_nodes(inner or {}))
     bench = netlist.bench("ramp", SIZES)
     return "* synthetic supply ramp\n.param vdd=3.6 cload=100p iload=100u\n" + without_block(bench, sources)
 
 
-def ramp(tmp_path, peaks=None, ends=None, dropout=0.3, inner=None):
-    return spice.run(ramp_deck(peaks, ends, dropout, inner), tmp_path, "ramp",
-                     ["vout_peak", "end_least", "end_greatest", "regulation"])
+def ramp(tmp_path, peaks=None, ends=None, dropout=0.3, inner=None, dips=None):
+    return spice.run(ramp_deck(peaks, ends, dropout, inner, dips), tmp_path, "ramp",
+                     ["vout_peak", "vout_least", "end_least", "end_greatest", "regulation"])
 
 
 @pytest.mark.parametrize("late, fails", [(49.9, False), (50.1, True)])
@@ -183,3 +187,23 @@ def test_a_start_beyond_the_rails_voids_the_run(tmp_path, level):
 def test_a_start_just_inside_the_rails_runs(tmp_path):
     found = ramp(tmp_path, inner={"xdut.vfb": -0.09, "xdut.gate": 3.69})
     assert found["vout_peak"] == pytest.approx(1.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("dipping, other", [("below", "regulated"), ("regulated", "below")])
+def test_least_level_is_the_deeper_dip_in_both_orders(tmp_path, dipping, other):
+    found = ramp(tmp_path, dips={dipping: 0.5, other: 0.2})
+    assert found["vout_least"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_least_level_leaves_out_the_starts_from_below_the_window(tmp_path):
+    # The start below regulation begins at 1.74 V of supply, 0.3 V above its output.
+    found = ramp(tmp_path, dips={"zero": 0.9, "low": 0.9, "dropout": 0.9, "interrupt": 0.9})
+    assert found["vout_least"] == pytest.approx(1.44, abs=1e-3)
+
+
+@pytest.mark.parametrize("dip, fails", [(0.29, False), (0.31, True)])
+def test_least_level_either_side_of_the_limit(tmp_path, dip, fails):
+    limit = row("signoff/stup.toml", "ramp_least")["min"]
+    found = ramp(tmp_path, dips={"regulated": dip})
+    assert found["vout_least"] == pytest.approx(1.5 - dip, abs=1e-3)
+    assert (found["vout_least"] < limit) == fails

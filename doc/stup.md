@@ -129,11 +129,12 @@ At 1.8 V and 1 uA the output rises to within 4 mV of the supply at tt and the th
 
 ### Supply ramp and start-up
 
-The rows peak_ramp, ramp_end_least, ramp_end_greatest, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup -j 3 --schematic`. ramp_end_least, ramp_end_greatest and startup_t_settle are the project's own rows and print as stretch rows, since the locked pending list takes no new sign-off row. The block as sized has none of the protection that the supply ramp calls for.
+The rows peak_ramp, ramp_end_least, ramp_end_greatest, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup -j 3 --schematic`, and the start from 1.8 V with `vout_least` in a second run of the ramp bench after it was added. ramp_least, ramp_end_least, ramp_end_greatest and startup_t_settle are the project's own rows and print as stretch rows, since the locked pending list takes no new sign-off row. The block as sized has none of the protection that the supply ramp calls for.
 
 | Row | Limit | Range | Worst at | Points outside |
 | --- | --- | --- | --- | --- |
 | peak_ramp | at most 2.0 V | 2.127 to 3.013 V | fs_cold, 1 nF, 1 uA, below regulation | 23 of 24, and 1 voided |
+| ramp_least | at least 1.2 V | 0.983 to 1.509 V | sf_hot, 100 pF, 100 uA | 2, at ff_hot and sf_hot, 100 pF, 100 uA, and 1 voided |
 | ramp_end_least | at least 1.2 V | 1.386 to 1.557 V | sf_hot, 1 nF, 1 uA | none, and 1 voided |
 | ramp_end_greatest | at most 1.8 V | 1.408 to 2.610 V | fs_cold, 1 nF, 1 uA | 6, all at 1 nF and 1 uA, and 1 voided |
 | vout_startup | 1.2 to 1.8 V | 1.405 to 1.557 V | sf_hot, 1.8 V, 1 ns | none |
@@ -145,6 +146,7 @@ The rows peak_ramp, ramp_end_least, ramp_end_greatest, vout_startup and startup_
 | from 0.6 V | 1.630 V | fs_cold, 1 nF, 1 uA |
 | from 1.35 V | 2.957 V | fs_cold, 1 nF, 1 uA |
 | 50 mV below regulation | 3.013 V | fs_cold, 1 nF, 1 uA |
+| from 1.8 V, regulating | 2.022 V | fs_cold, 1 nF, 100 uA |
 | 1 us interruption | 2.154 V | fs_cold, 1 nF, 100 uA |
 
 From 0 V the pass gate starts at 0 V, but the bias and the loop are off together, and the output stays within the window at every corner. From dropout the loop holds the gate near 0 V and the OTA output near 0 V. After the step the gate rises by only about a tenth of the supply step, and vout follows the step until the OTA output, lifted through Cc by vout itself, turns the push-pull stage on. The regulation point lies at 1.403 to 1.741 V, higher at 100 uA. At 1 uA only the load and the divider discharge the output after an overshoot, so it is still above 1.8 V 200 us after the step at 1 nF. The run at sf_cold, 100 pF and 1 uA is voided, because the operating point 50 mV below regulation holds vfb at about -0.56 V.
@@ -162,7 +164,7 @@ A first cut of the protection (the clamp, a 1 pF capacitor from the gate to vdd,
 | pd_release | `vout_end`, `vout_peak` | CL of 1 nF, IL through 1.5 V / IL, VDD and pd ramped together from 0 V over 10 us. pd falls at 200 us, rises at 500 us for 20 us and falls again. vout_end is read 100 us after the second release, and vout_peak is the highest vout after either release. |
 | loop | `ugf_khz`, `pm_deg` | Tian probe between vout and vsense, AC from 1 Hz to 100 MHz |
 | psrr | `psrr_db`, `psrr_peak_khz` | AC source on vdd from 1 Hz to 100 MHz, the highest gain to vout and its frequency |
-| ramp | `vout_peak`, `end_least`, `end_greatest`, `regulation` and each start's `peak_` | VDD through 50 ohm, IL through 1.5 V / IL. Five starts, each ending in a step to 3.6 V in 1 ns, and vout read over 200 us after it |
+| ramp | `vout_peak`, `vout_least`, `end_least`, `end_greatest`, `regulation` and each start's `peak_` | VDD through 50 ohm, IL through 1.5 V / IL. Six starts, each ending in a step to 3.6 V in 1 ns, and vout read over 200 us after it |
 | startup | `vout_end`, `t_settle_us` | VDD through 50 ohm ramped from 0 V over tramp with pd low, CL of 1 nF, IL through 1.5 V / IL. vout_end is read 100 us after the ramp |
 
 No operating-point analysis finds the block's own root. With the kit's res_xhigh_po, plain, source-stepped and gmin-stepped operating points land on roots far from the circuit's, so both benches run a transient from every node at 0 V and read the block settled. The dc bench voids a run whose vout still moves more than 1 mV over the last 60 us. `iddq_ua` is the supply current less IL, and the sink draws IL in full above 1 V of vout and less below, so that the output can rise from 0 V. The ramp lasts 10 us, because with 1 us a Newton step in 2 of 720 mismatch samples put kilovolts across a divider piece, where the body resistance of res_xhigh_po turns negative, and those runs settled at 4.17 V.
@@ -171,7 +173,7 @@ The pd bench adds the current that the held vout delivers into the block to the 
 
 The pd_release bench holds the greatest load capacitor of the grid, which the output charges and discharges slowest. The load resistor draws nothing while vout is at 0 V, so the block starts unaided. vout_peak rests on the time at which vout rises through 1.2 V after the first release, and a block that never enters the window makes that measure fail instead of printing a low peak. The supply ramps with pd high rather than stepping, because after a sharper edge the kit's res_xhigh_po can hold a divider piece on a wrong root (see the dc bench above).
 
-The ramp bench runs its starts one after another in one deck, each from its own operating point with the supply waveform's corners set by `alterparam`. The first start rises from 0 V. The next two begin at the DC operating point with the supply at 0.6 and 1.35 V. A slow rise of the supply from 1.2 to 2.4 V over 600 us then finds the regulation point, the supply at which vout comes within 10 mV of its final value, and the fourth start begins at the operating point 50 mV below it, with the block in dropout. The fifth ramps the supply over 10 us, holds it until 300 us and interrupts it for 1 us. `vout_peak` is the highest vout over the five starts, and `end_least` and `end_greatest` are the least and greatest vout 200 us after each step. An operating point with vout, vfb, vref, ota, mg or the gate more than 0.1 V beyond the rails is a wrong root of res_xhigh_po, and the start's check measure then fails, which voids the run.
+The ramp bench runs its starts one after another in one deck, each from its own operating point with the supply waveform's corners set by `alterparam`. The first start rises from 0 V. The next two begin at the DC operating point with the supply at 0.6 and 1.35 V. A slow rise of the supply from 1.2 to 2.4 V over 600 us then finds the regulation point, the supply at which vout comes within 10 mV of its final value, and the fourth start begins at the operating point 50 mV below it, with the block in dropout. The fifth begins at the operating point at 1.8 V, where the block regulates. The sixth ramps the supply over 10 us, holds it until 300 us and interrupts it for 1 us. `vout_peak` is the highest vout over the six starts, `vout_least` the least vout from the step on in the starts below regulation and at 1.8 V, and `end_least` and `end_greatest` are the least and greatest vout 200 us after each step. An operating point with vout, vfb, vref, ota, mg or the gate more than 0.1 V beyond the rails is a wrong root of res_xhigh_po, and the start's check measure then fails, which voids the run.
 
 The startup bench starts from every node at 0 V. `t_settle_us` is the time after the end of the ramp from which vout stays inside 1.2 to 1.8 V until the end of the run, 150 us after the ramp, and zero when vout entered during the ramp and stayed. An output that never enters the window, or that is outside it at the end of the run, makes the measure fail instead of printing a figure. Both benches use gear integration, since trapezoidal integration rings at nanoampere currents.
 
