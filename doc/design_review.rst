@@ -209,7 +209,7 @@ The table carries the findings of the plan's design review under their identifie
      - high
      - Every fast supply edge fires the bias cell's start-up again while the reference runs. ``ready`` falls for 1.5 to 2 us, vbn rises, and the PTAT sink pulls vfb to about 0.05 V for 2 to 6 us, so the loop drives the pass device fully on. This is the surge behind the overshoot of the dropout starts and of the second release of power-down.
      - In the bias cell, a start-up that fires only while the reference current is absent, a ``ready`` taken from the reference current, and a kick bounded on every output, iptat among them.
-     - The bias cell's start-up bench with a step of a running supply, then the ramp bench. A study of such a cell on the schematic is recorded in the bias cell's data sheet.
+     - The bias cell's start-up bench with a step of a running supply, then the ramp bench. A run latch studied on the schematic kept ``ready`` high through a 1.8 to 3.6 V edge and held the outputs' peaks to 2.75 times their settled values at fs_cold, against 7.76, but left peak_ramp at 2.120 to 2.921 V without the clamp (the bias cell's data sheet, Supply edges while the reference runs).
      - open
    * - R4-5
      - medium

@@ -51,6 +51,21 @@ In power-down vstart is held at ground and every branch is off, so the zero-curr
 
 A keeper whose current does not hang on leakage needs a bias of its own that would draw current in steady operation, while the capacitor on pdb draws nothing once pdb has settled. The drawn cell keeps the keeper for the slow ramp, on which no edge reaches vstart. Its figures on the extracted cell are in Results.
 
+### Supply edges while the reference runs
+
+The start node also rises on a fast supply edge while the reference runs, since pdb follows the supply. The kick then fires, `ready` falls, and every output overshoots for about a microsecond. In a probe of the schematic with the supply ramped to 1.8 V, held until 200 us and stepped to 3.6 V in 1 ns, `ready` stayed low for 826 ns at tt and 981 ns at fs_cold, and the outputs rose to 4.7 to 5.0 times their settled values at tt and 7.3 to 7.8 times at fs_cold. In the regulator the PTAT output then pulls the divider tap down and the loop drives the pass device on, and `ready` cannot hold the OTA off without also cutting the loop on every edge (design review rows R3-2 and R4-4).
+
+A run latch was studied on the schematic and is not in the cell. A copy of I_ref / 2 charges a node vrun that says the reference runs, against a reset that acts only while the latch is idle and vstart is high, and the kick and `ready` both wait for the latch to be idle. A 10/10 um PMOS capacitor from the mirror gate to vdd lets the gate follow the edge. `doc/studies/stup_bias_run_latch.patch` holds the change to the cell's netlist.
+
+| Figure | Cell as drawn | With the run latch |
+| --- | --- | --- |
+| `ready` after a running 1.8 to 3.6 V edge | low for 826 ns (tt) and 981 ns (fs_cold) | never below 1.80 V at tt and fs_cold |
+| greatest output peak after that edge, over its settled value | 4.97 (tt), 7.76 (fs_cold) | 2.16 (tt), 2.75 (fs_cold) |
+| peak_ramp of the regulator, on the schematic | 2.127 to 3.013 V, one point voided | 2.120 to 2.921 V |
+| supply current at ff_hot and 3.6 V | 433.84 nA | 433.95 nA |
+
+The edge figures come from probe runs of both netlists at tt and fs_cold. The peak_ramp and supply figures come from the exploring runs of the study at the six corners, which also gave t_on at most 2.89 us after a supply ramp and 2.85 us after a release on the schematic, and a dead-start peak ratio of 22.9 against 18.1 at fs_cold and 3.6 V. The latch bounds the surge that the review found, but the regulator's peaks from dropout barely fall without the clamp of the OTA output, so the cell and its layout stay as drawn until the two are built together.
+
 ## Pins
 
 | Pin | Direction | Current at tt, 27 C, 2.7 V | Use |
