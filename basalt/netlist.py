@@ -40,8 +40,10 @@ REGULATION_MV = 10
 BELOW_MV = 50
 INTERRUPT_AT_US = 300
 INTERRUPT_US = 1
+EDGE_US = 0.001
 RAIL_MARGIN_V = 0.1
 GUARDED_NODES = ("vout", "xdut.vfb", "xdut.vref", "xdut.ota", "xdut.mg", "xdut.gate")
+SUPPLY_LEVEL = "$&vdd_level"
 STARTUP_READ_US = 100
 STARTUP_STOP_US = 150
 
@@ -111,16 +113,16 @@ def _nodesets(template, sizes):
 
 def _window(template, sizes):
     try:
-        return sizes["block"]["vout"], sizes["block"]["vout_min"]
+        return sizes["block"]["vout"], sizes["block"]["vout_min"], sizes["block"]["vout_max"]
     except (KeyError, TypeError):
-        raise NetlistError(f"{template}: the sizes lack block.vout or block.vout_min") from None
+        raise NetlistError(f"{template}: the sizes lack block.vout, block.vout_min or block.vout_max") from None
 
 
 def _releases(hold_us, run_us, sleep_us, ramp_us):
     # pd follows the supply up, falls in 1 ns after the hold, sleeps again once and falls again.
     asleep, again = hold_us + run_us, hold_us + run_us + sleep_us
-    steps = [(0, "0"), (ramp_us, "{vdd}"), (hold_us, "{vdd}"), (hold_us + 0.001, "0"), (asleep, "0"),
-             (asleep + 0.001, "{vdd}"), (again, "{vdd}"), (again + 0.001, "0")]
+    steps = [(0, "0"), (ramp_us, "{vdd}"), (hold_us, "{vdd}"), (hold_us + EDGE_US, "0"), (asleep, "0"),
+             (asleep + EDGE_US, "{vdd}"), (again, "{vdd}"), (again + EDGE_US, "0")]
     return "pwl(" + " ".join(f"{time:g}u {level}" for time, level in steps) + ")"
 
 
@@ -134,15 +136,14 @@ def _wave(points, peak_from):
 
 
 def _step(level):
-    step, edge = RAMP_STEP_US, 0.001
-    return [(0, level), (step, level), (step + edge, "$&vdd_level"), (step + 2 * edge, "$&vdd_level"),
-            (step + 3 * edge, "$&vdd_level"), (step + 4 * edge, "$&vdd_level"), (step + RAMP_RUN_US, "$&vdd_level")]
+    # The supply steps to vdd_level in one edge and stays there, so the corners after the step only hold it.
+    step = RAMP_STEP_US
+    return ([(0, level), (step, level)] + [(step + k * EDGE_US, SUPPLY_LEVEL) for k in range(1, 5)]
+            + [(step + RAMP_RUN_US, SUPPLY_LEVEL)])
 
 
 def ramp_starts():
-    edge = 0.001
-    back = INTERRUPT_AT_US + INTERRUPT_US
-    high = "$&vdd_level"
+    edge, back, high = EDGE_US, INTERRUPT_AT_US + INTERRUPT_US, SUPPLY_LEVEL
     starts = [dict(name="zero", about="from 0 V", parameters=_wave(_step(0), RAMP_STEP_US), guarded=False, least=False)]
     starts += [dict(name=name, about=f"from the operating point at {level:g} V", parameters=_wave(_step(level), RAMP_STEP_US),
                     guarded=True, least=False) for name, level in RAMP_LEVELS.items()]
@@ -159,13 +160,6 @@ def ramp_starts():
     starts.append(dict(name="interrupt", about=f"a {INTERRUPT_US:g} us interruption of the settled supply",
                        parameters=_wave(interruption, INTERRUPT_AT_US), guarded=False, least=False))
     return starts
-
-
-def _window_high(template, sizes):
-    try:
-        return sizes["block"]["vout_max"]
-    except (KeyError, TypeError):
-        raise NetlistError(f"{template}: the sizes lack block.vout_max") from None
 
 
 def _output_level(template, sizes):
@@ -185,14 +179,14 @@ def bench(name, sizes, sizes_path="build/stup/sizes.json"):
         block = dict(hold_us=RELEASE_HOLD_US, run_us=BIAS_RELEASE_RUN_US, sleep_us=RELEASE_SLEEP_US,
                      power_down=_releases(RELEASE_HOLD_US, BIAS_RELEASE_RUN_US, RELEASE_SLEEP_US, RAMP_US))
     if name == "pd_release":
-        vout, window_low = _window(template, sizes)
+        vout, window_low, _ = _window(template, sizes)
         block = dict(cload=_cload(template, sizes, "release_cload"), ramp_us=BLOCK_RAMP_US, max_step_ns=BLOCK_MAX_STEP_NS,
                      hold_us=RELEASE_HOLD_US, run_us=BLOCK_RELEASE_RUN_US, sleep_us=RELEASE_SLEEP_US,
                      read_us=BLOCK_RELEASE_READ_US, vout=f"{vout:g}", load_resistor=f"{{{vout:g} / iload}}",
                      window_low=f"{window_low:g}",
                      power_down=_releases(RELEASE_HOLD_US, BLOCK_RELEASE_RUN_US, RELEASE_SLEEP_US, BLOCK_RAMP_US))
     if name in ("ramp", "startup"):
-        vout, window_low = _window(template, sizes)
+        vout, window_low, window_high = _window(template, sizes)
         block = dict(supply_ohm=SUPPLY_OHM, max_step_ns=BLOCK_MAX_STEP_NS, vout=f"{vout:g}",
                      load_resistor=f"{{{vout:g} / iload}}")
     if name == "ramp":
@@ -201,7 +195,7 @@ def bench(name, sizes, sizes_path="build/stup/sizes.json"):
                       guarded_nodes=GUARDED_NODES, rail_margin=f"{RAIL_MARGIN_V:g}")
     if name == "startup":
         block |= dict(cload=_cload(template, sizes, "startup_cload"), read_us=STARTUP_READ_US, stop_us=STARTUP_STOP_US,
-                      window_low=f"{window_low:g}", window_high=f"{_window_high(template, sizes):g}")
+                      window_low=f"{window_low:g}", window_high=f"{window_high:g}")
     if name in ("loop", "psrr"):
         block = dict(points=AC_POINTS, start_hz=f"{AC_START_HZ:g}", stop_hz=AC_STOP_HZ, op_low=OP_WINDOW_V[0],
                      op_high=OP_WINDOW_V[1], balance_v=BALANCE_V, nodesets=_nodesets(template, sizes))

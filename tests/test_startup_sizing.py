@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from basalt import corners, spice
-from basalt.sizing import startup
+from basalt.sizing import loop, startup
 from basalt.sizing.bias import SizingError
 
 SIZES = Path("build/stup/sizes.json")
@@ -21,12 +21,13 @@ def test_slew_time_refuses_a_missing_quantity(miller, level, tail):
         startup.slew_time(miller, level, tail)
 
 
-def test_iref_takes_the_nearest_supply_in_both_orders():
+def test_reference_current_between_supplies_in_both_orders():
     rows = [{"corner": "tt", "vdd": 3.6, "iref_na": 81.0}, {"corner": "tt", "vdd": 1.8, "iref_na": 77.0}]
-    assert startup.iref_at({"supply": rows}, "tt", 1.8) == pytest.approx(77e-9)
-    assert startup.iref_at({"supply": rows[::-1]}, "tt", 3.6) == pytest.approx(81e-9)
+    for listed in (rows, rows[::-1]):
+        assert loop.reference_current({"supply": listed}, "tt", 1.8) == pytest.approx(77e-9)
+        assert loop.reference_current({"supply": listed}, "tt", 2.7) == pytest.approx(79e-9)
     with pytest.raises(SizingError):
-        startup.iref_at({"supply": rows}, "nokit", 1.8)
+        loop.reference_current({"supply": rows}, "nokit", 1.8)
 
 
 @pytest.mark.xfail(strict=True, reason="miss:prediction:startup_slewing, the OTA output is pinned near 0 V while vout "
@@ -39,6 +40,6 @@ def test_slewing_by_hand_against_the_start_up_bench(tmp_path):
     corner = dict(corners.load()["tt"], name="tt")
     found = spice.run(startup.deck(sizes, corner, 1.8), tmp_path, "startup_tt", ["t_settle_us", "ready_us"])
     miller = sizes["block_report"]["loop"]["miller_f"]
-    tail = startup.tail_current(sizes, startup.iref_at(sizes["bias_report"], "tt", 1.8))
+    tail = startup.tail_current(sizes, loop.reference_current(sizes["bias_report"], "tt", 1.8))
     hand = startup.slew_time(miller, sizes["block"]["vout_min"], tail) * 1e6
     assert 0.6 < hand / (found["t_settle_us"] - found["ready_us"]) < 1.6

@@ -101,13 +101,17 @@ def choose(trials, targets):
     return min(trials, key=shortfall), False
 
 
+def reference_current(bias_report, corner, vdd):
+    entries = sorted((row["vdd"], row["iref_na"]) for row in bias_report["supply"] if row["corner"] == corner)
+    if not entries:
+        raise SizingError(f"the bias report has no reference current at {corner}")
+    return float(np.interp(vdd, [supply for supply, _ in entries], [current for _, current in entries])) * 1e-9
+
+
 def amplifier(tables, sizes, corner, vdd, bias_report):
     # Hand formulas of the loop after the Lau, Mok and Leung analysis, with each gm from the device tables.
     bias, ota = sizes["bias"], sizes["ota"]
-    entries = sorted((row["vdd"], row["iref_na"]) for row in bias_report["supply"] if row["corner"] == corner["name"])
-    if not entries:
-        raise SizingError(f"the bias report has no reference current at {corner['name']}")
-    iref = float(np.interp(vdd, [supply for supply, _ in entries], [current for _, current in entries])) * 1e-9
+    iref = reference_current(bias_report, corner["name"], vdd)
     half = iref * bias["tail_units"] / bias["reference_units"] / 2
     pair, mirror_load = ota["pair"], ota["load"]
     gm1 = tables.point(PFET, corner["process"], corner["temp"], min(pair["w"], 10.0), pair["l"], 1.0,

@@ -4,7 +4,7 @@ from pathlib import Path
 from .. import netlist, spice
 from ..char import passives
 from .bias import SizingError
-from .loop import capacitance, compared
+from .loop import capacitance, compared, reference_current
 
 LOAD = 100e-6
 
@@ -21,13 +21,6 @@ def slew_time(miller_f, level, tail):
     if miller_f <= 0 or level <= 0:
         raise SizingError("the slewing figure needs a Miller capacitor and a level")
     return miller_f * level / tail
-
-
-def iref_at(bias_report, corner, vdd):
-    entries = [(row["vdd"], row["iref_na"]) for row in bias_report["supply"] if row["corner"] == corner]
-    if not entries:
-        raise SizingError(f"the bias report has no reference current at {corner}")
-    return min(entries, key=lambda entry: abs(entry[0] - vdd))[1] * 1e-9
 
 
 def deck(sizes, corner, vdd):
@@ -54,7 +47,7 @@ def compare(spec, sizes, bias_report, corners, folder, jobs=1, passive_table="ch
 
     rows = []
     for (name, _), values in zip(corners.items(), found):
-        slewing = slew_time(miller, level, tail_current(sizes, iref_at(bias_report, name, supply))) * 1e6
+        slewing = slew_time(miller, level, tail_current(sizes, reference_current(bias_report, name, supply))) * 1e6
         rows.append(compared("start-up slewing", f"{name} {supply:g} V", slewing,
                              values["t_settle_us"] - values["ready_us"], spec["block"]["prediction_factor"], "us")
                     | {"t_settle_us": values["t_settle_us"], "ready_us": values["ready_us"]})
