@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries the findings of the plan's design review under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4, and the reviews of the first and second cuts of the supply-edge protection under R3-1 to R3-8 and R4-1 to R4-5. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
+The table carries the findings of the plan's design review under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4, the reviews of the first and second cuts of the supply-edge protection under R3-1 to R3-8 and R4-1 to R4-5, and the findings of the third cut's runs on the schematic under R5-1 to R5-7. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -89,13 +89,13 @@ The table carries the findings of the plan's design review under their identifie
      - high
      - From dropout the OTA output sits near 0 V, and a gate lift of bounded time only moves the peak later, because the Miller capacitor ties the OTA output to vout.
      - A clamp holds the OTA output about 0.1 V below a replica of the push-pull input device's VGS.
-     - The ramp bench starts from the operating points at 1.35 V and 50 mV below the corner's regulation point and peaks at 1.786 to 3.013 V on the schematic without the clamp, above 2.0 V at every corner (``stup:spec:peak_ramp/schematic``). In probe runs at tt, 100 pF and 100 uA below regulation an ideal clamp 0.1 V below the working level gave 2.00 V and a replica clamp with the edge paths 1.87 V, against 2.61 V without. The clamp is not built (R3-4, R3-5), and the fault clamp_removed waits for it.
+     - The ramp bench starts from the operating points at 1.35 V and 50 mV below the corner's regulation point and peaks at 1.786 to 3.013 V on the schematic without the clamp, above 2.0 V at every corner (``stup:spec:peak_ramp/schematic``). In probe runs at tt, 100 pF and 100 uA below regulation an ideal clamp 0.1 V below the working level gave 2.00 V and a replica clamp with the edge paths 1.87 V, against 2.61 V without. A native replica clamp of the third cut brought the dropout starts to 2.183 V at most, and to 1.994 V with the bias cell's run latch, but it is not built (R3-4, R3-5, R5-1 to R5-3), and the fault clamp_removed waits for it.
      - open
    * - DR14
      - medium
      - Holding the Miller capacitor out during start-up lets vout peak at 2.4 to 2.5 V when grounded, or shuts the pass device off at reconnection when floating.
      - A boost of extra tail current while vout is low, off once vout is in the window.
-     - The startup bench runs both supplies and both ramps at 100 uA at the six corners. Without a boost the block settles within 28.8 us (sf_hot, 1.8 V, 1 ns), under the 50 us of the row startup_t_settle, because M3 holds the OTA output near 0 V while vout rises and the loop never slews Cc from the tail. The first cut's boost made start-up slower (R3-7), so none is built.
+     - The startup bench runs both supplies and both ramps at 100 uA at the six corners. Without a boost the block settles within 28.8 us (sf_hot, 1.8 V, 1 ns), under the 50 us of the row startup_t_settle, because M3 holds the OTA output near 0 V while vout rises and the loop never slews Cc from the tail. The first cut's boost made start-up slower (R3-7), so none is built. With the third cut's clamp the block settles within 76.9 us instead, so a boost belongs with any clamp (R5-6).
      - met on the schematic without a boost
    * - DR15
      - medium
@@ -217,3 +217,45 @@ The table carries the findings of the plan's design review under their identifie
      - Dropped with the tap switch.
      - None needed once the switch is gone.
      - closed
+   * - R5-1
+     - high
+     - The third cut's native clamp of the OTA output, without the bias cell's run latch, leaves the dropout starts at fs_cold above 2.0 V, 2.183 V at most at 1 nF and 1 uA and 4 of 24 points outside peak_ramp, because the bias start-up still fires on the supply step.
+     - The clamp together with the run latch of R4-4.
+     - The ramp bench at the six corners with ``doc/studies/stup_ota_clamp.patch`` applied (the block's data sheet, Supply ramp and start-up).
+     - open
+   * - R5-2
+     - high
+     - With the clamp and the run latch, the 1 us interruption at fs_cold, 1 nF and 1 uA leaves vout at 3.668 V, and the start from below regulation at fs_cold, 1 nF and 100 uA falls to 0 V and ends at 0.849 V.
+     - None found yet. The latch's behaviour on a short interruption and the clamp's replica after a step need a study at fs_cold.
+     - The ramp bench with both study patches applied.
+     - open
+   * - R5-3
+     - high
+     - The clamp's idle current and the balance current enter the first stage and are copied six times into each side of the push-pull stage. The block draws 1.226 uA at ff_hot, 3.6 V and 1 uA against 1.062 uA without the clamp, and ``make size`` stops on 1.539 uA with the card's resistor TC.
+     - A follower that idles well under 1 nA at ff_hot with the TC and no balance current, which sets the clamp further below the working level. The trade against the peak at fs_cold is not resolved.
+     - The iddq row and the budget check of ``make size`` with the card's TC.
+     - open
+   * - R5-4
+     - medium
+     - Without a balance current the follower's idle current of 2.3 to 6.8 nA shifts the OTA's balance. At ff_hot, 1.8 V, 100 pF and 1 uA vfb sat 13.5 mV below vref, and the loop bench's operating-point guard voided 28 of 48 points. A second native follower into mg, tried first as the balance, lifts mg on every supply step and raised peak_ramp to 2.076 V at fs_cold.
+     - A PMOS copy of the reference current into mg, in the study patch, or a follower with less idle current (R5-3).
+     - The loop bench at the six corners with the clamp applied. With the PMOS copy and the run latch, 6 of 48 loop runs and 4 of 48 supply-gain runs still fail to converge at their operating points.
+     - open
+   * - R5-5
+     - medium
+     - The native follower from vdd conducts in power-down, 2.92 uA at sf_hot and 3.6 V.
+     - A PMOS switch in the natives' drain, open while pd is high.
+     - The pd bench with the study patch, 1.20 nA at most (sf_hot, 3.6 V).
+     - fixed in the study patch
+   * - R5-6
+     - medium
+     - The clamp holds the OTA output near its working level during start-up, so vout climbs at the tail's slew rate over Cc from the start. startup_t_settle reaches 76.9 us (5 of 24 points above 50 us) against 28.8 us without the clamp. With the tail and mg also held on a latched ``ready`` it reached 99.9 us, and vout_startup fell to 1.201 V at sf_cold, 1.8 V and a 100 us ramp.
+     - A start-up boost of tail current (DR14), and no holds on ``ready``, which lowered no peak.
+     - The startup bench and the stretch row startup_t_settle with the clamp applied.
+     - open
+   * - R5-7
+     - medium
+     - In probe runs at fs_cold, 100 pF and 1 uA from 1.5 V, with the OTA output clamped by a diode from an ideal 0.97 V source, a capacitor of 0.6 or 1 pF from the pass gate to vdd lifts the gate to 1.9 V on the step, but CQ kicks mg from 0.89 to 1.45 V and M6 pulls the gate back to 1.38 V within 70 ns. The peak rose from 2.21 V without the capacitor to 2.30 and 2.31 V with it.
+     - A gate coupling only together with a bound on M6's pull-down or on mg. A series device under M6's sources that limits its pull-down held the gate at 1.94 V, but the peak stayed at 2.10 V, so the coupling was not pursued.
+     - Probe runs only. No coupling is in the block or the study patch.
+     - closed, not built

@@ -155,6 +155,22 @@ The block starts from zero without a boost. The bias cell's `ready` rises 4.4 to
 
 A first cut of the protection (the clamp, a 1 pF capacitor from the gate to vdd, the tail and mg held on `ready`, and a boost of twelve reference copies) lowered the peak at tt, 100 pF and 100 uA below regulation from 2.61 to 1.87 V in probe runs, but its review found the loop unstable and the output falling to 0.56 V after a supply step while running. Its findings are rows R3-1 to R3-8 of the design review table, and none of it is in the block.
 
+A third cut replaces the clamp's follower by a native one. A replica of one push-pull input device (nfet_g5v0d10v5 of 2/8 um) carries a copy of the reference diode's current, and a native nfet_03v3_nvt of 0.42/0.9 um from vdd to that replica sets the gate of an equal native follower from vdd to the OTA output. A sink of 0.42/16 um on vref draws the replica's native down to a few nanoamperes, so the follower holds the OTA output a little below the replica's VGS and idles at a few nanoamperes once the loop regulates. The native needs only about 0.2 V of gate drive above the replica, so in a probe run at fs_cold in dropout at 1.5 V the follower's gate sat at 1.08 V. A PMOS switch in the natives' drain opens in power-down, and a PMOS copy of the reference current into mg balances the follower's idle current. `doc/studies/stup_ota_clamp.patch` holds the change to the OTA netlist, and the cell stays as drawn. The runs were `signoff sim signoff/stup.toml ramp startup pd_release --schematic -j 8` at the six corners in copies of the project with the patches applied.
+
+| Figure | Block as sized | Clamp | Clamp and the run latch |
+| --- | --- | --- | --- |
+| peak_ramp, points outside | 23 of 24, and 1 voided | 4 of 24 | 1 of 24 |
+| peak_ramp, highest | 3.013 V | 2.183 V, fs_cold, 1 nF, 1 uA | 3.668 V, fs_cold, 1 nF, 1 uA, after the 1 us interruption |
+| vout_pd_release and peak_pd_release | 5 and 5 points outside | met, 1.760 and 1.883 V at most | met, 1.762 and 1.886 V at most |
+| vout_startup, least | 1.405 V | 1.402 V | 1.405 V |
+| startup_t_settle, longest | 28.8 us | 76.9 us | 75.2 us |
+| ramp_least, least | 0.983 V | 0.891 V | 0.000 V, fs_cold, 1 nF, 100 uA |
+| I_DDq at ff_hot, 3.6 V and 1 uA | 1.062 uA | 1.226 uA | not run |
+
+The clamp alone brings the dropout starts under 2.0 V at every corner but fs_cold, where the bias cell's surge on the supply step (the bias cell's data sheet, Supply edges while the reference runs) still lifts the output to 2.18 V. With the run latch as well, the dropout starts stay at or under 1.994 V, but at fs_cold and 1 nF the 1 us interruption leaves the output at the rail with 1 uA, and the start from below regulation leaves it near ground with 100 uA, so the two parts do not yet work together. An earlier run of the clamp and the latch without the balance current and the power-down switch met peak_ramp at 23 points with the 24th voided (1.985 V at most), but drew 2.92 uA in power-down at sf_hot and 3.6 V and moved vfb from vref by more than 10 mV at 28 of 48 loop points, which voids those runs.
+
+The clamp costs start-up time. Without it the Miller capacitor lifts the OTA output from 0 V while vout rises, and vout passes most of the way to the window before the push-pull stage turns on. With the OTA output held near its working level, vout climbs at the tail's slew rate over Cc from the start, so a start-up boost (DR14) is needed after all. The clamp's idle and balance currents enter the first stage and are copied six times into each side of the push-pull stage, so the block's supply current grows by about twelve times their sum. With the card's resistor TC, `make size` stops on 1.539 uA at ff_hot and 3.6 V with the clamp in place, above the 1.5 uA of the iddq row. The findings are rows R5-1 to R5-7 of the design review table.
+
 ## Benches
 
 | Bench | Prints | Conditions |
@@ -208,7 +224,7 @@ A quartered tail current was tried first as the UGF fault. Cutting the tail devi
 - The loop's predicted PM takes the complex pole pair as two real poles at its frequency, since the analysis gives its Q only as proportional to gm4 / CQ. Where the pair comes near the UGF, at 1 nF and 1 uA, the prediction is far too high (90.0 against 32.5 degrees at ff_hot and 3.6 V). The zero and the pair's frequency are not read from ngspice.
 - The phase margin is taken at the first unity crossing only.
 - The load-step bench is not built yet.
-- The block has no protection against supply edges from dropout yet. The clamp of the OTA output, the tail and mirror held until the bias is ready, a gate that follows the edge and the start-up boost wait for a design that passed its review (see Supply ramp and start-up).
+- The block has no protection against supply edges from dropout yet. Three cuts were simulated and none is in the block (see Supply ramp and start-up). The third cut's native clamp of the OTA output is the nearest, and it waits for its supply budget, a start-up boost and the bias cell's run latch drawn in layout.
 - After a second release of power-down with 1 uA, the output overshoots the window (see Release from power-down).
 - The bias cell's `ready` output is not yet used. The OTA tail and the push-pull stage run as soon as the bias does. `ready` also falls for 1.5 to 2 us on every fast supply edge while the bias runs, so it cannot gate the loop as it stands.
 - The nine pass devices have L = 0.5 um and hold VDD against vout in power-down. Their leakage is inside the 0.95 nA measured at sf_hot, but they break the rule that such devices have L of 1 um or more, listed as `miss:design:pass_length_in_power_down`.
