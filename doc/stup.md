@@ -155,7 +155,7 @@ The block starts from zero without a boost. The bias cell's `ready` rises 4.4 to
 
 A first cut of the protection (the clamp, a 1 pF capacitor from the gate to vdd, the tail and mg held on `ready`, and a boost of twelve reference copies) lowered the peak at tt, 100 pF and 100 uA below regulation from 2.61 to 1.87 V in probe runs, but its review found the loop unstable and the output falling to 0.56 V after a supply step while running. Its findings are rows R3-1 to R3-8 of the design review table, and none of it is in the block.
 
-A third cut replaces the clamp's follower by a native one. A replica of one push-pull input device (nfet_g5v0d10v5 of 2/8 um) carries a copy of the reference diode's current, and a native nfet_03v3_nvt of 0.42/0.9 um from vdd to that replica sets the gate of an equal native follower from vdd to the OTA output. A sink of 0.42/16 um on vref draws the replica's native down to a few nanoamperes, so the follower holds the OTA output a little below the replica's VGS and idles at a few nanoamperes once the loop regulates. The native needs only about 0.2 V of gate drive above the replica, so in a probe run at fs_cold in dropout at 1.5 V the follower's gate sat at 1.08 V. A PMOS switch in the natives' drain opens in power-down, and a PMOS copy of the reference current into mg balances the follower's idle current. `doc/studies/stup_ota_clamp.patch` holds the change to the OTA netlist, and the cell stays as drawn. The runs were `signoff sim signoff/stup.toml ramp startup pd_release --schematic -j 8` at the six corners in copies of the project with the patches applied.
+A third cut replaces the clamp's follower by a native one. A replica of one push-pull input device (nfet_g5v0d10v5 of 2/8 um) carries a copy of the reference diode's current, and a native nfet_03v3_nvt of 0.42/0.9 um from vdd to that replica sets the gate of an equal native follower from vdd to the OTA output. A sink of 0.42/16 um on vref draws the replica's native down to a few nanoamperes, so the follower holds the OTA output a little below the replica's VGS and idles at a few nanoamperes once the loop regulates. The native needs only about 0.2 V of gate drive above the replica, so in a probe run at fs_cold in dropout at 1.5 V the follower's gate sat at 1.08 V. A PMOS switch in the natives' drain opens in power-down, and a PMOS copy of the reference current into mg balances the follower's idle current. `doc/studies/stup_ota_clamp.patch` holds the change to the OTA netlist, and the cell stays as drawn. The runs were `signoff sim signoff/stup.toml ramp startup pd_release --schematic -j 8` at the six corners in copies of the project with the patches applied, and `signoff sim signoff/stup.toml dc --schematic --corner ff_hot --samples 0` for the supply current. The earlier run without the balance current and the switch was `signoff sim signoff/stup.toml dc loop psrr pd pd_release --schematic -j 8` in the same way.
 
 | Figure | Block as sized | Clamp | Clamp and the run latch |
 | --- | --- | --- | --- |
