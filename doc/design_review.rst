@@ -239,7 +239,7 @@ The table carries the findings of the plan's design review under their identifie
      - medium
      - Without a balance current the follower's idle current of 2.3 to 6.8 nA shifts the OTA's balance. At ff_hot, 1.8 V, 100 pF and 1 uA vfb sat 13.5 mV below vref, and the loop bench's operating-point guard voided 28 of 48 points. A second native follower into mg, tried first as the balance, lifts mg on every supply step and raised peak_ramp to 2.076 V at fs_cold.
      - A PMOS copy of the reference current into mg, in the study patch, or a follower with less idle current (R5-3).
-     - The loop bench at the six corners with the clamp applied. With the PMOS copy and the run latch, 6 of 48 loop runs and 4 of 48 supply-gain runs still fail to converge at their operating points.
+     - The loop bench at the six corners with the clamp applied. With the PMOS copy and the run latch, 2 of 48 loop runs still land off balance at fs_cold and 3.6 V, and 4 loop runs and 4 supply-gain runs are voided by an overflow during the operating-point search.
      - open
    * - R5-5
      - medium
