@@ -30,7 +30,7 @@ BLOCK_RELEASE_RUN_US = 300
 BLOCK_RELEASE_READ_US = 100
 SUPPLY_OHM = 50
 RAMP_STEP_US = 1
-RAMP_RUN_US = 200
+RAMP_RUN_US = 100
 RAMP_LEVELS = {"low": 0.6, "dropout": 1.35}
 REGULATED_V = 1.8
 SWEEP_FROM_V = 1.2
@@ -40,10 +40,17 @@ REGULATION_MV = 10
 BELOW_MV = 50
 INTERRUPT_AT_US = 300
 INTERRUPT_US = 1
+FALL_TO_V = 1.8
+FALL_US = 1
+FALL_HOLD_US = 200
 EDGE_US = 0.001
 RAIL_MARGIN_V = 0.1
 GUARDED_NODES = ("vout", "xdut.vfb", "xdut.vref", "xdut.ota", "xdut.mg", "xdut.gate")
 SUPPLY_LEVEL = "$&vdd_level"
+CHAIN_RESISTOR = "sky130_fd_pr__res_xhigh_po"
+DUT_NETS = {"vdd": "vdd", "vss": "0", "vout": "vout", "vsense": "vout", "pd": "pd"}
+SIGN_FLOOR_V2 = 1e-12
+PIECE_ENDS = ("x0.t1", "x0.t2")
 STARTUP_READ_US = 100
 STARTUP_STOP_US = 150
 
@@ -159,6 +166,14 @@ def ramp_starts():
                     (back + edge, high), (back + RAMP_RUN_US, high)]
     starts.append(dict(name="interrupt", about=f"a {INTERRUPT_US:g} us interruption of the settled supply",
                        parameters=_wave(interruption, INTERRUPT_AT_US), guarded=False, least=False))
+    fall, rise = INTERRUPT_AT_US + FALL_US, INTERRUPT_AT_US + FALL_US + FALL_HOLD_US
+    falling = [(0, 0), (BLOCK_RAMP_US, high), (INTERRUPT_AT_US, high), (fall, FALL_TO_V), (rise, FALL_TO_V),
+               (rise + FALL_US, high), (rise + FALL_US + RAMP_RUN_US, high)]
+    starts.append(dict(name="fall", about=f"a fall of the settled supply to {FALL_TO_V:g} V in {FALL_US:g} us and back "
+                       f"{FALL_HOLD_US:g} us later", parameters=_wave(falling, INTERRUPT_AT_US), guarded=False, least=True,
+                       reads=[f"{fall + RAMP_RUN_US:g}u", "$&tread"]))
+    for start in starts:
+        start.setdefault("reads", ["$&tread"])
     return starts
 
 
@@ -169,30 +184,95 @@ def _output_level(template, sizes):
         raise NetlistError(f"{template}: the sizes lack bias.output_voltage") from None
 
 
-def bench(name, sizes, sizes_path="build/stup/sizes.json"):
+def _subcircuits(text):
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head.startswith("+"):
+            raise NetlistError(f"continuation line {line.strip()!r} in the cells")
+        if head == ".subckt":
+            current = found[words[1]] = (words[2:], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[0] in "xr":
+            current[1].append(words)
+    return found
+
+
+def resistor_chains(text, top="stup", instance="xdut", nets=DUT_NETS):
+    subcircuits = _subcircuits(text)
+    if top not in subcircuits:
+        raise NetlistError(f"the cells lack the subcircuit {top}")
+    pieces = []
+
+    def walk(name, path, mapping):
+        for words in subcircuits[name][1]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            if words[0].lower().startswith("r"):
+                # A plain resistor stands in for a piece in the resistor TC runs. It has no second root, so only
+                # its ends are bounded.
+                local = [mapping.get(node, f"{path}.{node}") for node in nodes[:2]]
+                pieces.append(dict(path=f"{path}.{words[0]}", a=local[0], b=local[1], inner=[]))
+                continue
+            model = nodes.pop()
+            local = [mapping.get(node, f"{path}.{node}") for node in nodes]
+            if model in subcircuits:
+                ports = subcircuits[model][0]
+                if len(ports) != len(local):
+                    raise NetlistError(f"{path}.{words[0]} has {len(local)} nodes for the {len(ports)} ports of {model}")
+                walk(model, f"{path}.{words[0]}", dict(zip(ports, local)))
+            elif model.startswith(CHAIN_RESISTOR):
+                # The kit's combined model puts a head resistor between each end and the body, so the drop
+                # across the first head gives the sign of the piece's current.
+                piece = f"{path}.{words[0]}"
+                inner = [f"{piece}.{end}" for end in PIECE_ENDS]
+                pieces.append(dict(path=piece, a=local[0], b=local[1], inner=inner))
+
+    ports = subcircuits[top][0]
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise NetlistError(f"no bench net for the port {', '.join(missing)} of {top}")
+    walk(top, instance, {port: nets[port] for port in ports})
+    if not pieces:
+        raise NetlistError(f"{top} holds no {CHAIN_RESISTOR} piece to guard")
+    nodes = list(dict.fromkeys(node for piece in pieces for node in (piece["a"], *piece["inner"], piece["b"]) if node != "0"))
+    return dict(nodes=nodes, pieces=pieces)
+
+
+def _chain_guard(supply, text):
+    return dict(chain=resistor_chains(text), guard_supply=supply, rail_margin=f"{RAIL_MARGIN_V:g}",
+                sign_floor=f"{SIGN_FLOOR_V2:g}")
+
+
+def bench(name, sizes, sizes_path="build/stup/sizes.json", block_cells=None):
     template = f"benches/{name}.sp.j2"
     block = {}
+    if name in ("dc", "pd", "pd_release", "ramp", "startup"):
+        block |= _chain_guard("supply" if name in ("ramp", "startup") else "vdd", block_cells or cells(sizes))
     if name in ("dc", "pd"):
-        block = dict(cload=_cload(template, sizes), ramp_us=BLOCK_RAMP_US, stop_us=BLOCK_STOP_US,
+        block |= dict(cload=_cload(template, sizes), ramp_us=BLOCK_RAMP_US, stop_us=BLOCK_STOP_US,
                      check_us=BLOCK_CHECK_US, settle_mv=SETTLE_MV, held_v=HELD_V, max_step_ns=BLOCK_MAX_STEP_NS)
     if name == "bias_release":
         block = dict(hold_us=RELEASE_HOLD_US, run_us=BIAS_RELEASE_RUN_US, sleep_us=RELEASE_SLEEP_US,
                      power_down=_releases(RELEASE_HOLD_US, BIAS_RELEASE_RUN_US, RELEASE_SLEEP_US, RAMP_US))
     if name == "pd_release":
         vout, window_low, _ = _window(template, sizes)
-        block = dict(cload=_cload(template, sizes, "release_cload"), ramp_us=BLOCK_RAMP_US, max_step_ns=BLOCK_MAX_STEP_NS,
+        block |= dict(cload=_cload(template, sizes, "release_cload"), ramp_us=BLOCK_RAMP_US, max_step_ns=BLOCK_MAX_STEP_NS,
                      hold_us=RELEASE_HOLD_US, run_us=BLOCK_RELEASE_RUN_US, sleep_us=RELEASE_SLEEP_US,
                      read_us=BLOCK_RELEASE_READ_US, vout=f"{vout:g}", load_resistor=f"{{{vout:g} / iload}}",
                      window_low=f"{window_low:g}",
                      power_down=_releases(RELEASE_HOLD_US, BLOCK_RELEASE_RUN_US, RELEASE_SLEEP_US, BLOCK_RAMP_US))
     if name in ("ramp", "startup"):
         vout, window_low, window_high = _window(template, sizes)
-        block = dict(supply_ohm=SUPPLY_OHM, max_step_ns=BLOCK_MAX_STEP_NS, vout=f"{vout:g}",
+        block |= dict(supply_ohm=SUPPLY_OHM, max_step_ns=BLOCK_MAX_STEP_NS, vout=f"{vout:g}",
                      load_resistor=f"{{{vout:g} / iload}}")
     if name == "ramp":
         block |= dict(parameters=[f"v{k}" for k in range(7)] + [f"t{k}" for k in range(1, 7)] + ["tfrom"],
                       starts=ramp_starts(), regulation_mv=REGULATION_MV, below_mv=BELOW_MV,
-                      guarded_nodes=GUARDED_NODES, rail_margin=f"{RAIL_MARGIN_V:g}")
+                      guarded_nodes=GUARDED_NODES, read_us=RAMP_RUN_US)
     if name == "startup":
         block |= dict(cload=_cload(template, sizes, "startup_cload"), read_us=STARTUP_READ_US, stop_us=STARTUP_STOP_US,
                       window_low=f"{window_low:g}", window_high=f"{window_high:g}")

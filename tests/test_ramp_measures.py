@@ -1,15 +1,25 @@
+import functools
 import math
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from basalt import netlist, spice
 
-SIZES = {"block": {"vout": 1.5, "vout_min": 1.2, "vout_max": 1.8, "startup_cload": 1e-9},
-         "bias": {"output_voltage": 0.75}}
-STARTS = ("zero", "low", "dropout", "below", "regulated", "interrupt")
+BUILT = Path("build/stup/sizes.json")
+LEVELS = {"block": {"vout": 1.5, "vout_min": 1.2, "vout_max": 1.8, "startup_cload": 1e-9},
+          "bias": {"output_voltage": 0.75}}
+STARTS = ("zero", "low", "dropout", "below", "regulated", "interrupt", "fall")
 RAMP = 1e-9
 SLOW_RAMP = 100e-6
+
+
+@functools.cache
+def sizes():
+    # The built sizes give the block's resistor chains, and the synthetic decks set their own levels.
+    built = netlist.read_sizes(BUILT)
+    return built | {section: built[section] | values for section, values in LEVELS.items()}
 
 
 def row(path, name):
@@ -22,8 +32,8 @@ def without_block(bench, sources):
 
 
 def startup_deck(wave, ramp):
-    bench = netlist.bench("startup", SIZES)
-    return f"* synthetic start-up\n.param vdd=1.8 iload=100u tramp={ramp}\n" + without_block(bench, f"vout vout 0 {wave}\n")
+    bench = netlist.bench("startup", sizes())
+    return f"* synthetic start-up\n.param vdd=1.8 iload=100u tramp={ramp}\n" + without_block(bench, f"vout vout 0 {wave}\n" + inner_nodes({}))
 
 
 def settle(tmp_path, wave, ramp=RAMP):
@@ -42,36 +52,44 @@ def rings(swing, ramp):
 
 def per_start(values, sweep=1.5):
     # Each start is told apart by its supply corners. The sweep runs longest and takes its own value, the
-    # interruption begins at 300 us, the regulating start steps up from 1.8 V and the others from other levels.
-    return (f"{{t6 > 6e-4 ? {sweep} : tfrom > 1e-4 ? {values['interrupt']} : abs(v0 - 1.8) < 1e-6 ? {values['regulated']} : "
+    # interruption and the fall begin at 300 us and differ in their lowest level, the regulating start steps up
+    # from 1.8 V and the others from other levels.
+    return (f"{{t6 > 6.05e-4 ? {sweep} : tfrom > 1e-4 ? (v4 > 1 ? {values['fall']} : {values['interrupt']}) : "
+            f"abs(v0 - 1.8) < 1e-6 ? {values['regulated']} : "
             f"v0 > 1.5 ? {values['below']} : "
             f"v0 > 1 ? {values['dropout']} : v0 > 0.3 ? {values['low']} : {values['zero']}}}")
 
 
 def inner_nodes(levels):
-    # The guarded nodes of the block, held by sources at levels inside the rails unless a case moves one.
-    levels = dict.fromkeys(netlist.GUARDED_NODES[1:], 0.7) | levels
+    # The guarded nodes and the resistor chains of the block, held by sources at levels inside the rails unless a
+    # case moves one.
+    chain = netlist.resistor_chains(netlist.cells(sizes()))
+    nodes = [*netlist.GUARDED_NODES, *chain["nodes"]]
+    levels = dict.fromkeys((node for node in nodes if node not in ("vout", "vdd")), 0.7) | levels
     return "".join(f"vinner{k} {node} 0 {level}\n" for k, (node, level) in enumerate(levels.items()))
 
 
-def ramp_deck(peaks=None, ends=None, dropout=0.3, inner=None, dips=None):
+def ramp_deck(peaks=None, ends=None, dropout=0.3, inner=None, dips=None, sags=None):
     peaks = dict.fromkeys(STARTS, 1.6) | (peaks or {})
     ends = dict.fromkeys(STARTS, 1.5) | (ends or {})
     dips = dict.fromkeys(STARTS, 0) | (dips or {})
+    sags = dict.fromkeys(STARTS, 0) | (sags or {})
 
     # vout follows the supply less the dropout up to the start's final level, and each start adds a flat-topped
-    # peak 2 to 8 us after tfrom, so that the time points land on the top, and a flat-bottomed dip of the given
-    # depth 22 to 28 us after tfrom.
+    # peak 2 to 8 us after tfrom, so that the time points land on the top, a flat-bottomed dip of the given
+    # depth 22 to 28 us after tfrom, and a sag 97 to 105 us after tfrom.
     sources = (f".param peak = {per_start(peaks)}\n.param final = {per_start(ends)}\n.param dip = {per_start(dips, 0)}\n"
+               f".param sag = {per_start(sags, 0)}\n"
                f"bvout vout 0 v = min(max(v(supply) - {dropout}, 0), final)"
                " + (peak - final) * max(0, min(1, (4u - abs(time - tfrom - 5u)) / 1u))"
-               " - dip * max(0, min(1, (4u - abs(time - tfrom - 25u)) / 1u))\n" + inner_nodes(inner or {}))
-    bench = netlist.bench("ramp", SIZES)
+               " - dip * max(0, min(1, (4u - abs(time - tfrom - 25u)) / 1u))"
+               " - sag * max(0, min(1, (5u - abs(time - tfrom - 101u)) / 1u))\n" + inner_nodes(inner or {}))
+    bench = netlist.bench("ramp", sizes())
     return "* synthetic supply ramp\n.param vdd=3.6 cload=100p iload=100u\n" + without_block(bench, sources)
 
 
-def ramp(tmp_path, peaks=None, ends=None, dropout=0.3, inner=None, dips=None):
-    return spice.run(ramp_deck(peaks, ends, dropout, inner, dips), tmp_path, "ramp",
+def ramp(tmp_path, peaks=None, ends=None, dropout=0.3, inner=None, dips=None, sags=None):
+    return spice.run(ramp_deck(peaks, ends, dropout, inner, dips, sags), tmp_path, "ramp",
                      ["vout_peak", "vout_least", "end_least", "end_greatest", "regulation"])
 
 
@@ -139,17 +157,17 @@ def test_peak_either_side_of_the_limit(tmp_path, peak, fails):
     assert (found["vout_peak"] > row("signoff/stup.limits.toml", "peak_ramp")["max"]) == fails
 
 
-@pytest.mark.parametrize("least, greatest", [("zero", "interrupt"), ("interrupt", "zero")])
+@pytest.mark.parametrize("least, greatest", [("zero", "interrupt"), ("interrupt", "zero"), ("fall", "low")])
 def test_end_levels_pick_the_least_and_greatest_start(tmp_path, least, greatest):
     found = ramp(tmp_path, ends={least: 1.3, greatest: 1.7})
     assert found["end_least"] == pytest.approx(1.3, abs=1e-3)
     assert found["end_greatest"] == pytest.approx(1.7, abs=1e-3)
 
 
-@pytest.mark.parametrize("name, end, fails", [("ramp_end_least", 1.19, True), ("ramp_end_least", 1.21, False),
-                                              ("ramp_end_greatest", 1.79, False), ("ramp_end_greatest", 1.81, True)])
+@pytest.mark.parametrize("name, end, fails", [("vout_after_ramp_low", 1.19, True), ("vout_after_ramp_low", 1.21, False),
+                                              ("vout_after_ramp", 1.79, False), ("vout_after_ramp", 1.81, True)])
 def test_end_levels_either_side_of_the_window(tmp_path, name, end, fails):
-    limits = row("signoff/stup.toml", name)
+    limits = row("signoff/stup.limits.toml", name)
     found = ramp(tmp_path, ends={"low": end})[limits["figure"].partition(".")[2]]
     assert found == pytest.approx(end, abs=1e-3)
     assert (not limits.get("min", -math.inf) <= found <= limits.get("max", math.inf)) == fails
@@ -207,3 +225,28 @@ def test_least_level_either_side_of_the_limit(tmp_path, dip, fails):
     found = ramp(tmp_path, dips={"regulated": dip})
     assert found["vout_least"] == pytest.approx(1.5 - dip, abs=1e-3)
     assert (found["vout_least"] < limit) == fails
+
+
+def test_levels_are_read_100_us_after_each_step():
+    starts = {start["name"]: start for start in netlist.ramp_starts()}
+    corners = {name: dict(start["parameters"]) for name, start in starts.items()}
+    assert corners["regulated"]["t6"] == "101u"
+    assert corners["interrupt"]["t4"] == "301u" and corners["interrupt"]["t6"] == "401u"
+    assert [corners["fall"][f"t{k}"] for k in range(2, 7)] == ["300u", "301u", "501u", "502u", "602u"]
+    assert corners["fall"]["v3"] == corners["fall"]["v4"] == 1.8
+    assert starts["fall"]["reads"] == ["401u", "$&tread"]
+
+
+@pytest.mark.parametrize("sag, fails", [(0.29, False), (0.31, True)])
+def test_level_after_the_fall_is_read_100_us_after_it(tmp_path, sag, fails):
+    # Only the read 100 us after the fall lands in the fall's sag, whose bottom is 1.5 V less the sag.
+    found = ramp(tmp_path, sags={"fall": sag})
+    assert found["end_least"] == pytest.approx(1.5 - sag, abs=1e-3)
+    assert found["end_greatest"] == pytest.approx(1.5, abs=1e-3)
+    assert (found["end_least"] < row("signoff/stup.limits.toml", "vout_after_ramp_low")["min"]) == fails
+
+
+@pytest.mark.parametrize("dipping, other", [("fall", "regulated"), ("regulated", "fall")])
+def test_least_level_takes_the_fall_in_both_orders(tmp_path, dipping, other):
+    found = ramp(tmp_path, dips={dipping: 0.4, other: 0.1})
+    assert found["vout_least"] == pytest.approx(1.1, abs=1e-3)

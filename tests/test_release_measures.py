@@ -42,9 +42,13 @@ def bias(tmp_path, first_on, again_on):
 
 
 def output(tmp_path, wave):
-    measures = netlist.environment().get_template("benches/pd_release_measures.j2").render(window_low=1.2)
+    # The chain guard watches no node here, and has its own tests.
+    templates = netlist.environment()
+    guard = templates.get_template("benches/chain_guard.j2").render(
+        chain={"nodes": [], "pieces": []}, guard_supply="vout", rail_margin="0.1", sign_floor="1e-12")
+    measures = templates.get_template("benches/pd_release_measures.j2").render(window_low=1.2)
     deck = (f"* synthetic release\n{times()}vout vout 0 {wave}\n"
-            f".control\ntran 10n $&tstop\n{measures}.endc\n.end\n")
+            f".control\ntran 10n $&tstop\n{guard}\n{measures}.endc\n.end\n")
     return spice.run(deck, tmp_path, "pd_release", ["vout_end", "vout_peak"])
 
 

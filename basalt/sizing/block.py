@@ -107,7 +107,7 @@ class Block:
         return text
 
     def deck(self, corner, vdd, load, probes, cells=None, title="block"):
-        bench = netlist.bench("dc", self.sizes).split("\n", 1)[1].replace("\n.end\n", "\n")
+        bench = netlist.bench("dc", self.sizes, block_cells=cells).split("\n", 1)[1].replace("\n.end\n", "\n")
         parameters = sorted({word for expression in probes.values() for word in re.findall(r"@[^\s()]+", expression)})
         if parameters:
             bench = bench.replace("\ntran ", f"\nsave all {' '.join(parameters)}\ntran ", 1)

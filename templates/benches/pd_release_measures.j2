@@ -6,5 +6,6 @@ meas tran again_peak max v(vout) from=$&tagain to=$&tread
 * window after the first release and fails with that measure.
 meas tran t_enter when v(vout)={{ window_low }} rise=1 from=$&trelease to=$&tsleep
 let enter_us = (t_enter - $&trelease) * 1e6
-let vout_peak = (first_peak + again_peak + abs(first_peak - again_peak)) / 2 + 0 * enter_us
+let vout_peak = (first_peak + again_peak + abs(first_peak - again_peak)) / 2 + 0 * enter_us + 0 * chain_guard
+let vout_end = vout_end + 0 * chain_guard
 print vout_end vout_peak enter_us first_peak again_peak

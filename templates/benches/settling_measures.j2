@@ -8,5 +8,6 @@ let left = (vout_last lt {{ window_low }}) + (vout_last gt {{ window_high }})
 let level = 0.5 + 2 * left
 meas tran t_entry when outside=$&level fall=last
 let t_late = t_entry - $&tramp
-let t_settle_us = (t_late + abs(t_late)) / 2 * 1e6
+let t_settle_us = (t_late + abs(t_late)) / 2 * 1e6 + 0 * chain_guard
+let vout_end = vout_end + 0 * chain_guard
 print vout_end t_settle_us

@@ -180,7 +180,7 @@ The clamp costs start-up time. Without it the Miller capacitor lifts the OTA out
 | pd_release | `vout_end`, `vout_peak` | CL of 1 nF, IL through 1.5 V / IL, VDD and pd ramped together from 0 V over 10 us. pd falls at 200 us, rises at 500 us for 20 us and falls again. vout_end is read 100 us after the second release, and vout_peak is the highest vout after either release. |
 | loop | `ugf_khz`, `pm_deg` | Tian probe between vout and vsense, AC from 1 Hz to 100 MHz |
 | psrr | `psrr_db`, `psrr_peak_khz` | AC source on vdd from 1 Hz to 100 MHz, the highest gain to vout and its frequency |
-| ramp | `vout_peak`, `vout_least`, `end_least`, `end_greatest`, `regulation` and each start's `peak_` | VDD through 50 ohm, IL through 1.5 V / IL. Six starts, each ending in a step to 3.6 V in 1 ns, and vout read over 200 us after it |
+| ramp | `vout_peak`, `vout_least`, `end_least`, `end_greatest`, `regulation` and each start's `peak_` | VDD through 50 ohm, IL through 1.5 V / IL. Six starts ending in a step to 3.6 V in 1 ns and one fall to 1.8 V and back, with vout read 100 us after each step |
 | startup | `vout_end`, `t_settle_us` | VDD through 50 ohm ramped from 0 V over tramp with pd low, CL of 1 nF, IL through 1.5 V / IL. vout_end is read 100 us after the ramp |
 
 No operating-point analysis finds the block's own root. With the kit's res_xhigh_po, plain, source-stepped and gmin-stepped operating points land on roots far from the circuit's, so both benches run a transient from every node at 0 V and read the block settled. The dc bench voids a run whose vout still moves more than 1 mV over the last 60 us. `iddq_ua` is the supply current less IL, and the sink draws IL in full above 1 V of vout and less below, so that the output can rise from 0 V. The ramp lasts 10 us, because with 1 us a Newton step in 2 of 720 mismatch samples put kilovolts across a divider piece, where the body resistance of res_xhigh_po turns negative, and those runs settled at 4.17 V.
@@ -189,7 +189,9 @@ The pd bench adds the current that the held vout delivers into the block to the 
 
 The pd_release bench holds the greatest load capacitor of the grid, which the output charges and discharges slowest. The load resistor draws nothing while vout is at 0 V, so the block starts unaided. vout_peak rests on the time at which vout rises through 1.2 V after the first release, and a block that never enters the window makes that measure fail instead of printing a low peak. The supply ramps with pd high rather than stepping, because after a sharper edge the kit's res_xhigh_po can hold a divider piece on a wrong root (see the dc bench above).
 
-The ramp bench runs its starts one after another in one deck, each from its own operating point with the supply waveform's corners set by `alterparam`. The first start rises from 0 V. The next two begin at the DC operating point with the supply at 0.6 and 1.35 V. A slow rise of the supply from 1.2 to 2.4 V over 600 us then finds the regulation point, the supply at which vout comes within 10 mV of its final value, and the fourth start begins at the operating point 50 mV below it, with the block in dropout. The fifth begins at the operating point at 1.8 V, where the block regulates. The sixth ramps the supply over 10 us, holds it until 300 us and interrupts it for 1 us. `vout_peak` is the highest vout over the six starts, `vout_least` the least vout from the step on in the starts below regulation and at 1.8 V, and `end_least` and `end_greatest` are the least and greatest vout 200 us after each step. An operating point with vout, vfb, vref, ota, mg or the gate more than 0.1 V beyond the rails is a wrong root of res_xhigh_po, and the start's check measure then fails, which voids the run.
+The ramp bench runs its starts one after another in one deck, each from its own operating point with the supply waveform's corners set by `alterparam`. The first start rises from 0 V. The next two begin at the DC operating point with the supply at 0.6 and 1.35 V. A slow rise of the supply from 1.2 to 2.4 V over 600 us then finds the regulation point, the supply at which vout comes within 10 mV of its final value, and the fourth start begins at the operating point 50 mV below it, with the block in dropout. The fifth begins at the operating point at 1.8 V, where the block regulates. The sixth ramps the supply over 10 us, holds it until 300 us and interrupts it for 1 us. The seventh ramps and holds the supply in the same way, lets it fall to 1.8 V in 1 us, holds it there for 200 us and raises it back to 3.6 V in 1 us. `vout_peak` is the highest vout over the seven starts. `vout_least` is the least vout from the step on in the starts below regulation and at 1.8 V, and from the fall on in the seventh. `end_least` and `end_greatest` are the least and greatest vout 100 us after each step, which for the seventh start means 100 us after the fall and 100 us after the rise. An operating point with vout, vfb, vref, ota, mg or the gate more than 0.1 V beyond the rails is a wrong root of res_xhigh_po, and the start's check measure then fails, which voids the run.
+
+Every transient run of the block, in the dc, pd, pd_release, ramp and startup benches, ends in a guard of the resistor chains, which are the bias resistor, the divider and the back-gate resistor. The kit's res_xhigh_po has a second root at kilovolts, and ngspice can reach it within one time step. The guard voids a run in which any node of a chain, including the two inner ends of each piece's body, lies more than 0.1 V below vss or above the run's highest supply. It also voids a run in which a piece's voltage and current have opposite signs, which it reads from the drop across the piece's first head resistor. The bound is the highest supply of the run and not the supply at that instant, since during the interruption vout and the divider sit above vdd through the pass device's drain-well diode. `basalt.netlist` finds the pieces in the cells' netlists, so a resistor added to any cell is guarded without a change to the benches.
 
 The startup bench starts from every node at 0 V. `t_settle_us` is the time after the end of the ramp from which vout stays inside 1.2 to 1.8 V until the end of the run, 150 us after the ramp, and zero when vout entered during the ramp and stayed. An output that never enters the window, or that is outside it at the end of the run, makes the measure fail instead of printing a figure. Both benches use gear integration, since trapezoidal integration rings at nanoampere currents.
 
