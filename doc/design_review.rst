@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries the findings of the plan's design review under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4, the reviews of the first and second cuts of the supply-edge protection under R3-1 to R3-8 and R4-1 to R4-5, and the findings of the third cut's runs on the schematic under R5-1 to R5-7. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
+The table carries the findings of the plan's design reviews under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4, the reviews of the first and second cuts of the supply-edge protection under R3-1 to R3-8 and R4-1 to R4-5, and the findings of the third cut's runs on the schematic under R5-1 to R5-7. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,30 @@ The table carries the findings of the plan's design review under their identifie
      - The summary and its verdict are gone, and only the sign-off decides whether a row is met. Each of the three rows over the CL x IL x corner grid has a planted fault that must fail it.
      - The faults ``miller_quartered`` (pm), ``miller_eightfold`` (ugf) and ``back_gate_capacitor_removed`` (psrr) run in every sign-off run. The Faults section of the regulator's data sheet names the grid point at which each fails by most, with its command and figure.
      - done on the schematic
+   * - DR18
+     - high
+     - Two failures of the third cut with the run latch sat on a wrong root of res_xhigh_po. On the return from the 1 us interruption at fs_cold, 1 nF and 1 uA the divider node beside the foot switch jumped to kilovolts and left vout at 3.668 V, and the start below regulation at fs_cold, 1 nF and 100 uA held the bias resistor's node at 10.4 kV. The ramp bench's guard watched only six nodes.
+     - Every transient run of the block ends in a guard of the resistor chains (DR20), and the benches keep transient settings that stay on the circuit's own root.
+     - The guard's tests in ``tests/test_chain_guard.py``, among them a node at 2.3 kV. The two runs of the failing case wait for the clamp and the run latch in the cells.
+     - guard done, runs open
+   * - DR19
+     - high
+     - A running step from regulation at 1.8 V to 3.6 V at fs_cold or ff_hot with 100 pF and 100 uA leaves the gate behind at about 0.07 of the supply, and vout passes 2.0 V within 30 to 80 ns by hand. The block peaked at 2.022 V there at fs_cold, 1 nF and 100 uA without protection, and the third cut's study at 1.999 V with it, so no margin is left for extraction and mismatch.
+     - An edge lift, a small capacitor from vdd into a current mirror that sources into the pass gate, and a design aim of 1.95 V on the schematic.
+     - The ramp bench's starts from regulation and from dropout at fs_cold and ff_hot, with and without the lift. Not built yet.
+     - open
+   * - DR20
+     - high
+     - During the 1 us interruption vout and vsense sit 0.2 to 0.6 V above vdd through the pass device's drain-well diode, so a guard bounded by the instantaneous supply voids every interruption whatever the circuit does.
+     - The guard bounds every chain node by vss less 0.1 V and by the run's highest supply plus 0.1 V, and voids a run in which a piece's voltage and current have opposite signs, which finds a wrong root near ground too.
+     - ``tests/test_chain_guard.py``: a node at 2.3 kV is voided, one 0.09 V above the highest supply is kept and one 0.11 V above is voided, a node above the supply while the supply ramps is kept, a piece with opposite signs is voided, and a missing node fails. The dc, pd, pd_release, ramp and startup benches carry the guard in every run.
+     - done on the schematic
+   * - DR21
+     - high
+     - On the second release at 3.6 V, 100 pF and 1 uA the bias kick lifts every copy for about 0.5 us after ``ready`` rises. The loop's target Vref (1 + R1/R2) + I_P R1 passes 2.0 V once I_P exceeds about 1.85 times its final value, so M6 pulls the gate down inside the kick and vout passes 2.0 V, 2.667 V at fs_cold in the block's runs.
+     - A gate hold from the first nanosecond of any restart until every bias copy is within 1.5 times its settled value, and a PTAT sink fed through a filtered mirror gate of about 2 us.
+     - The pd_release rows, and the bias release bench printing the PTAT output's peak over its settled value. Not built yet.
+     - open
    * - R2-1
      - high
      - From dropout at 1.35 V the gate is near 0 V, so a step of VDD to 3.6 V leaves VSG at 1.35 V whatever the coupling, and the output passes 2.0 V in under 2 us. The ramp row starts only from 0 V.

@@ -125,19 +125,23 @@ The rows vout_pd_release and peak_pd_release run on the schematic at the six cor
 | vout_pd_release | 1.2 to 1.8 V | 1.405 to 2.490 V | fs_cold, 3.6 V, 1 uA | 5, all at 3.6 V and 1 uA |
 | peak_pd_release | at most 2.0 V | 1.405 to 2.667 V | fs_cold, 3.6 V, 1 uA | 5, all at 3.6 V and 1 uA |
 
+With the resistor chain guard in the bench every run of these rows is voided, and the figures above are those that the runs print in their logs, unchanged from the runs before the guard (`signoff sim signoff/stup.toml ramp startup pd_release pd --schematic --samples 0 -j 2`). On the power-down edge at 500 us pdb falls in a few nanoseconds, the foot switch dumps its channel charge into the divider's foot, and the mirror gate's 1/1 um discharge kicks the bias resistor's top through M1's gate capacitance. At tt, 1.8 V and 1 uA the foot falls to -0.40 V and the resistor's top to -0.36 V, held there by junctions, beyond the guard's 0.1 V below vss. In probes of that run a 0.42/20 um pull-down in the OTA's power-down inverter and a 0.42/20 um discharge of M2's gate held both nodes within 0.08 V of vss. With the two devices in the cells the supply-gain run at tt, 1.8 V, 100 pF and 100 uA in `make size` found its operating point on a wrong root of res_xhigh_po, with vfb at -0.72 V, and voided, so the cells stay as drawn until the operating points of the small-signal benches hold on such a change.
+
 At 1.8 V and 1 uA the output rises to within 4 mV of the supply at tt and the three cold corners, which the limits do not catch only because the supply is 1.8 V. At 100 uA the load discharges the overshoot within the read time. In the waveforms at fs_cold, 3.6 V and 1 uA, the bias cell's start-up surge after the release drives iptat, which sinks current at the divider tap, far above its final value. The tap falls to about 0.02 V while vref overshoots to 1.02 V, the OTA pulls the pass gate down, and vout rises to 2.67 V, from which 1 uA discharges 1 nF at only 1 mV per us. The OTA tail and the push-pull mirror run while the kick acts. Holding them off until the bias cell's `ready` output is high, as the edge paths of DR11 call for, is the intended remedy and is not built yet. Smaller kicks were tried in the bias cell. With two of the four coupling capacitors and four sense devices the peak at fs_cold, 3.6 V and 1 uA fell to 2.17 V, still above the row, while the reference took up to 8.7 us to start after a release, beyond bias_t_on_release. Both rows stand in `signoff/pending` with these figures.
 
 ### Supply ramp and start-up
 
-The rows peak_ramp, ramp_end_least, ramp_end_greatest, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup -j 3 --schematic`, and the start from 1.8 V with `vout_least` in a second run of the ramp bench after it was added. ramp_least, ramp_end_least, ramp_end_greatest and startup_t_settle are the project's own rows and print as stretch rows, since the locked pending list takes no new sign-off row. The block as sized has none of the protection that the supply ramp calls for.
+The rows peak_ramp, vout_after_ramp, vout_after_ramp_low, ramp_least, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup pd_release pd --schematic --samples 0 -j 2`. ramp_least and startup_t_settle are the project's own rows and print as stretch rows, since the locked pending list takes no new sign-off row. The block as sized has none of the protection that the supply ramp calls for.
 
-| Row | Limit | Range | Worst at | Points outside |
+Every run of the ramp bench is voided by the resistor chain guard (see Benches). The 1 us interruption pulls the supply to 0 V in 1 ns, the PMOS mirror gate follows it to -0.41 V, and the cascode's drain capacitance kicks M1's drain and then the bias resistor's top to -0.20 V at tt, 100 pF and 100 uA, where the source junctions hold it. In a probe of that start a 1 pF capacitor from M1's drain to vss held the resistor's top at -0.02 V. At sf_cold, 100 pF and 1 uA the start below regulation also lands on a wrong root of res_xhigh_po and ends at 4.37 V. The guard voids a run on either, so the rows print no figure, and the table gives the figures that the same runs printed in their logs.
+
+| Row | Limit | Range in the run logs | Worst at | Points outside |
 | --- | --- | --- | --- | --- |
-| peak_ramp | at most 2.0 V | 2.127 to 3.013 V | fs_cold, 1 nF, 1 uA, below regulation | 23 of 24, and 1 voided |
-| ramp_least | at least 1.2 V | 0.983 to 1.509 V | sf_hot, 100 pF, 100 uA | 2, at ff_hot and sf_hot, 100 pF, 100 uA, and 1 voided |
-| ramp_end_least | at least 1.2 V | 1.386 to 1.557 V | sf_hot, 1 nF, 1 uA | none, and 1 voided |
-| ramp_end_greatest | at most 1.8 V | 1.408 to 2.610 V | fs_cold, 1 nF, 1 uA | 6, all at 1 nF and 1 uA, and 1 voided |
-| vout_startup | 1.2 to 1.8 V | 1.405 to 1.557 V | sf_hot, 1.8 V, 1 ns | none |
+| peak_ramp | at most 2.0 V | 2.165 to 3.013 V, and 4.406 V on the wrong root | fs_cold, 1 nF, 1 uA, below regulation | 24 of 24 |
+| vout_after_ramp | at most 1.8 V | 1.408 to 2.809 V, and 4.373 V on the wrong root | fs_cold, 1 nF, 1 uA | 6, all at 1 nF and 1 uA |
+| vout_after_ramp_low | at least 1.2 V | 1.334 to 1.553 V | tt, 100 pF, 1 uA | none |
+| ramp_least | at least 1.2 V | 0.004 to 1.458 V | fs_cold and sf_cold, 100 pF, 100 uA, after the fall | 12, all at 100 uA |
+| vout_startup | 1.2 to 1.8 V | 1.405 to 1.627 V | fs_cold, 3.6 V, 1 ns, 1 uA | none |
 | startup_t_settle | at most 50 us | 0 to 28.8 us | sf_hot, 1.8 V, 1 ns | none |
 
 | Start | Highest peak over the corners | At |
@@ -148,8 +152,9 @@ The rows peak_ramp, ramp_end_least, ramp_end_greatest, vout_startup and startup_
 | 50 mV below regulation | 3.013 V | fs_cold, 1 nF, 1 uA |
 | from 1.8 V, regulating | 2.022 V | fs_cold, 1 nF, 100 uA |
 | 1 us interruption | 2.154 V | fs_cold, 1 nF, 100 uA |
+| fall to 1.8 V and rise back | 2.019 V | fs_cold, 1 nF, 100 uA |
 
-From 0 V the pass gate starts at 0 V, but the bias and the loop are off together, and the output stays within the window at every corner. From dropout the loop holds the gate near 0 V and the OTA output near 0 V. After the step the gate rises by only about a tenth of the supply step, and vout follows the step until the OTA output, lifted through Cc by vout itself, turns the push-pull stage on. The regulation point lies at 1.403 to 1.741 V, higher at 100 uA. At 1 uA only the load and the divider discharge the output after an overshoot, so it is still above 1.8 V 200 us after the step at 1 nF. The run at sf_cold, 100 pF and 1 uA is voided, because the operating point 50 mV below regulation holds vfb at about -0.56 V.
+From 0 V the pass gate starts at 0 V, but the bias and the loop are off together, and the output stays within the window at every corner. From dropout the loop holds the gate near 0 V and the OTA output near 0 V. After the step the gate rises by only about a tenth of the supply step, and vout follows the step until the OTA output, lifted through Cc by vout itself, turns the push-pull stage on. At 1 uA only the load and the divider discharge the output after an overshoot, so it is still above 1.8 V 100 us after the step at 1 nF. When the supply falls from 3.6 to 1.8 V in 1 us the pass gate stays near its level at 3.6 V, the pass device turns off and 100 uA drains the output, to 0.004 V at fs_cold and sf_cold with 100 pF, before the loop pulls the gate down again. The large-signal boost of the push-pull stage that answers this belongs to a later issue.
 
 The block starts from zero without a boost. The bias cell's `ready` rises 4.4 to 7.2 us after a 1 ns ramp to 1.8 V, and vout settles 14.1 to 28.8 us after the ramp. While vout rises, M3 holds the OTA output near 0 V, so the Miller capacitor is not slewed by the tail, and the slewing figure Cc x 1.2 V / I_tail (30 to 74 us) lies more than a factor of two above ngspice at five corners. `make size` prints the two side by side.
 
