@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from basalt import corners, spice
+from basalt import corners, netlist, spice
 from basalt.char.fit import thermal_voltage
 
 CELLS = "".join(Path("cells", f"{name}.spice").read_text()
@@ -111,25 +111,38 @@ def test_devices_that_hold_the_supply_in_power_down_are_long(tmp_path):
     assert not short
 
 
+def stand_in_bench(name, stand_in):
+    # The stand-in holds one resistor piece on a source of its own, so that the chain guard has a chain to watch
+    # and the supply and output currents stay as the case sets them.
+    sizes = json.loads(SIZES.read_text()) if SIZES.exists() else pytest.fail(f"{SIZES} is missing; run make size first")
+    return netlist.bench(name, sizes, block_cells=stand_in).split("\n", 1)[1]
+
+
+def guarded(lines):
+    return (".subckt stup vdd vss vout vsense pd\n" + lines + "vchain chain vss 0.5\n"
+            "xr_0 chain vss vss sky130_fd_pr__res_xhigh_po_0p35 l=100\n.ends stup\n")
+
+
 def test_settled_reading_voids_a_run_that_still_moves(tmp_path):
     for end, fails in ((1.5009, False), (1.5011, True)):
-        stand_in = (".subckt stup vdd vss vout vsense pd\n"
-                    f"vo vout vss pwl(0 0 10u 1.5 240u 1.5 300u {end})\n.ends stup\n")
+        stand_in = guarded(f"vo vout vss pwl(0 0 10u 1.5 240u 1.5 300u {end})\n")
+        bench = stand_in_bench("dc", stand_in)
         if fails:
             with pytest.raises(spice.SimulationError, match="vout_end"):
-                settled(tmp_path, "moving", corner("tt"), "1u", stand_in)
+                settled(tmp_path, "moving", corner("tt"), "1u", stand_in, bench=bench)
         else:
-            assert settled(tmp_path, "still", corner("tt"), "1u", stand_in)["vout"] == pytest.approx(end, abs=2e-5)
+            found = settled(tmp_path, "still", corner("tt"), "1u", stand_in, bench=bench)
+            assert found["vout"] == pytest.approx(end, abs=2e-5)
 
 
 def test_quiescent_current_leaves_out_the_load(tmp_path):
-    stand_in = ".subckt stup vdd vss vout vsense pd\nibias vdd vss 0.6u\nrpass vdd vout 1k\n.ends stup\n"
-    found = settled(tmp_path, "stand_in", corner("tt"), "100u", stand_in)
+    stand_in = guarded("ibias vdd vss 0.6u\nrpass vdd vout 1k\n")
+    found = settled(tmp_path, "stand_in", corner("tt"), "100u", stand_in, bench=stand_in_bench("dc", stand_in))
     assert found["vout"] == pytest.approx(2.6, abs=1e-3)
     assert found["iddq_ua"] == pytest.approx(0.6, rel=1e-3)
 
 
 def test_power_down_current_counts_what_the_held_output_delivers(tmp_path):
-    stand_in = ".subckt stup vdd vss vout vsense pd\nisupply vdd vss 2n\nidivider vout vss 3n\n.ends stup\n"
-    deck = f"* held\n{spice.header(corner('tt'))}{stand_in}{PD}"
+    stand_in = guarded("isupply vdd vss 2n\nidivider vout vss 3n\n")
+    deck = f"* held\n{spice.header(corner('tt'))}{stand_in}{stand_in_bench('pd', stand_in)}"
     assert spice.run(deck, tmp_path, "held", ["ipd_na"])["ipd_na"] == pytest.approx(5.0, rel=1e-3)
