@@ -147,6 +147,12 @@ SCHEMA = {
         "headroom_corners": Field(kind=list),
         "body_corners": Field(kind=list),
         "body_current_max": Field(low=0.01, high=0.10),
+        "hold": device(),
+        "clamp": {"reference": device(), "mirror": device(count=True), "sink": device(), "follower": device(),
+                  "capacitor": device()},
+        "discharge": {"pull_up": device(), "output": device()},
+        "lift": {"capacitor": device(), "sink": device(count=True), "source": device(count=True),
+                 "kick_sink": device(count=True)},
     },
     "pass": {
         "w": Field("m", 0.42e-6, 10e-6),

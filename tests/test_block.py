@@ -55,8 +55,7 @@ def test_offset_gain_of_the_pair_matches_the_divider(tmp_path):
 @pytest.mark.parametrize("name", ["ss_cold", "sf_cold"])
 def test_tail_headroom_with_vref_raised_by_three_sigma(tmp_path, name):
     shift = 3 * report()["mismatch"]["vref_sigma_v"]
-    raised = CELLS.replace("xota vdd vss pd tail vref vfb ota gate pdb mg bg stup_ota",
-                           f"xota vdd vss pd tail vrefh vfb ota gate pdb mg bg stup_ota\nvraise vrefh vref {shift:.6g}")
+    raised = CELLS.replace("xota vdd vss pd tail vref vfb ", f"vraise vrefh vref {shift:.6g}\nxota vdd vss pd tail vrefh vfb ")
     found = settled(tmp_path, name, corner(name, 1.8), "100u", raised, {"tail_vsd": "v(vdd)-v(xdut.tail)"})
     assert found["tail_vsd"] >= 4 * thermal_voltage(corner(name)["temp"])
 

@@ -180,6 +180,8 @@ def sized_sections(spec, bias_sizes):
                     "w": micron(spec["divider"]["resistor"]["w"]), "switch": device(spec["divider"]["switch"])},
         "ota": {"pair": device(ota["pair"]), "load": device(ota["load"]), "m": ota["push_pull_ratio"],
                 "mirror": device(ota["mirror"]), "well_sink": device(ota["well_sink"]), "switch": device(ota["switch"]),
+                "hold": device(ota["hold"]), **{part: {name: device(entry) for name, entry in ota[part].items()}
+                                                for part in ("clamp", "discharge", "lift")},
                 "back_gate": {"segments": spec["compensation"]["back_gate_resistor"]["segments"],
                               "l": micron(spec["compensation"]["back_gate_resistor"]["l"])}},
         "pass_device": {"w": micron(spec["pass"]["w"]), "l": micron(spec["pass"]["l"]), "count": None},
@@ -447,8 +449,11 @@ NODE = re.compile(r"^(xdut\.[\w.]+) = (\S+)$", re.M)
 
 # The reference's gates sit in weak inversion and move by up to 0.17 V between 27 and -40 or 125 C. With their
 # typical levels as nodesets, Newton's first attempt at fs_cold overflowed a resistor body's expression, which
-# voids the run, so they get no nodeset.
-FREE_NODES = ("xdut.xbias.vbn", "xdut.xbias.vbp", "xdut.xbias.vcn")
+# voids the run, so they get no nodeset. The same holds for the clamp's gate and the replica's gate, which move by
+# about 0.4 V between tt and sf_hot, and for the comparator's and the edge lift's nodes, which rest within millivolts
+# of vss. With their typical levels, six runs of the grid at 3.6 V overflowed or settled off balance.
+FREE_NODES = ("xdut.xbias.vbn", "xdut.xbias.vbp", "xdut.xbias.vcn", "xdut.xota.clamp", "xdut.xota.level",
+              "xdut.xota.push", "xdut.xota.edge")
 
 
 def operating_point(block, spec, sizes, typical, rows, folder):
@@ -552,8 +557,7 @@ def size(spec, bias_sizes, bias_report, folder, limits=corner_table.LIMITS, log=
 
     # headroom with Vref raised by its own mismatch
     shift = block_spec["sigma"] * vref_sigma
-    raised = block.cells([("xota vdd vss pd tail vref vfb ota gate pdb mg bg stup_ota",
-                           f"xota vdd vss pd tail vrefh vfb ota gate pdb mg bg stup_ota\nvraise vrefh vref {shift:.6g}")])
+    raised = block.cells([("xota vdd vss pd tail vref vfb ", f"vraise vrefh vref {shift:.6g}\nxota vdd vss pd tail vrefh vfb ")])
     headroom_corners = corner_table.pick(corners, spec["ota"]["headroom_corners"])
     supply = min(block_spec["supplies"])
     heads = block.settled([(f"headroom_{corner['name']}", corner, supply, max(block_spec["loads"]))
