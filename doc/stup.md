@@ -10,7 +10,7 @@ This sheet covers the DC design and the loop. No cell but stup_bias is drawn yet
 | --- | --- | --- |
 | stup_bias | beta multiplier with start-up | I_ref of 79 nA at tt, the diode and tail currents of I_ref / 2 and the PTAT sink at the tap |
 | stup_divider | reference diode, R1 over R2, foot switch | Vref at 0.75 V and the tap vfb at half of vsense |
-| stup_ota | input pair on its own well, NMOS loads, push-pull stage, power-down switches | drives the pass gate |
+| stup_ota | input pair on its own well, NMOS loads, push-pull stage, supply-step protection, power-down switches | drives the pass gate and keeps the output down on supply steps |
 | stup_pass | 9 pfet_g5v0d10v5 of 1/0.5 um in parallel | carries the load from vdd to vout |
 | stup_mim | cap_mim_m3_1 capacitors | Miller capacitor, Q-reduction capacitor and the back-gate capacitor |
 
@@ -40,8 +40,8 @@ The loop is compensated after the Lau, Mok and Leung scheme (start-up regulators
 
 | Part | Devices | Value at tt | Role |
 | --- | --- | --- | --- |
-| Miller capacitor Cc | two cap_mim_m3_1 of 19.5 x 19.5 um | 1.54 pF | from ota to vout, sets the dominant pole and UGF = beta gm1 / (2 pi Cc) |
-| Q-reduction capacitor CQ | one cap_mim_m3_1 of 6.9 x 6.9 um | 99 fF | from the pass gate to mg, damps the complex pole pair of the gate and output nodes |
+| Miller capacitor Cc | two cap_mim_m3_1 of 20 x 20 um | 1.62 pF | from ota to vout, sets the dominant pole and UGF = beta gm1 / (2 pi Cc) |
+| Q-reduction capacitor CQ | one cap_mim_m3_1 of 8.5 x 8.5 um | 150 fF | from the pass gate to mg, damps the complex pole pair of the gate and output nodes |
 | back-gate resistor | two res_xhigh_po of 0.35 x 147.99 um | 2.18 Mohm | ties the well of the output mirror device M8 to vdd |
 | back-gate capacitor C_PSRR | one cap_mim_m3_1 of 21.9 x 21.9 um | 0.97 pF | holds M8's well against supply ripple above 75 kHz |
 
@@ -50,27 +50,71 @@ M2, M4 and M6 form a feed-forward path from vfb to the pass gate, which puts a l
 The sizing step sets the parts in this order.
 
 1. Cc from beta gm1 / (2 pi Cc) for a UGF of 20 kHz, with the least gm1 of the grid's corners from the device tables. That gives 2.06 pF from 345 nS at ss_cold.
-2. Two corrections of Cc by the ratio of the least UGF of the grid to 20 kHz, with the middle CQ candidate. The loop benches gave 15.40 kHz with 2.06 pF and 19.70 kHz with 1.58 pF, and Cc ends at 1.54 pF.
+2. Two corrections of Cc by the ratio of the least UGF of the grid to 20 kHz, with the middle CQ candidate. The loop benches gave 16.16 kHz with 2.05 pF and 19.52 kHz with 1.66 pF, and Cc ends at 1.62 pF.
 3. CQ among the candidates of the specification file, each run over the whole grid with both benches. Among the candidates with PM of at least 30 degrees and a supply gain of at most -0.5 dB, the one with the greatest PM is kept. If none meets both, the one with the least shortfall is kept and the table says so.
 4. C_PSRR for a corner of 75 kHz with the back-gate resistor as the kit's model gives it. The step fails unless the corner lies above the greatest UGF of the grid and below the frequency of the greatest supply gain.
 
 | CQ | Least UGF | Least PM | Greatest supply gain |
 | --- | --- | --- | --- |
-| 75 fF | 20.78 kHz | 37.37 degrees | +1.23 dB |
-| 100 fF (kept) | 20.45 kHz | 32.50 degrees | -0.91 dB |
-| 125 fF | 20.05 kHz | 28.86 degrees | -1.83 dB |
-| 150 fF | 19.76 kHz | 26.63 degrees | -2.42 dB |
-| 200 fF | 18.15 kHz | 23.21 degrees | -2.57 dB |
+| 75 fF | 20.72 kHz | 40.93 degrees | +5.29 dB |
+| 100 fF | 20.29 kHz | 35.92 degrees | +1.89 dB |
+| 125 fF | 19.83 kHz | 31.97 degrees | +0.61 dB |
+| 150 fF (kept) | 19.36 kHz | 29.56 degrees | -0.35 dB |
+| 200 fF | 17.14 kHz | 25.77 degrees | -1.04 dB |
 
-With Cc quartered, PM falls below 15 degrees at every corner at 1 nF and 1 uA, to between 5.8 and 8.3 degrees, and stays above it elsewhere on the grid.
+No candidate meets both targets with the supply-step protection in place, so the one with the least shortfall is kept. With Cc quartered, PM falls below 15 degrees at every corner at 1 nF and 1 uA, to between 6.9 and 9.9 degrees, and stays above it elsewhere on the grid.
 
 ### Pass device
 
 The pass device is sized for 100 uA at 1.8 V with vout at least 1.2 V at sf_hot and sf_cold, with the gate at the level that the push-pull stage really reaches. A sweep of one device's width in the whole block finds the width at which vout crosses 1.2 V. The worst corner is sf_cold, which needs 5.03 um, and a margin of 1.6 gives nine units of 1 um, 1.79 times the width needed.
 
+### Supply-step protection
+
+Four parts of stup_ota keep the output under 2.0 V when the supply steps, and each draws at most a few nanoamperes while the loop regulates.
+
+| Part | Acts | Idle current |
+| --- | --- | --- |
+| clamp of the OTA output | in dropout, so that the loop is at its working level when the supply steps | the replica branch and a follower of 0.07 to 1.9 nA |
+| output discharge | while vout stands above its target and the loop drives the pass gate up hard | 1.6 to 4.8 nA in the comparator, under 10 pA in the output device |
+| gate hold | while the bias cell's `ready` is low | none |
+| edge lift | on a fast rising edge of vdd | none |
+
+| Instance | Device | W/L (um) | Role | In power-down |
+| --- | --- | --- | --- | --- |
+| xmcc | nfet_g5v0d10v5 | 0.58/4 | copy of the reference diode's current, gate on vref | off with the bias |
+| xmcm, xmcs_0 | pfet_g5v0d10v5 | 1/2 | mirror of that copy into the replica | off with the bias |
+| xmcr | nfet_g5v0d10v5 | 2/8 | replica of one push-pull input device M5 | off |
+| xmcl | nfet_03v3_nvt | 0.42/0.9 | level shift from the clamp node to the replica's gate | off, its drain switched off |
+| xmck | nfet_g5v0d10v5 | 0.42/16 | sink of the level shift, gate on vref | off with the bias |
+| xmcf | nfet_03v3_nvt | 0.42/0.9 | follower from the clamp node onto ota | off, its drain switched off |
+| xmcv | nfet_g5v0d10v5 | 4/4 | capacitor from the clamp node to vss | no current |
+| xmxc | pfet_g5v0d10v5 | 1/1 | switch from vdd to the natives' drain | open |
+| xmdu | pfet_g5v0d10v5 | 0.42/20 | copy of the pull-up current, gate on pp | off |
+| xmdd | nfet_g5v0d10v5 | 2/8 | one unit of the pull-down, gate on mg | off |
+| xmdo | nfet_g5v0d10v5 | 0.42/4 | discharge from vout to vss | off |
+| xmxd | nfet_g5v0d10v5 | 1/1 | holds the comparator's node at vss | closed |
+| xmh | pfet_g5v0d10v5 | 1/1 | holds the pass gate at vdd while `ready` is low | on, beside xmxg |
+| xmlc | pfet_g5v0d10v5 | 4/4 | capacitor from vdd to the lift's diode | no current |
+| xmln | nfet_g5v0d10v5 | 0.42/1 | diode of the lift | off |
+| xmlm_0, xmlm_1 | nfet_g5v0d10v5 | 0.42/1 | copies of the edge current into the PMOS diode | off |
+| xmlp | pfet_g5v0d10v5 | 1/1 | PMOS diode of the lift | off |
+| xmlo_0, xmlo_1 | pfet_g5v0d10v5 | 1/1 | source the edge current into the pass gate | off |
+| xmlq_0, xmlq_1 | nfet_g5v0d10v5 | 0.42/1 | draw the edge current off mg | off |
+| xmxl | nfet_g5v0d10v5 | 1/1 | holds the lift's diode at vss | closed |
+
+**Clamp.** xmcc, a quarter of the reference diode, copies the diode's current, and the mirror xmcm, xmcs_0 feeds it into the replica xmcr, so the replica runs at about half the working current of one M5 unit. The native xmcl closes the replica's loop, setting the clamp node one native VGS above the replica's gate at the current of the sink xmck. The equal native xmcf from the same node holds the OTA output a little below the replica's VGS. In dropout M3 pulls ota down until the follower takes over, so the push-pull stage stays near its working level, and after a supply step vout lifts ota through Cc at once. Once the loop regulates, ota lies above the clamp level and the follower idles. Its idle current enters ota alone and moves vfb from vref by at most 7 mV, at sf_hot with 100 uA. The third cut of this clamp fed the replica with two copies and balanced the follower with a PMOS copy into mg. One copy and no balance keep the follower's idle current near a nanoampere and save about 110 nA of supply current at ff_hot, most of it in the push-pull stage, which copies every current of the first stage six times.
+
+The natives' gate-drain capacitance ties the clamp node to vdd. Without xmcv a supply step lifts the node, the level shift lifts the replica's gate, and the replica then holds the clamp node at ground for about 20 us while xmck discharges its gate with a few nanoamperes. At fs_cold, 1 nF and 1 uA that raised the peak of the start below regulation from 1.72 to 2.22 V in probe runs.
+
+**Output discharge.** xmdu copies a small part of the pull-up current of M8, and xmdd copies one sixth of the pull-down current of M6. While the loop regulates, the pull-down copy is the larger by ten times or more at every corner, and its drain node push sits near vss. When vout stands above its target, vfb rises above vref, mg falls and ota rises, pp falls, the pull-up copy wins, and push rises to turn on xmdo, which drains the output. At 1 uA and 1 nF only the load and the divider would otherwise discharge an overshoot, at about 1 mV per us.
+
+**Gate hold.** xmh ties the pass gate to vdd while `ready` is low. `ready` is low in power-down and rises once the bias cell has started. The bias cell as drawn also lowers it for 1.5 to 2 us on every fast rising edge of a running supply, so the hold then turns the pass device off as well (see Limitations).
+
+**Edge lift.** A rising edge of vdd drives C dV/dt through the capacitor xmlc into the diode xmln. The copies xmlm_0 and xmlm_1 draw twice that current from the diode xmlp, and xmlo_0 and xmlo_1 source twice that again into the pass gate. The gate's rise kicks mg through CQ, and M6 would then pull the gate back within tens of nanoseconds (R5-7 of the design review table), so xmlq_0 and xmlq_1 draw twice the edge current off mg at the same time. The lift has no bias, and its diode rests at vss between edges. In probe runs from regulation at 1.8 V with the hold left out, as it will be once `ready` stays high on a running edge, the lift lowered the peak after the step to 3.6 V from 1.929 to 1.650 V at ff_hot, 100 pF and 100 uA. At fs_cold it lowered the first peak from 1.958 to 1.852 V, and the bias cell's surge on the step then lifted the output to 1.914 V a few microseconds later.
+
 ### Power-down
 
-With pd high, an inverter gives pdb low. The bias cell switches itself off, NMOS switches pull ota and mg to ground, and a PMOS switch pulls the pass gate to VDD. The switch at the foot of R2 opens, so that vout sees no load through the divider. Every switch has L = 1 um. The pass device holds VDD against vout with L = 0.5 um, which the power-down rule for such devices does not allow (see Limitations).
+With pd high, an inverter gives pdb low. The bias cell switches itself off, NMOS switches pull ota and mg to ground, and a PMOS switch pulls the pass gate to VDD. The protection's own switches open the natives' drain and hold the comparator's node and the lift's diode at vss, and `ready` is low, so the hold joins the gate switch. The switch at the foot of R2 opens, so that vout sees no load through the divider. Every switch has L = 1 um. The pass device holds VDD against vout with L = 0.5 um, which the power-down rule for such devices does not allow (see Limitations).
 
 ## Pins
 
@@ -90,25 +134,25 @@ The mismatch budget injects 1 mV at the gate of each matched pair, or stretches 
 
 ## Results
 
-The figures come from the `make size` run that wrote the committed netlists and from the sign-off run `signoff run signoff/stup.toml --only spec` on the schematic.
+The figures come from the `make size` run that wrote the committed netlists and from `signoff sim signoff/stup.toml dc pd --schematic -j 1 --samples 0` on the schematic. The mismatch samples were last run before the supply-step protection was drawn.
 
 | Figure | Condition | Value | Limit |
 | --- | --- | --- | --- |
 | Vout | tt, 2.7 V, 100 uA | 1.500 V | 1.2 to 1.8 V |
-| Vout | six corners, 1.8, 2.7 and 3.6 V, 1 and 100 uA | 1.405 (sf_hot) to 1.557 V (fs_cold) | 1.2 to 1.8 V |
+| Vout | six corners, 1.8 and 3.6 V, 1 and 100 uA | 1.399 (sf_hot) to 1.559 V (fs_cold) | 1.2 to 1.8 V |
 | Vout, 30 mismatch samples | six corners, both supplies, both loads, 720 runs | 1.363 to 1.640 V | 1.2 to 1.8 V |
 | Vout sigma from mismatch | budget at tt | 28.9 mV | |
-| Vout window with 3 sigma | budget | 1.319 to 1.644 V | 1.2 to 1.8 V |
-| I_DDq | tt, 2.7 V, 100 uA | 0.679 uA | 1.5 uA |
-| I_DDq | ff_hot, 3.6 V, 1 uA | 1.062 uA | 1.5 uA |
-| I_DDq with the card's resistor TC | ff_hot, 3.6 V | 1.335 uA | 1.5 uA |
-| tail VSD with Vref raised by 3 sigma | ss_cold and sf_cold, 1.8 V | 178 and 224 mV | 4 VT, 80 mV |
-| well current over drain current | ff_hot and sf_hot | 5.6% and 6.7% | 10% |
-| line slope | tt, 1.8 to 3.6 V, 1 uA | 1.694 mV/V | |
-| power-down current with vout held at 1.8 V | six corners, 1.8 and 3.6 V | 0.070 to 0.971 nA (sf_hot, 3.6 V) | 10 nA |
-| UGF | six corners, 1.8 and 3.6 V, 100 pF and 1 nF, 1 and 100 uA | 20.45 (sf_hot, 1.8 V, 100 pF, 100 uA) to 46.5 kHz | at least 5 kHz |
-| phase margin | the same grid | 32.5 (ff_hot, 3.6 V, 1 nF, 1 uA) to 104.5 degrees | at least 15 degrees |
-| supply-to-output gain | the same grid, 1 Hz to 100 MHz | -17.8 to -0.91 dB (sf_cold, 3.6 V, 100 pF, 100 uA) | at most 0 dB |
+| Vout window with 3 sigma | budget | 1.312 to 1.645 V | 1.2 to 1.8 V |
+| I_DDq | tt, 2.7 V, 100 uA | 0.710 uA | 1.5 uA |
+| I_DDq | ff_hot, 3.6 V, 1 uA | 1.118 uA | 1.5 uA |
+| I_DDq with the card's resistor TC | ff_hot, 3.6 V | 1.405 uA | 1.5 uA |
+| tail VSD with Vref raised by 3 sigma | ss_cold and sf_cold, 1.8 V | 179 and 230 mV | 4 VT, 80 mV |
+| well current over drain current | ff_hot and sf_hot | 5.9% and 7.3% | 10% |
+| line slope | tt, 1.8 to 3.6 V, 100 uA | 1.661 mV/V | |
+| power-down current with vout held at 1.8 V | six corners, 1.8 and 3.6 V | 0.082 to 1.230 nA (sf_hot, 3.6 V) | 10 nA |
+| UGF | six corners, 1.8 and 3.6 V, 100 pF and 1 nF, 1 and 100 uA | 19.36 (sf_hot, 1.8 V, 1 nF, 1 uA) to 46.3 kHz | at least 5 kHz |
+| phase margin | the same grid | 29.6 (ff_hot, 3.6 V, 1 nF, 1 uA) to 102.5 degrees | at least 15 degrees |
+| supply-to-output gain | the same grid, 1 Hz to 100 MHz | -21.9 to -0.35 dB (fs_cold, 3.6 V, 100 pF, 100 uA) | at most 0 dB |
 
 The mismatch budget is dominated by the bias cell's PMOS mirror, whose error moves I_P and with it the drop I_P R1, at a gain of 11.4 mV per mV. The Monte Carlo of the sign-off run agrees with the budget. Its 30 samples give a sigma of 28.9 to 31.7 mV at each corner, supply and load.
 
@@ -125,11 +169,11 @@ The rows vout_pd_release and peak_pd_release run on the schematic at the six cor
 | vout_pd_release | 1.2 to 1.8 V | 1.405 to 2.490 V | fs_cold, 3.6 V, 1 uA | 5, all at 3.6 V and 1 uA |
 | peak_pd_release | at most 2.0 V | 1.405 to 2.667 V | fs_cold, 3.6 V, 1 uA | 5, all at 3.6 V and 1 uA |
 
-At 1.8 V and 1 uA the output rises to within 4 mV of the supply at tt and the three cold corners, which the limits do not catch only because the supply is 1.8 V. At 100 uA the load discharges the overshoot within the read time. In the waveforms at fs_cold, 3.6 V and 1 uA, the bias cell's start-up surge after the release drives iptat, which sinks current at the divider tap, far above its final value. The tap falls to about 0.02 V while vref overshoots to 1.02 V, the OTA pulls the pass gate down, and vout rises to 2.67 V, from which 1 uA discharges 1 nF at only 1 mV per us. The OTA tail and the push-pull mirror run while the kick acts. Holding them off until the bias cell's `ready` output is high, as the edge paths of DR11 call for, is the intended remedy and is not built yet. Smaller kicks were tried in the bias cell. With two of the four coupling capacitors and four sense devices the peak at fs_cold, 3.6 V and 1 uA fell to 2.17 V, still above the row, while the reference took up to 8.7 us to start after a release, beyond bias_t_on_release. Both rows stand in `signoff/pending` with these figures.
+At 1.8 V and 1 uA the output rises to within 4 mV of the supply at tt and the three cold corners, which the limits do not catch only because the supply is 1.8 V. At 100 uA the load discharges the overshoot within the read time. In the waveforms at fs_cold, 3.6 V and 1 uA, the bias cell's start-up surge after the release drives iptat, which sinks current at the divider tap, far above its final value. The tap falls to about 0.02 V while vref overshoots to 1.02 V, the OTA pulls the pass gate down, and vout rises to 2.67 V, from which 1 uA discharges 1 nF at only 1 mV per us. The OTA tail and the push-pull mirror run while the kick acts. The gate hold on the bias cell's `ready` now covers this release (see Release from power-down with the protection). Smaller kicks were tried in the bias cell. With two of the four coupling capacitors and four sense devices the peak at fs_cold, 3.6 V and 1 uA fell to 2.17 V, still above the row, while the reference took up to 8.7 us to start after a release, beyond bias_t_on_release. Both rows stand in `signoff/pending` with these figures.
 
 ### Supply ramp and start-up
 
-The rows peak_ramp, ramp_end_least, ramp_end_greatest, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup -j 3 --schematic`, and the start from 1.8 V with `vout_least` in a second run of the ramp bench after it was added. ramp_least, ramp_end_least, ramp_end_greatest and startup_t_settle are the project's own rows and print as stretch rows, since the locked pending list takes no new sign-off row. The block as sized has none of the protection that the supply ramp calls for.
+The rows peak_ramp, ramp_end_least, ramp_end_greatest, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup -j 3 --schematic`, and the start from 1.8 V with `vout_least` in a second run of the ramp bench after it was added. ramp_least, ramp_end_least, ramp_end_greatest and startup_t_settle are the project's own rows and print as stretch rows, since the locked pending list takes no new sign-off row. The figures below are those of the block before the supply-step protection was drawn.
 
 | Row | Limit | Range | Worst at | Points outside |
 | --- | --- | --- | --- | --- |
@@ -155,7 +199,7 @@ The block starts from zero without a boost. The bias cell's `ready` rises 4.4 to
 
 A first cut of the protection (the clamp, a 1 pF capacitor from the gate to vdd, the tail and mg held on `ready`, and a boost of twelve reference copies) lowered the peak at tt, 100 pF and 100 uA below regulation from 2.61 to 1.87 V in probe runs, but its review found the loop unstable and the output falling to 0.56 V after a supply step while running. Its findings are rows R3-1 to R3-8 of the design review table, and none of it is in the block.
 
-A third cut replaces the clamp's follower by a native one. A replica of one push-pull input device (nfet_g5v0d10v5 of 2/8 um) carries a copy of the reference diode's current, and a native nfet_03v3_nvt of 0.42/0.9 um from vdd to that replica sets the gate of an equal native follower from vdd to the OTA output. A sink of 0.42/16 um on vref draws the replica's native down to a few nanoamperes, so the follower holds the OTA output a little below the replica's VGS and idles at a few nanoamperes once the loop regulates. The native needs only about 0.2 V of gate drive above the replica, so in a probe run at fs_cold in dropout at 1.5 V the follower's gate sat at 1.08 V. A PMOS switch in the natives' drain opens in power-down, and a PMOS copy of the reference current into mg balances the follower's idle current. `doc/studies/stup_ota_clamp.patch` holds the change to the OTA netlist, and the cell stays as drawn. The runs were `signoff sim signoff/stup.toml ramp startup pd_release --schematic -j 8` at the six corners in copies of the project with the patches applied, and `signoff sim signoff/stup.toml dc --schematic --corner ff_hot --samples 0` for the supply current. The earlier run without the balance current and the switch was `signoff sim signoff/stup.toml dc loop psrr pd pd_release --schematic -j 8` in the same way.
+A third cut replaces the clamp's follower by a native one. A replica of one push-pull input device (nfet_g5v0d10v5 of 2/8 um) carries a copy of the reference diode's current, and a native nfet_03v3_nvt of 0.42/0.9 um from vdd to that replica sets the gate of an equal native follower from vdd to the OTA output. A sink of 0.42/16 um on vref draws the replica's native down to a few nanoamperes, so the follower holds the OTA output a little below the replica's VGS and idles at a few nanoamperes once the loop regulates. The native needs only about 0.2 V of gate drive above the replica, so in a probe run at fs_cold in dropout at 1.5 V the follower's gate sat at 1.08 V. A PMOS switch in the natives' drain opens in power-down, and a PMOS copy of the reference current into mg balances the follower's idle current. `doc/studies/stup_ota_clamp.patch` holds that change against the OTA netlist before the protection was drawn. The runs were `signoff sim signoff/stup.toml ramp startup pd_release --schematic -j 8` at the six corners in copies of the project with the patches applied, and `signoff sim signoff/stup.toml dc --schematic --corner ff_hot --samples 0` for the supply current. The earlier run without the balance current and the switch was `signoff sim signoff/stup.toml dc loop psrr pd pd_release --schematic -j 8` in the same way.
 
 | Figure | Block as sized | Clamp | Clamp and the run latch |
 | --- | --- | --- | --- |
@@ -170,6 +214,50 @@ A third cut replaces the clamp's follower by a native one. A replica of one push
 The clamp alone brings the dropout starts under 2.0 V at every corner but fs_cold, where the bias cell's surge on the supply step (the bias cell's data sheet, Supply edges while the reference runs) still lifts the output to 2.18 V. With the run latch as well, the dropout starts stay at or under 1.994 V, but at fs_cold and 1 nF the 1 us interruption leaves the output at the rail with 1 uA, and the start from below regulation leaves it near ground with 100 uA, so the two parts do not yet work together. An earlier run of the clamp and the latch without the balance current and the power-down switch met peak_ramp at 23 points with the 24th voided (1.985 V at most), but drew 2.92 uA in power-down at sf_hot and 3.6 V and moved vfb from vref by more than 10 mV at 28 of 48 loop points, which voids those runs.
 
 The clamp costs start-up time. Without it the Miller capacitor lifts the OTA output from 0 V while vout rises, and vout passes most of the way to the window before the push-pull stage turns on. With the OTA output held near its working level, vout climbs at the tail's slew rate over Cc from the start, so a start-up boost (DR14) is needed after all. The clamp's idle and balance currents enter the first stage and are copied six times into each side of the push-pull stage, so the block's supply current grows by about twelve times their sum. With the card's resistor TC, `make size` stops on 1.539 uA at ff_hot and 3.6 V with the clamp in place, above the 1.5 uA of the iddq row. The findings are rows R5-1 to R5-7 of the design review table.
+
+#### With the protection drawn
+
+The four parts of Supply-step protection are in the cell. The ramp bench ran at the six corners in `signoff sim signoff/stup.toml ramp --schematic -j 1`, and the sign-off voided all 24 points, because in the 1 us interruption the bias cell's resistor node rs falls to about -0.2 V while the supply is at 0 V, below the guard's bound of vss less 0.1 V. The cells as they stood before the protection do the same at tt, 100 pF and 1 uA, so the void comes from the bias cell and the guard, not from the protection. The other seven runs of each point stand on their own root, and their figures read from the runs' logs are these.
+
+| Figure | Range over 24 points | Worst at |
+| --- | --- | --- |
+| highest peak of the six starts but the interruption | 1.415 to 1.772 V | fs_cold, 100 pF, 1 uA, the fall and rise |
+| peak after the interruption, voided | 1.402 to 1.559 V | fs_cold, 1 nF, 1 uA |
+| vout 100 us after each step, greatest | 1.562 V | fs_cold, 1 nF, 1 uA |
+| vout 100 us after each step, least | 1.150 V | sf_cold, 100 pF, 100 uA, 100 us after the fall to 1.8 V |
+| least vout after the steps from 1.8 V and below regulation | 0.210 V | sf_cold, 100 pF, 100 uA |
+| least vout after the fall | 0.001 V | sf_cold, 100 pF, 100 uA |
+
+| Start | Highest peak | At |
+| --- | --- | --- |
+| from 0 V | 1.531 V | fs_cold, 100 pF, 1 uA |
+| from 0.6 V | 1.530 V | fs_cold, 100 pF, 1 uA |
+| from 1.35 V | 1.607 V | fs_cold, 100 pF, 1 uA |
+| 50 mV below regulation | 1.730 V | fs_cold, 100 pF, 1 uA |
+| from 1.8 V, regulating | 1.761 V | fs_cold, 1 nF, 1 uA |
+| fall to 1.8 V and rise | 1.772 V | fs_cold, 100 pF, 1 uA |
+
+Every start stays under the design aim of 1.95 V, against 3.013 V without protection. The least levels after a step from a running supply come from the gate hold. `ready` falls on the step, the pass device turns off for 1.5 to 2 us, and 100 uA drains 100 pF. After the fall to 1.8 V the gate stays high and the push-pull stage pulls it down at its quiescent current, so 100 us later vout is still 0.05 V under the window at sf_cold, 100 pF and 100 uA. That is the large-signal boost of the push-pull stage that the fall calls for, which is not built.
+
+`make size` ran the start-up bench at 1.8 V after a 1 ns ramp with 1 nF and 100 uA at each corner, and the block now settles 34.4 us (ff_hot) to 107.0 us (sf_cold) after the ramp, against 14.1 to 28.8 us without protection. The clamp holds the OTA output at its working level while vout rises, so Cc is slewed by the tail from the start, as the third cut showed.
+
+#### Release from power-down with the protection
+
+`signoff sim signoff/stup.toml pd_release --schematic -j 1` voided all 24 points, because the bias cell's resistor node and the divider's foot fall more than 0.1 V below vss on a release, which the cells before the protection do as well at tt, 1.8 V and 1 uA. Read from the runs' logs, vout 100 us after the second release lies within 1.284 V (sf_cold, 1.8 V, 100 uA) to 1.556 V, and the peak after either release is at most 1.684 V (fs_cold, 3.6 V, 1 uA), against 2.667 V without protection. The hold keeps the pass device off while `ready` is low after each release.
+
+#### Supply current of the protection
+
+The clamp's currents enter the first stage and return six times in each side of the push-pull stage, so the protection's budget is set there. Each option below was run in a probe of the drawn block, the supply current in the dc bench's settled run at ff_hot, 3.6 V and 1 uA, flat and with the card's resistor TC, and the loop and supply-gain benches at the grid's worst points for PM and supply gain.
+
+| Option | I_DDq | I_DDq with the TC | Supply gain, sf_cold, 3.6 V, 100 pF, 100 uA | PM, ff_hot, 3.6 V, 1 nF, 1 uA | PM, sf_cold, 1.8 V, 1 nF, 1 uA |
+| --- | --- | --- | --- | --- | --- |
+| push-pull ratio 6, as drawn | 1.118 uA | 1.405 uA | -0.88 dB | 29.6 degrees | 39.9 degrees |
+| push-pull ratio 4 | 0.984 uA | 1.236 uA | +0.68 dB | 27.4 degrees | 36.5 degrees |
+| PTAT sink of two units and a divider 1.5 times longer | 1.040 uA | 1.306 uA | -0.88 dB | 27.5 degrees | 37.5 degrees |
+| cascode bias branch at half its current | 1.093 uA | 1.371 uA | -0.87 dB | 29.6 degrees | 39.9 degrees |
+
+The ratio of 6 is kept. It meets the budget with the TC, 95 nA under the row, and ratio 4 would pass 0 dB of supply gain at sf_cold. The shorter PTAT sink saves 99 nA with the TC for 2.1 degrees of PM at 1 nF and 1 uA and 1.5 times the divider's area. Halving the cascode bias branch of the bias cell saves 34 nA at no cost in the loop. Both stay in reserve, and the second is a change to the bias cell. The runs kept the capacitors as sized for ratio 6.
+
 
 ## Benches
 
@@ -195,7 +283,7 @@ Every transient run of the block, in the dc, pd, pd_release, ramp and startup be
 
 The startup bench starts from every node at 0 V. `t_settle_us` is the time after the end of the ramp from which vout stays inside 1.2 to 1.8 V until the end of the run, 150 us after the ramp, and zero when vout entered during the ramp and stayed. An output that never enters the window, or that is outside it at the end of the run, makes the measure fail instead of printing a figure. Both benches use gear integration, since trapezoidal integration rings at nanoampere currents.
 
-The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. `make size` computes the operating point at tt at both supplies and both loads and checks each against its settled run within 1 mV. The benches then set every node of the block to the bilinear interpolation of those points in VDD and IL, leave gmin stepping out, and keep the operating point that each AC sweep found. The three gate nodes of the bias cell's reference get no nodeset. They sit in weak inversion and move by up to 0.17 V between 27 C and the cold or hot corners. With their typical levels as nodesets, Newton's first attempt at fs_cold, 3.6 V, 100 pF and 100 uA overflowed the resistor body's expression, and ngspice's error voided the run. Without them no run of the grid is voided. A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. A second sweep found a different operating point from the first in trials, so the loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
+The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. `make size` computes the operating point at tt at both supplies and both loads and checks each against its settled run within 1 mV. The benches then set every node of the block to the bilinear interpolation of those points in VDD and IL, leave gmin stepping out, and keep the operating point that each AC sweep found. The three gate nodes of the bias cell's reference get no nodeset. They sit in weak inversion and move by up to 0.17 V between 27 C and the cold or hot corners. With their typical levels as nodesets, Newton's first attempt at fs_cold, 3.6 V, 100 pF and 100 uA overflowed the resistor body's expression, and ngspice's error voided the run. The protection's clamp node, the replica's gate, the comparator's node and the edge lift's diode get none either. The first two move by about 0.4 V between tt and sf_hot, and the last two rest within millivolts of vss. With their typical levels six runs of the grid at 3.6 V overflowed or settled off balance, at sf_hot, ss_cold and sf_cold. Without them no run of the grid is voided. A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. A second sweep found a different operating point from the first in trials, so the loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
 
 ## Faults
 
@@ -203,11 +291,11 @@ Three planted faults give each loop and supply-gain verdict over the grid a case
 
 | Fault | Change | Must fail | Failing points of the grid |
 | --- | --- | --- | --- |
-| miller_quartered | both Miller units shrink from 19.5 to 9.7 um a side, a quarter of Cc | pm | 12 of 48, every corner and supply at 1 nF and 1 uA |
-| miller_eightfold | sixteen Miller units of 19.5 um a side instead of two, eight times Cc | ugf | 47 of 48 |
+| miller_quartered | both Miller units shrink from 20 to 9.9 um a side, a quarter of Cc | pm | 12 of 48, every corner and supply at 1 nF and 1 uA |
+| miller_eightfold | sixteen Miller units of 20 um a side instead of two, eight times Cc | ugf | 47 of 48 |
 | back_gate_capacitor_removed | C_PSRR is left out, so M8's well follows vdd at every frequency | psrr | 4 of 48, at 100 pF and 100 uA, at the cold corners |
 
-The counts come from `signoff sim` over the whole grid at the six corners (`--at vdd=1.8,3.6 --at cload=100p,1n --at iload=1u,100u`), run in a copy of the project after `patch -p1 < tests/faults/NAME.patch`. The point at which each row fails by most is shown alone by these commands in the same copies.
+The patches follow the capacitors as sized with the supply-step protection. The counts and figures below were measured with the capacitors sized before it, from `signoff sim` over the whole grid at the six corners (`--at vdd=1.8,3.6 --at cload=100p,1n --at iload=1u,100u`), run in a copy of the project after `patch -p1 < tests/faults/NAME.patch`. The point at which each row fails by most is shown alone by these commands in the same copies.
 
     signoff sim signoff/stup.toml loop --schematic --corner ff_hot --at vdd=3.6 --at cload=1n --at iload=1u
     signoff sim signoff/stup.toml loop --schematic --corner sf_hot --at vdd=1.8 --at cload=100p --at iload=100u
@@ -226,8 +314,10 @@ A quartered tail current was tried first as the UGF fault. Cutting the tail devi
 - The loop's predicted PM takes the complex pole pair as two real poles at its frequency, since the analysis gives its Q only as proportional to gm4 / CQ. Where the pair comes near the UGF, at 1 nF and 1 uA, the prediction is far too high (90.0 against 32.5 degrees at ff_hot and 3.6 V). The zero and the pair's frequency are not read from ngspice.
 - The phase margin is taken at the first unity crossing only.
 - The load-step bench is not built yet.
-- The block has no protection against supply edges from dropout yet. Three cuts were simulated and none is in the block (see Supply ramp and start-up). The third cut's native clamp of the OTA output is the nearest, and it waits for its supply budget, a start-up boost and the bias cell's run latch drawn in layout.
-- After a second release of power-down with 1 uA, the output overshoots the window (see Release from power-down).
-- The bias cell's `ready` output is not yet used. The OTA tail and the push-pull stage run as soon as the bias does. `ready` also falls for 1.5 to 2 us on every fast supply edge while the bias runs, so it cannot gate the loop as it stands.
-- The nine pass devices have L = 0.5 um and hold VDD against vout in power-down. Their leakage is inside the 0.95 nA measured at sf_hot, but they break the rule that such devices have L of 1 um or more, listed as `miss:design:pass_length_in_power_down`.
+- The supply-step protection is drawn on the schematic only. Every ramp run is voided by the guard during the 1 us interruption, where the bias cell's resistor node falls to about -0.2 V (see With the protection drawn).
+- With the bias cell as drawn, `ready` falls for 1.5 to 2 us on every fast rising edge of a running supply, so the gate hold turns the pass device off after a step from regulation, and with 100 uA and 100 pF the output falls to 0.21 V before the loop recovers. A `ready` that falls only on a true restart removes this.
+- The push-pull stage has no large-signal boost. After the supply falls to 1.8 V the output is still under the window 100 us later at sf_cold, 100 pF and 100 uA (1.150 V), and with the clamp the start-up settles in up to 107 us at sf_cold against the 50 us of startup_t_settle.
+- No candidate of CQ meets both the PM target of 30 degrees and the supply-gain target of -0.5 dB with the protection in place. The grid keeps 29.6 degrees and -0.35 dB, inside the rows but with less margin than before.
+- The release rows are voided by the guard on the bias cell's resistor node and the divider's foot, with or without the protection (see Release from power-down with the protection).
+- The nine pass devices have L = 0.5 um and hold VDD against vout in power-down. Their leakage is inside the 1.23 nA measured at sf_hot, but they break the rule that such devices have L of 1 um or more, listed as `miss:design:pass_length_in_power_down`.
 - ngspice keeps res_xhigh_po flat over temperature. The I_DDq figure with the card's TC comes from a stand-in resistor (doc/resistor_tc.md).
