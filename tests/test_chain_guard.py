@@ -93,6 +93,14 @@ def guarded(tmp_path, levels=None, drop=None):
     return spice.run(startup_deck(levels or {}, drop), tmp_path, "startup", ["vout_end", "t_settle_us"])
 
 
+def judged(tmp_path, levels, voided):
+    if voided:
+        with pytest.raises(spice.SimulationError, match="chain_guard"):
+            guarded(tmp_path, levels)
+    else:
+        assert guarded(tmp_path, levels)["vout_end"] == pytest.approx(1.5, abs=1e-3)
+
+
 def inner_piece():
     return next(piece for piece in block_chain()["pieces"] if piece["a"].startswith("xdut.") and piece["b"].startswith("xdut."))
 
@@ -104,12 +112,7 @@ def test_a_chain_inside_the_rails_runs(tmp_path):
 @pytest.mark.parametrize("level, voided", [(2300, True), (SUPPLY + 0.09, False), (SUPPLY + 0.11, True),
                                            (-0.09, False), (-0.11, True)])
 def test_a_node_beyond_the_rails_voids_the_run(tmp_path, level, voided):
-    levels = {"xdut.xdivider.foot": level}
-    if voided:
-        with pytest.raises(spice.SimulationError, match="chain_guard"):
-            guarded(tmp_path, levels)
-    else:
-        assert guarded(tmp_path, levels)["vout_end"] == pytest.approx(1.5, abs=1e-3)
+    judged(tmp_path, {"xdut.xdivider.foot": level}, voided)
 
 
 def test_the_bound_is_the_highest_supply_of_the_run(tmp_path):
@@ -120,12 +123,7 @@ def test_the_bound_is_the_highest_supply_of_the_run(tmp_path):
 @pytest.mark.parametrize("inner, voided", [(0.9, True), (0.79, False)])
 def test_a_piece_with_its_current_against_its_voltage_voids_the_run(tmp_path, inner, voided):
     piece = inner_piece()
-    levels = {piece["a"]: 0.8, piece["b"]: 0.7, piece["inner"][0]: inner}
-    if voided:
-        with pytest.raises(spice.SimulationError, match="chain_guard"):
-            guarded(tmp_path, levels)
-    else:
-        assert guarded(tmp_path, levels)["vout_end"] == pytest.approx(1.5, abs=1e-3)
+    judged(tmp_path, {piece["a"]: 0.8, piece["b"]: 0.7, piece["inner"][0]: inner}, voided)
 
 
 def test_a_missing_node_fails(tmp_path):

@@ -30,8 +30,6 @@ def test_reference_current_between_supplies_in_both_orders():
         loop.reference_current({"supply": rows}, "nokit", 1.8)
 
 
-@pytest.mark.xfail(strict=True, reason="miss:prediction:startup_slewing, the OTA output is pinned near 0 V while vout "
-                                       "rises, so Cc is not slewed by the tail")
 def test_slewing_by_hand_against_the_start_up_bench(tmp_path):
     # tt at 1.8 V after a 1 ns ramp, counted from the bias cell's ready.
     if not SIZES.exists():
