@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries the findings of the plan's design reviews under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4, the reviews of the first and second cuts of the supply-edge protection under R3-1 to R3-8 and R4-1 to R4-5, and the findings of the third cut's runs on the schematic under R5-1 to R5-7. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
+The table carries the findings of the plan's design reviews under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4, the reviews of the first and second cuts of the supply-edge protection under R3-1 to R3-8 and R4-1 to R4-5, the findings of the third cut's runs on the schematic under R5-1 to R5-7, and those of building the protection into the cells under R6-1 to R6-4. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -83,14 +83,14 @@ The table carries the findings of the plan's design reviews under their identifi
      - high
      - At ff_hot, on a 1 ns edge from 0 V with the bias asleep, CQ kicks the push-pull mirror's gate node mg up and M6 pulls the pass gate down, and a plain gate coupling ratio of 0.5 lets the output cross 2.0 V.
      - mg held at ground until the bias is ready, and a pass gate that follows the edge with a capacitive ratio to vdd of at least 0.8.
-     - The ramp bench's start from 0 V peaks at 1.738 V at most over the six corners on the schematic without either, since the bias and the loop are off together. The gate rises by about a tenth of a supply step. The first cut's 1 pF capacitor from the gate to vdd gave a ratio near 0.8 but made the loop unstable (R3-1), so neither part is built.
-     - open
+     - The ramp bench's start from 0 V peaks at 1.738 V at most over the six corners on the schematic without either, since the bias and the loop are off together. The gate rises by about a tenth of a supply step. The first cut's 1 pF capacitor from the gate to vdd gave a ratio near 0.8 but made the loop unstable (R3-1), so neither part is built. With the protection in stup_ota the start from 0 V peaks at the settled level, 1.479 to 1.481 V at ff_hot and 1.401 to 1.403 V at sf_hot in the run logs of the CI sign-off run, and with CQ doubled to about 300 fF at 1.479 to 1.485 V and 1.400 to 1.406 V (the block's data sheet, With the protection drawn). Every ramp run is voided by the chain guard (R6-1).
+     - run recorded, row voided
    * - DR13
      - high
      - From dropout the OTA output sits near 0 V, and a gate lift of bounded time only moves the peak later, because the Miller capacitor ties the OTA output to vout.
      - A clamp holds the OTA output about 0.1 V below a replica of the push-pull input device's VGS.
-     - The ramp bench starts from the operating points at 1.35 V and 50 mV below the corner's regulation point and peaks at 1.786 to 3.013 V on the schematic without the clamp, above 2.0 V at every corner (``stup:spec:peak_ramp/schematic``). In probe runs at tt, 100 pF and 100 uA below regulation an ideal clamp 0.1 V below the working level gave 2.00 V and a replica clamp with the edge paths 1.87 V, against 2.61 V without. A native replica clamp of the third cut brought the dropout starts to 2.183 V at most, and to 1.994 V with the bias cell's run latch, but it is not built (R3-4, R3-5, R5-1 to R5-3), and the fault clamp_removed waits for it.
-     - open
+     - The ramp bench starts from the operating points at 1.35 V and 50 mV below the corner's regulation point. Without the clamp those starts peaked at 1.786 to 3.013 V on the schematic. The clamp is now in stup_ota, and in the run logs of the CI sign-off run the two starts peak at 1.730 V at most (fs_cold, 100 pF, 1 uA), but every run of the bench is voided by the chain guard (R6-1), so peak_ramp prints no figure. The fault ``clamp_removed`` is planted and cannot show as caught while the row is voided.
+     - clamp built on the schematic, row voided, layout open
    * - DR14
      - medium
      - Holding the Miller capacitor out during start-up lets vout peak at 2.4 to 2.5 V when grounded, or shuts the pass device off at reconnection when floating.
@@ -124,9 +124,9 @@ The table carries the findings of the plan's design reviews under their identifi
    * - DR19
      - high
      - A running step from regulation at 1.8 V to 3.6 V at fs_cold or ff_hot with 100 pF and 100 uA leaves the gate behind at about 0.07 of the supply, and vout passes 2.0 V within 30 to 80 ns by hand. The block peaked at 2.022 V there at fs_cold, 1 nF and 100 uA without protection, and the third cut's study at 1.999 V with it, so no margin is left for extraction and mismatch.
-     - An edge lift, a small capacitor from vdd into a current mirror that sources into the pass gate, and a design aim of 1.95 V on the schematic.
-     - The ramp bench's starts from regulation and from dropout at fs_cold and ff_hot, with and without the lift. Not built yet.
-     - open
+     - An edge lift that needs no bias and adds little gate capacitance, a small capacitor from vdd into a current mirror that sources into the pass gate, and a design aim of 1.95 V on the schematic. The lift is built in stup_ota with a MOS capacitor of 4/4 um, and a sink of the same edge current off mg keeps CQ from kicking M6 on (R5-7).
+     - The start from regulation peaks at 1.761 V at most in the run logs of the CI sign-off run. In probe runs with the gate hold left out, the lift lowered that start's peak from 1.929 to 1.650 V at ff_hot, 100 pF and 100 uA, and the first peak from 1.958 to 1.852 V at fs_cold.
+     - built on the schematic, row voided
    * - DR20
      - high
      - During the 1 us interruption vout and vsense sit 0.2 to 0.6 V above vdd through the pass device's drain-well diode, so a guard bounded by the instantaneous supply voids every interruption whatever the circuit does.
@@ -137,8 +137,8 @@ The table carries the findings of the plan's design reviews under their identifi
      - high
      - On the second release at 3.6 V, 100 pF and 1 uA the bias kick lifts every copy for about 0.5 us after ``ready`` rises. The loop's target Vref (1 + R1/R2) + I_P R1 passes 2.0 V once I_P exceeds about 1.85 times its final value, so M6 pulls the gate down inside the kick and vout passes 2.0 V, 2.667 V at fs_cold in the block's runs.
      - A gate hold from the first nanosecond of any restart until every bias copy is within 1.5 times its settled value, and a PTAT sink fed through a filtered mirror gate of about 2 us.
-     - The pd_release rows, and the bias release bench printing the PTAT output's peak over its settled value. Not built yet.
-     - open
+     - The gate hold on ``ready`` is in stup_ota. A bias cell with the run latch, the filtered PTAT sink, a ``ready`` that waits until every copy is within 1.5 times its settled value, and prints of the PTAT peak passed DRC, LVS, pex and its own rows on the extracted cell, with the PTAT peak at 1.17 times its settled value at most. It is kept as ``doc/studies/stup_bias_latch.patch`` and is not in the block, because with it ``make size`` voids 6 small-signal runs of the grid (R6-2). With the present bias cell the second release peaks at 1.684 V at most in the run logs, and every pd_release run is voided by the chain guard (R6-1).
+     - hold built, bias cell open
    * - R2-1
      - high
      - From dropout at 1.35 V the gate is near 0 V, so a step of VDD to 3.6 V leaves VSG at 1.35 V whatever the coupling, and the output passes 2.0 V in under 2 us. The ramp row starts only from 0 V.
@@ -167,8 +167,8 @@ The table carries the findings of the plan's design reviews under their identifi
      - high
      - A capacitor of 1 pF from the pass gate to vdd pulls the complex pole pair below the UGF. PM at 1 nF and 1 uA fell from 44.1 to -4.1 degrees at sf_cold, 1.8 V and from 33.7 to -4.1 degrees at ff_hot, 3.6 V, and the output oscillated between 1.40 and 1.55 V at ff_hot.
      - An active edge lift instead, a PMOS from vdd to the gate whose own gate is held by a small capacitor and released slowly, idle at rest.
-     - Loop runs of the first cut in the review. The loop bench and the pm row cover any coupling that is built. pm over every unity crossing waits for R2-3.
-     - open
+     - The edge lift of DR19 is built with no gate capacitor. The loop rows hold over the grid, 29.56 degrees of PM at least in ``make size``.
+     - done on the schematic
    * - R3-2
      - high
      - ``ready`` falls for 1.5 to 2 us on every fast supply edge while the bias runs. With the tail and mg held on it, a step from regulation at 2.0 V to 3.6 V at tt, 100 pF and 100 uA took vout from 1.50 to 0.57 V. With the hold released, CQ kicks mg from 0.76 to 1.10 V and the peak reaches 2.00 V.
@@ -185,14 +185,14 @@ The table carries the findings of the plan's design reviews under their identifi
      - high
      - The clamp's stack of two 5 V NMOS diodes needs about 1.52 V at tt, more when cold. At 1.35 V its reference sits at the rail and holds the OTA output at 0.43 V against a working level of 0.71 V.
      - A follower and replica of nfet_03v3_nvt with a 5 V cascode, and the edge lift of R3-1.
-     - The operating point at 1.35 V at every corner with the OTA output against the clamp level, and the 1.35 V start at 1 uA and 100 pF.
-     - open
+     - The clamp is built of natives with a 5 V replica (DR13, R5-1).
+     - done on the schematic
    * - R3-5
      - medium
      - The clamp follower's idle current of 2.2 nA at ff_hot took the DC loop gain from 83.1 to 77.5 dB and moved vfb - vref to -5.1 mV.
      - A replica at 1/8 to 1/16 of M5's current density, under 0.2 nA idle with the TC and 3 sigma.
-     - The loop gain with and without the follower at ff_hot, and vout_mc at ff_hot.
-     - open
+     - With one copy of the diode current and no balance the follower idles at 0.07 to 1.9 nA and vfb lies within 7 mV of vref, at sf_hot and 100 uA at most. The loop rows hold over the grid.
+     - done on the schematic
    * - R3-6
      - medium
      - The first cut added 79.5 nA at ff_hot and 3.6 V, 107.8 nA with the card's TC, for about 1.51 uA in all with the TC.
@@ -245,26 +245,26 @@ The table carries the findings of the plan's design reviews under their identifi
      - high
      - The third cut's native clamp of the OTA output, without the bias cell's run latch, leaves the dropout starts at fs_cold above 2.0 V, 2.183 V at most at 1 nF and 1 uA and 4 of 24 points outside peak_ramp, because the bias start-up still fires on the supply step.
      - The clamp together with the run latch of R4-4.
-     - The ramp bench at the six corners with ``doc/studies/stup_ota_clamp.patch`` applied (the block's data sheet, Supply ramp and start-up).
-     - open
+     - The clamp is in stup_ota with the bias cell as drawn, without the run latch. In the run logs of the CI sign-off run every start peaks at 1.772 V at most, the fall and rise at fs_cold, 100 pF and 1 uA, but every run is voided by the chain guard (R6-1).
+     - built, row voided
    * - R5-2
      - high
      - With the clamp and the run latch, the 1 us interruption at fs_cold, 1 nF and 1 uA leaves vout at 3.668 V, and the start from below regulation at fs_cold, 1 nF and 100 uA falls to 0 V and ends at 0.849 V.
      - None found yet. The latch's behaviour on a short interruption and the clamp's replica after a step need a study at fs_cold.
-     - The ramp bench with both study patches applied.
-     - open
+     - Both failures were wrong roots of res_xhigh_po (DR18). The chain guard now voids such runs, and the run latch is not in the block (R6-2).
+     - guard done, latch open
    * - R5-3
      - high
      - The clamp's idle current and the balance current enter the first stage and are copied six times into each side of the push-pull stage. The block draws 1.226 uA at ff_hot, 3.6 V and 1 uA against 1.062 uA without the clamp, and ``make size`` stops on 1.539 uA with the card's resistor TC.
      - A follower that idles well under 1 nA at ff_hot with the TC and no balance current, which sets the clamp further below the working level. The trade against the peak at fs_cold is not resolved.
-     - The iddq row and the budget check of ``make size`` with the card's TC.
-     - open
+     - With one copy and no balance the block draws 1.118 uA at ff_hot, 3.6 V and 1 uA, and 1.405 uA with the card's resistor TC in ``make size``, under the 1.5 uA of the iddq row.
+     - done on the schematic
    * - R5-4
      - medium
      - Without a balance current the follower's idle current of 2.3 to 6.8 nA shifts the OTA's balance. At ff_hot, 1.8 V, 100 pF and 1 uA vfb sat 13.5 mV below vref, and the loop bench's operating-point guard voided 28 of 48 points. A second native follower into mg, tried first as the balance, lifts mg on every supply step and raised peak_ramp to 2.076 V at fs_cold.
      - A PMOS copy of the reference current into mg, in the study patch, or a follower with less idle current (R5-3).
-     - The loop bench at the six corners with the clamp applied. With the PMOS copy and the run latch, 2 of 48 loop runs still land off balance at fs_cold and 3.6 V, and 4 loop runs and 4 supply-gain runs are voided by an overflow during the operating-point search.
-     - open
+     - Without a balance the follower's idle current of at most 1.9 nA leaves vfb within 7 mV of vref, and ``make size`` voids no small-signal run of the grid.
+     - done on the schematic
    * - R5-5
      - medium
      - The native follower from vdd conducts in power-down, 2.92 uA at sf_hot and 3.6 V.
@@ -275,11 +275,35 @@ The table carries the findings of the plan's design reviews under their identifi
      - medium
      - The clamp holds the OTA output near its working level during start-up, so vout climbs at the tail's slew rate over Cc from the start. startup_t_settle reaches 76.9 us (5 of 24 points above 50 us) against 28.8 us without the clamp. With the tail and mg also held on a latched ``ready`` it reached 99.9 us, and vout_startup fell to 1.201 V at sf_cold, 1.8 V and a 100 us ramp.
      - A start-up boost of tail current (DR14), and no holds on ``ready``, which lowered no peak.
-     - The startup bench and the stretch row startup_t_settle with the clamp applied.
+     - With the clamp in stup_ota, ``make size`` gives 34.4 to 107.0 us of start-up time at 1.8 V after a 1 ns ramp with 1 nF and 100 uA, and the slewing figure Cc x 1.2 V / I_tail now lies within 0.75 to 1.11 times of it. vout_startup misses at sf_cold, 1.8 V and 100 uA, 1.118 V 100 us after the ramp. The boost is not built.
      - open
    * - R5-7
      - medium
      - In probe runs at fs_cold, 100 pF and 1 uA from 1.5 V, with the OTA output clamped by a diode from an ideal 0.97 V source, a capacitor of 0.6 or 1 pF from the pass gate to vdd lifts the gate to 1.9 V on the step, but CQ kicks mg from 0.89 to 1.45 V and M6 pulls the gate back to 1.38 V within 70 ns. The peak rose from 2.21 V without the capacitor to 2.30 and 2.31 V with it.
      - A gate coupling only together with a bound on M6's pull-down or on mg. A series device under M6's sources that limits its pull-down held the gate at 1.94 V, but the peak stayed at 2.10 V, so the coupling was not pursued.
-     - Probe runs only. No coupling is in the block or the study patch.
-     - closed, not built
+     - The edge lift of DR19 sources into the gate and draws the same edge current off mg, so CQ's kick does not turn M6 on.
+     - done on the schematic
+   * - R6-1
+     - high
+     - The chain guard voids every run of the ramp and pd_release benches on the circuit's own behaviour. The 1 us interruption pulls the supply to 0 V in 1 ns, the PMOS mirror gate follows it to -0.41 V, and the cascode's drain capacitance kicks M1's drain and then the bias resistor's top to -0.20 V at tt, 100 pF and 100 uA. On the power-down edge the foot switch dumps its channel charge into the divider's foot (-0.40 V) and the mirror gate's 1/1 um discharge kicks the resistor's top through M1's gate capacitance (-0.36 V), at tt, 1.8 V and 1 uA. Junctions hold both nodes there, beyond the guard's 0.1 V below vss.
+     - In probes, a 1 pF capacitor from M1's drain to vss held the resistor's top at -0.02 V in the interruption, and a 0.42/20 um pull-down in the OTA's power-down inverter with a 0.42/20 um discharge of M2's gate held both nodes within 0.08 V on the power-down edge. Each change moves the small-signal operating points (R6-2).
+     - Probe runs of the ramp and pd_release decks at tt. The rows stand in ``signoff/pending`` with the figures of their run logs.
+     - open
+   * - R6-2
+     - high
+     - A change to the cells can move the operating point of a loop or supply-gain run onto a wrong root of res_xhigh_po. With the two power-down devices of R6-1 the supply-gain run at tt, 1.8 V, 100 pF and 100 uA landed at vfb = -0.72 V. With the bias cell's run latch and filtered PTAT sink, ``make size`` voided 6 runs of its grid at the cold corners, where the first Newton attempt fails and source stepping overflows a resistor body.
+     - Nodesets from a settling transient of each run were tried and fixed the first case, but not fs_cold, 3.6 V, 1 nF and 100 uA, and made ``make size`` five times slower. Six nodeset schemes were tried on the bias cell's decks. None is in the benches.
+     - ``make size`` and the loop and psrr rows. Listed under ``miss:models:res_xhigh_po_negative_root``.
+     - open
+   * - R6-3
+     - medium
+     - The natives' gate-drain capacitance ties the clamp node to vdd. A supply step lifts it, the level shift lifts the replica's gate, and the replica holds the clamp at ground for about 20 us. At fs_cold, 1 nF and 1 uA the start below regulation then peaked at 2.22 V in probe runs.
+     - A 4/4 um NMOS capacitor from the clamp node to vss, xmcv, which gave 1.72 V in the same probe.
+     - The ramp bench's start below regulation at fs_cold.
+     - done on the schematic
+   * - R6-4
+     - medium
+     - The bias cell as drawn lowers ``ready`` for 1.5 to 2 us on every fast rising edge of a running supply, so the gate hold turns the pass device off, and at 100 uA the output falls to 0.21 V after a running step.
+     - The bias cell's run latch, which keeps ``ready`` high through a running edge, and the large-signal boost of a later issue.
+     - The stretch row ramp_least.
+     - open

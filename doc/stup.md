@@ -175,7 +175,7 @@ At 1.8 V and 1 uA the output rises to within 4 mV of the supply at tt and the th
 
 ### Supply ramp and start-up
 
-The rows peak_ramp, vout_after_ramp, vout_after_ramp_low, ramp_least, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup pd_release pd --schematic --samples 0 -j 2`. ramp_least and startup_t_settle are the project's own rows and print as stretch rows, since the locked pending list takes no new sign-off row. The block as sized has none of the protection that the supply ramp calls for.
+The rows peak_ramp, vout_after_ramp, vout_after_ramp_low, ramp_least, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup pd_release pd --schematic --samples 0 -j 2`. ramp_least and startup_t_settle are the project's own rows and print as stretch rows, since the locked pending list takes no new sign-off row. The figures from here to With the protection drawn come from the block before the supply-step protection was drawn into stup_ota.
 
 Every run of the ramp bench is voided by the resistor chain guard (see Benches). The 1 us interruption pulls the supply to 0 V in 1 ns, the PMOS mirror gate follows it to -0.41 V, and the cascode's drain capacitance kicks M1's drain and then the bias resistor's top to -0.20 V at tt, 100 pF and 100 uA, where the source junctions hold it. In a probe of that start a 1 pF capacitor from M1's drain to vss held the resistor's top at -0.02 V. At sf_cold, 100 pF and 1 uA the start below regulation also lands on a wrong root of res_xhigh_po and ends at 4.37 V. The guard voids a run on either, so the rows print no figure, and the table gives the figures that the same runs printed in their logs.
 
@@ -222,7 +222,7 @@ The clamp costs start-up time. Without it the Miller capacitor lifts the OTA out
 
 #### With the protection drawn
 
-The four parts of Supply-step protection are in the cell. The ramp bench ran at the six corners in `signoff sim signoff/stup.toml ramp --schematic -j 1`, and the sign-off voided all 24 points, because in the 1 us interruption the bias cell's resistor node rs falls to about -0.2 V while the supply is at 0 V, below the guard's bound of vss less 0.1 V. The cells as they stood before the protection do the same at tt, 100 pF and 1 uA, so the void comes from the bias cell and the guard, not from the protection. The other seven runs of each point stand on their own root, and their figures read from the runs' logs are these.
+The four parts of Supply-step protection are in the cell. The ramp bench ran at the six corners in the sign-off run of `.ci/run`, which voided all 24 points, because in the 1 us interruption the bias cell's resistor node rs falls to about -0.2 V while the supply is at 0 V, below the guard's bound of vss less 0.1 V. The cells as they stood before the protection do the same at tt, 100 pF and 1 uA, so the void comes from the bias cell and the guard, not from the protection. The other seven runs of each point stand on their own root, and their figures read from the runs' logs are these.
 
 | Figure | Range over 24 points | Worst at |
 | --- | --- | --- |
@@ -230,8 +230,7 @@ The four parts of Supply-step protection are in the cell. The ramp bench ran at 
 | peak after the interruption, voided | 1.402 to 1.559 V | fs_cold, 1 nF, 1 uA |
 | vout 100 us after each step, greatest | 1.562 V | fs_cold, 1 nF, 1 uA |
 | vout 100 us after each step, least | 1.150 V | sf_cold, 100 pF, 100 uA, 100 us after the fall to 1.8 V |
-| least vout after the steps from 1.8 V and below regulation | 0.210 V | sf_cold, 100 pF, 100 uA |
-| least vout after the fall | 0.001 V | sf_cold, 100 pF, 100 uA |
+| least vout from the step or the fall on | 0.001 V | sf_cold, 100 pF, 100 uA |
 
 | Start | Highest peak | At |
 | --- | --- | --- |
@@ -246,9 +245,11 @@ Every start stays under the design aim of 1.95 V, against 3.013 V without protec
 
 `make size` ran the start-up bench at 1.8 V after a 1 ns ramp with 1 nF and 100 uA at each corner, and the block now settles 34.4 us (ff_hot) to 107.0 us (sf_cold) after the ramp, against 14.1 to 28.8 us without protection. The clamp holds the OTA output at its working level while vout rises, so Cc is slewed by the tail from the start, as the third cut showed.
 
+The Q-reduction capacitor doubled from 150 to about 300 fF (12.02 x 12.02 um) was run from 0 V at ff_hot and sf_hot, as DR12 asks, with `signoff sim signoff/stup.toml ramp --schematic --corner ff_hot` and `--corner sf_hot` in a copy of the project with the capacitor cell changed. These runs are voided by the guard in the same way, and their logs give the start from 0 V a peak of 1.479 to 1.485 V at ff_hot and 1.400 to 1.406 V at sf_hot, the settled level, against 1.479 to 1.481 V and 1.401 to 1.403 V with CQ as drawn. The highest peak over all starts rose from 1.672 to 1.682 V at ff_hot and from 1.500 to 1.675 V at sf_hot, both at 100 pF.
+
 #### Release from power-down with the protection
 
-`signoff sim signoff/stup.toml pd_release --schematic -j 1` voided all 24 points, because the bias cell's resistor node and the divider's foot fall more than 0.1 V below vss on a release, which the cells before the protection do as well at tt, 1.8 V and 1 uA. Read from the runs' logs, vout 100 us after the second release lies within 1.284 V (sf_cold, 1.8 V, 100 uA) to 1.556 V, and the peak after either release is at most 1.684 V (fs_cold, 3.6 V, 1 uA), against 2.667 V without protection. The hold keeps the pass device off while `ready` is low after each release.
+The sign-off run of `.ci/run` voided all 24 points of pd_release, because the bias cell's resistor node and the divider's foot fall more than 0.1 V below vss on a release, which the cells before the protection do as well at tt, 1.8 V and 1 uA. Read from the runs' logs, vout 100 us after the second release lies within 1.284 V (sf_cold, 1.8 V, 100 uA) to 1.556 V, and the peak after either release is at most 1.684 V (fs_cold, 3.6 V, 1 uA), against 2.667 V without protection. The hold keeps the pass device off while `ready` is low after each release.
 
 #### Supply current of the protection
 
@@ -311,6 +312,8 @@ The patches follow the capacitors as sized with the supply-step protection. The 
 | miller_quartered | ff_hot, 3.6 V, 1 nF, 1 uA | PM 5.77 degrees, UGF 37.0 kHz | PM 32.50 degrees | PM at least 15 degrees |
 | miller_eightfold | sf_hot, 1.8 V, 100 pF, 100 uA | UGF 2.64 kHz | UGF 20.45 kHz | UGF at least 5 kHz |
 | back_gate_capacitor_removed | sf_cold, 3.6 V, 100 pF, 100 uA | +1.21 dB at 1.26 MHz | -0.91 dB at 1.41 MHz | at most 0 dB |
+
+The sign-off run of `.ci/run` caught the three faults with the capacitors sized with the protection. Two more faults stand in `signoff/pending` uncaught, because their rows fail without them too. clamp_removed takes the clamp's native follower out of stup_ota and must fail peak_ramp, which the chain guard voids at every point (R6-1). startup_removed must fail vout_startup, which the slow start-up with the clamp misses at two points at sf_cold and 1.8 V.
 
 A quartered tail current was tried first as the UGF fault. Cutting the tail device's width to a quarter only halved the UGF, whose least value fell to 9.58 kHz at sf_hot, still above the row, and two of its runs at 1.8 V, 100 pF and 100 uA, at sf_cold and fs_cold, were voided. Four times Cc gave a least UGF of 5.27 kHz, since the sized loop has 4.09 times the row's 5 kHz at its least point, and so the fault takes eight times Cc.
 

@@ -66,6 +66,19 @@ A run latch was studied on the schematic and is not in the cell. A copy of I_ref
 
 The edge figures come from probe runs of both netlists at tt and fs_cold. The peak_ramp and supply figures come from the exploring runs of the study at the six corners, which also gave t_on at most 2.89 us after a supply ramp and 2.85 us after a release on the schematic, and a dead-start peak ratio of 22.9 against 18.1 at fs_cold and 3.6 V. The latch bounds the surge that the review found, but the regulator's peaks from dropout barely fall without the clamp of the OTA output, so the cell and its layout stay as drawn until the two are built together.
 
+A second version adds to the latch a settling comparator, which lets `ready` rise only once the PTAT sink's filtered gate has caught up, and feeds the PTAT sink through a filter of four res_xhigh_po pieces of 115 um and a 10/10 um NMOS capacitor, about 2.4 us. `ready` then rises only when every output lies within 0.67 to 1.5 times its settled value, and the PTAT output stays under 1.85 times its settled value after a supply edge and after a release. The cell was drawn, 248.8 x 42.4 um, and passed DRC in KLayout and Magic, LVS and pex (`signoff run signoff/stup.toml --only drc,lvs,pex` in a copy of the project with the change applied). `doc/studies/stup_bias_latch.patch` holds the change to the template, the sizes, the layout generator, the benches, the rows and the tests. It is not in the cell, because in the whole block it moves six loop and supply-gain runs of `make size`'s grid at the cold corners onto a wrong root of res_xhigh_po, and `make size` then stops (design review row R6-2).
+
+| Figure | Schematic | Extracted cell |
+| --- | --- | --- |
+| PTAT output's peak over its settled value, supply edge and release (at most 1.85) | 1.23 and 1.22 | 1.16 and 1.17, fs_cold, 3.6 V |
+| `ready`'s last rise after every output settled within the band, least | 3.16 us | 6.48 us, ff_hot |
+| t_on after a supply edge and after a release (at most 5 us) | 2.41 and 2.33 us | 3.76 and 3.53 us, sf_hot, 1.8 V |
+| bias_peak (stretch, at most 3) | 27.8 | 27.0, fs_cold, 3.6 V |
+| `ready` after a restart | 8 to 21 us | 12 to 39 us |
+| supply current at ff_hot, 3.6 V | 433.8 nA | |
+
+The runs were `signoff sim signoff/stup.toml bias_startup bias_release --schematic --samples 0 -j 1` and `signoff sim signoff/stup.toml bias bias_startup bias_release --samples 0 -j 1` in that copy. The mismatch rows of the release ran at sf_hot, 1.8 V and ff_hot, 3.6 V only, with 3.92 us of t_on at most and 5.95 us of margin at least.
+
 ## Pins
 
 | Pin | Direction | Current at tt, 27 C, 2.7 V | Use |
