@@ -23,6 +23,8 @@ AC_START_HZ = 1
 AC_STOP_HZ = "100meg"
 OP_WINDOW_V = (1.0, 2.0)
 BALANCE_V = 0.01
+OP_STEP_US = 1
+OP_STOP_US = 300
 RELEASE_HOLD_US = 200
 RELEASE_SLEEP_US = 20
 BIAS_RELEASE_RUN_US = 100
@@ -86,36 +88,6 @@ def _cload(template, sizes, key="cload"):
         return f"{sizes['block'][key] * 1e12:g}p"
     except (KeyError, TypeError):
         raise NetlistError(f"{template}: the sizes lack block.{key}") from None
-
-
-def _bilinear(values, supplies, loads):
-    # Bilinear in the supply and the load between the typical operating points at the corners of that grid.
-    (low_supply, high_supply), (low_load, high_load) = supplies, loads
-    a, b, c, d = values
-    across = f"(vdd-{low_supply:g})/{high_supply - low_supply:g}"
-    along = f"(iload-{low_load:g})/{high_load - low_load:g}"
-    return (f"{{{a:.4g}+({c - a:.4g})*{across}+({b - a:.4g})*{along}"
-            f"+({d - c - b + a:.4g})*{across}*{along}}}")
-
-
-def _nodesets(template, sizes):
-    try:
-        vout, vref = sizes["block"]["vout"], sizes["block"]["vref"]
-        divider = sizes["divider"]
-        tap = divider["r1_units"] * divider["segments"]
-        pieces = (divider["r1_units"] + divider["r2_units"]) * divider["segments"]
-    except (KeyError, TypeError):
-        raise NetlistError(f"{template}: the sizes lack the block's levels or the divider") from None
-    point = sizes["block"].get("operating_point")
-    if point:
-        if len(point["supplies"]) != 2 or len(point["loads"]) != 2:
-            raise NetlistError(f"{template}: the operating points need two supplies and two loads")
-        return [(node, _bilinear(values, point["supplies"], point["loads"])) for node, values in sorted(point["nodes"].items())]
-    levels = [("vout", vout), ("xdut.vref", vref), ("xdut.vfb", vref), ("xdut.ota", vref), ("xdut.xota.mg", vref)]
-    levels += [(f"xdut.xdivider.rd{k}", vout - (vout - vref) * k / tap if k < tap else vref * (pieces - k) / (pieces - tap))
-               for k in range(1, pieces) if k != tap]
-    levels.append(("xdut.xdivider.foot", 0))
-    return [(node, f"{level:.4g}") for node, level in levels]
 
 
 def _window(template, sizes):
@@ -278,7 +250,7 @@ def bench(name, sizes, sizes_path="build/stup/sizes.json", block_cells=None):
                       window_low=f"{window_low:g}", window_high=f"{window_high:g}")
     if name in ("loop", "psrr"):
         block = dict(points=AC_POINTS, start_hz=f"{AC_START_HZ:g}", stop_hz=AC_STOP_HZ, op_low=OP_WINDOW_V[0],
-                     op_high=OP_WINDOW_V[1], balance_v=BALANCE_V, nodesets=_nodesets(template, sizes))
+                     op_high=OP_WINDOW_V[1], balance_v=BALANCE_V, op_step_us=OP_STEP_US, op_stop_us=OP_STOP_US)
     values = dict(output_voltage=_output_level(template, sizes), power_down=0, settle_us=SETTLE_US, edge_ns=EDGE_NS,
                   dead_na=DEAD_NA, ramp_us=RAMP_US, hold_us=HOLD_US)
     return _render(template, sizes_path=sizes_path, **(values | block))

@@ -11,7 +11,6 @@ from basalt import corners, spice
 
 LOOP = Path("benches/loop.sp").read_text().split("\n", 1)[1]
 PSRR = Path("benches/psrr.sp").read_text().split("\n", 1)[1]
-NODESET = re.compile(r"^\.nodeset .*\n", re.M)
 CELLS = "".join(Path("cells", f"{name}.spice").read_text()
                 for name in ("stup_bias", "stup_divider", "stup_ota", "stup_pass", "stup_mim", "stup"))
 
@@ -53,14 +52,14 @@ def run(tmp_path, bench, cells, name="run", vdd=2.7, cload="1n", iload="1u", wan
 
 def test_loop_figures_match_a_two_pole_loop_worked_by_hand(tmp_path):
     ugf, margin = analytic()
-    found = run(tmp_path, NODESET.sub("", LOOP), stand_in(), wanted=["ugf_khz", "pm_deg"])
+    found = run(tmp_path, LOOP, stand_in(), wanted=["ugf_khz", "pm_deg"])
     assert found["ugf_khz"] == pytest.approx(ugf * 1e-3, rel=0.01)
     assert found["pm_deg"] == pytest.approx(margin, abs=1.0)
 
 
 def test_loop_gain_that_never_reaches_one_voids_the_run(tmp_path):
     with pytest.raises(spice.SimulationError):
-        run(tmp_path, NODESET.sub("", LOOP), stand_in(gm=5e-7), wanted=["ugf_khz", "pm_deg"])
+        run(tmp_path, LOOP, stand_in(gm=5e-7), wanted=["ugf_khz", "pm_deg"])
 
 
 def test_psrr_is_the_highest_point_of_a_divider_worked_by_hand(tmp_path):
@@ -68,7 +67,7 @@ def test_psrr_is_the_highest_point_of_a_divider_worked_by_hand(tmp_path):
     # up to the pole of the load capacitor.
     cells = (".subckt stup vdd vss vout vsense pd\nvr vref vss 0.75\nef vfb vss vref vss 1\n"
              "rt vdd vout 1k\nrb vout mid 3k\nvmid mid vss 1.5\n.ends stup\n")
-    found = run(tmp_path, NODESET.sub("", PSRR), cells, vdd=1.5, cload="1p", wanted=["psrr_db"])
+    found = run(tmp_path, PSRR, cells, vdd=1.5, cload="1p", wanted=["psrr_db"])
     assert found["psrr_db"] == pytest.approx(20 * math.log10(0.75), abs=0.01)
 
 
@@ -79,9 +78,9 @@ def test_psrr_run_off_regulation_is_voided(tmp_path, gain, voided):
              f"ef vfb vss vref vss {gain}\nrt vdd vout 1k\nrb vout mid 3k\nvmid mid vss 1.5\n.ends stup\n")
     if voided:
         with pytest.raises(spice.SimulationError):
-            run(tmp_path, NODESET.sub("", PSRR), cells, vdd=1.5, cload="1p", wanted=["psrr_db"])
+            run(tmp_path, PSRR, cells, vdd=1.5, cload="1p", wanted=["psrr_db"])
     else:
-        assert run(tmp_path, NODESET.sub("", PSRR), cells, vdd=1.5, cload="1p", wanted=["psrr_db"])["psrr_db"] < 0
+        assert run(tmp_path, PSRR, cells, vdd=1.5, cload="1p", wanted=["psrr_db"])["psrr_db"] < 0
 
 
 def probe_at_tap(cells, current):

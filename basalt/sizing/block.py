@@ -445,43 +445,6 @@ def block_probes(sizes, report):
     return probes, groups
 
 
-NODE = re.compile(r"^(xdut\.[\w.]+) = (\S+)$", re.M)
-
-# The reference's gates sit in weak inversion and move by up to 0.17 V between 27 and -40 or 125 C. With their
-# typical levels as nodesets, Newton's first attempt at fs_cold overflowed a resistor body's expression, which
-# voids the run, so they get no nodeset. The same holds for the clamp's gate and the replica's gate, which move by
-# about 0.4 V between tt and sf_hot, and for the comparator's and the edge lift's nodes, which rest within millivolts
-# of vss. With their typical levels, six runs of the grid at 3.6 V overflowed or settled off balance.
-FREE_NODES = ("xdut.xbias.vbn", "xdut.xbias.vbp", "xdut.xbias.vcn", "xdut.xota.clamp", "xdut.xota.level",
-              "xdut.xota.push", "xdut.xota.edge")
-
-
-def operating_point(block, spec, sizes, typical, rows, folder):
-    # The small-signal benches start every node from these points, so each is checked against its settled run.
-    supplies, loads = spec["block"]["supplies"], spec["block"]["loads"]
-    deck = netlist.bench("psrr", sizes).split("\n", 1)[1].split("\n.control\n")[0]
-    nodes = {}
-    for vdd in supplies:
-        for load in loads:
-            name = f"operating_point_{vdd:g}_{load * 1e6:g}u"
-            header = spice.header(dict(typical, vdd=vdd)) + f".param iload={load:g}\n.param cload={sizes['block']['cload']:g}\n"
-            text = f"* {name}\n{header}{block.cells()}{deck}\n.control\nop\nprint all\n.endc\n.end\n"
-            found = spice.run(text, folder, name, ["vout"])
-            settled = next(row for row in rows if row["corner"] == "tt" and math.isclose(row["vdd"], vdd)
-                           and math.isclose(row["load"], load))
-            if abs(found["vout"] - settled["vout"]) > netlist.SETTLE_MV * 1e-3:
-                raise SizingError(f"the operating point at tt, {vdd:g} V and {load * 1e6:g} uA gives vout "
-                                  f"{found['vout']:.4f} V against {settled['vout']:.4f} V settled")
-            for node, value in NODE.findall((folder / f"{name}.log").read_text()):
-                if "#" not in node and node not in FREE_NODES:
-                    nodes.setdefault(node, []).append(float(value))
-            nodes.setdefault("vout", []).append(found["vout"])
-    count = len(supplies) * len(loads)
-    if not nodes or any(len(values) != count for values in nodes.values()):
-        raise SizingError("the operating points at tt do not list the same nodes")
-    return {"supplies": supplies, "loads": loads, "nodes": nodes}
-
-
 def corner_cases(spec, corners):
     supplies, loads = spec["block"]["supplies"], spec["block"]["loads"]
     return [(f"block_{name}_{vdd:g}_{load * 1e6:g}u", corner, vdd, load) for name, corner in corners.items()
@@ -518,7 +481,6 @@ def size(spec, bias_sizes, bias_report, folder, limits=corner_table.LIMITS, log=
             for (name, corner, vdd, load), values in zip(cases, found)]
     typical_row = rows[-1]
     rows = rows[:-1]
-    sizes["block"]["operating_point"] = operating_point(block, spec, sizes, typical, rows, folder)
     report["corners"] = [{key: row[key] for key in ("corner", "vdd", "load", "vout", "iddq_ua", "vref", "gate", "ota",
                                                       "tail_vsd", "forward_v")} for row in rows]
 

@@ -1,10 +1,6 @@
-* The kit's res_xhigh_po gives the block operating points far from its own, where a divider node sits below
-* ground or vout above the supply. Nodesets at the regulated levels steer the solution, and gmin stepping,
-* which lands on those roots, is left out. The sweep keeps its own operating point, and a run whose vout
-* settles outside {{ op_low }} to {{ op_high }} V, or with the OTA's inputs more than {{ (balance_v * 1e3)|round|int }} mV apart, is voided.
-.option gminsteps=0 keepopinfo
-{%- for copy in copies %}
-{%- for node, level in nodesets %}
-.nodeset v({{ node.replace("xdut.", "xdut" ~ copy ~ ".") if node.startswith("xdut.") else node ~ copy }})={{ level }}
-{%- endfor %}
-{%- endfor %}
+* With the kit's res_xhigh_po a Newton, gmin-stepped or source-stepped operating point can land on a root far from
+* the block's own, with a divider node below ground or vout above the supply. The sweep therefore starts from the
+* end of a transient in which the supply steps on with every node at 0 V, {{ op_stop_us }} us long in steps of at most
+* {{ op_step_us }} us, so that the block starts up as it does on the bench. A run whose vout then lies outside
+* {{ op_low }} to {{ op_high }} V, or whose OTA inputs are more than {{ (balance_v * 1e3)|round|int }} mV apart, is voided.
+optran 0 0 0 {{ op_step_us }}u {{ op_stop_us }}u 0

@@ -128,7 +128,7 @@ With pd high, an inverter gives pdb low. The bias cell switches itself off, NMOS
 
 ## Sizing
 
-`make size` sizes the bias cell first and then the block, from `specs/stup.toml`, and writes `build/stup/sizes.json` and the budget table. It sizes the reference diode, the divider, its piece length with the whole block and the pass device in that order. It then runs the block settled at the six corners, both supplies and both loads, the mismatch gains, the headroom and the body current, and compares its own predictions with ngspice. It then computes the operating points that start the small-signal benches and sizes the compensation (see Compensation). Last it runs the start-up bench at each corner at 1.8 V after a 1 ns ramp and prints the settling time after the bias cell's `ready` beside the slewing figure. It fails when the Vout window with mismatch leaves 1.2 to 1.8 V, when the tail has less than 4 VT at a headroom corner, when the well current reaches 10% of the pair's drain current, when I_DDq passes 1.5 uA, when a small-signal run of the grid is voided, or when the back-gate corner leaves its band.
+`make size` sizes the bias cell first and then the block, from `specs/stup.toml`, and writes `build/stup/sizes.json` and the budget table. It sizes the reference diode, the divider, its piece length with the whole block and the pass device in that order. It then runs the block settled at the six corners, both supplies and both loads, the mismatch gains, the headroom and the body current, and compares its own predictions with ngspice. It then sizes the compensation (see Compensation). Last it runs the start-up bench at each corner at 1.8 V after a 1 ns ramp and prints the settling time after the bias cell's `ready` beside the slewing figure. It fails when the Vout window with mismatch leaves 1.2 to 1.8 V, when the tail has less than 4 VT at a headroom corner, when the well current reaches 10% of the pair's drain current, when I_DDq passes 1.5 uA, when a small-signal run of the grid is voided, or when the back-gate corner leaves its band.
 
 The mismatch budget injects 1 mV at the gate of each matched pair, or stretches each matched resistor by 1%, in the whole block at tt, and takes the change of Vout as its gain. Each pair's sigma comes from the Pelgrom constants in the specification file, and the budget is the root sum of squares. The same sources with their gains give the rise of Vref that the headroom runs add.
 
@@ -289,7 +289,7 @@ Every transient run of the block, in the dc, pd, pd_release, ramp and startup be
 
 The startup bench starts from every node at 0 V. `t_settle_us` is the time after the end of the ramp from which vout stays inside 1.2 to 1.8 V until the end of the run, 150 us after the ramp, and zero when vout entered during the ramp and stayed. An output that never enters the window, or that is outside it at the end of the run, makes the measure fail instead of printing a figure. Both benches use gear integration, since trapezoidal integration rings at nanoampere currents.
 
-The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. `make size` computes the operating point at tt at both supplies and both loads and checks each against its settled run within 1 mV. The benches then set every node of the block to the bilinear interpolation of those points in VDD and IL, leave gmin stepping out, and keep the operating point that each AC sweep found. The three gate nodes of the bias cell's reference get no nodeset. They sit in weak inversion and move by up to 0.17 V between 27 C and the cold or hot corners. With their typical levels as nodesets, Newton's first attempt at fs_cold, 3.6 V, 100 pF and 100 uA overflowed the resistor body's expression, and ngspice's error voided the run. The protection's clamp node, the replica's gate, the comparator's node and the edge lift's diode get none either. The first two move by about 0.4 V between tt and sf_hot, and the last two rest within millivolts of vss. With their typical levels six runs of the grid at 3.6 V overflowed or settled off balance, at sf_hot, ss_cold and sf_cold. Without them no run of the grid is voided. A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. A second sweep found a different operating point from the first in trials, so the loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
+The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. Newton's method, gmin stepping and source stepping each landed on roots far from the circuit's own in earlier runs, and nodesets at the typical levels held only until a cell changed (design review rows R6-1 and R6-2). Each bench therefore takes its operating point from ngspice's transient operating point (`optran`), with the first iteration, gmin stepping and source stepping left out. The supply steps on with every node at 0 V, the block starts up as on the startup bench, and the state after 300 us in steps of at most 1 us is the point about which the sweep is linearised. A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. The loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep, so that both ratios share one operating point. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
 
 ## Faults
 
