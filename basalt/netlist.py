@@ -10,6 +10,7 @@ SECTIONS = ("bias", "reference", "divider", "ota", "pass_device", "mim")
 SETTLE_US = 200
 EDGE_NS = 50
 DEAD_NA = 2
+SETTLED_BAND = 1.5
 RAMP_US = 1
 HOLD_US = 60
 BLOCK_RAMP_US = 10
@@ -23,7 +24,7 @@ AC_START_HZ = 1
 AC_STOP_HZ = "100meg"
 OP_WINDOW_V = (1.0, 2.0)
 BALANCE_V = 0.01
-OP_STEP_US = 1
+OP_STEP_US = 0.3
 OP_STOP_US = 300
 RELEASE_HOLD_US = 200
 RELEASE_SLEEP_US = 20
@@ -222,14 +223,16 @@ def _chain_guard(supply, text):
 def bench(name, sizes, sizes_path="build/stup/sizes.json", block_cells=None):
     template = f"benches/{name}.sp.j2"
     block = {}
+    if name in ("bias_startup", "bias_release"):
+        block |= dict(band=SETTLED_BAND)
     if name in ("dc", "pd", "pd_release", "ramp", "startup"):
         block |= _chain_guard("supply" if name in ("ramp", "startup") else "vdd", block_cells or cells(sizes))
     if name in ("dc", "pd"):
         block |= dict(cload=_cload(template, sizes), ramp_us=BLOCK_RAMP_US, stop_us=BLOCK_STOP_US,
                      check_us=BLOCK_CHECK_US, settle_mv=SETTLE_MV, held_v=HELD_V, max_step_ns=BLOCK_MAX_STEP_NS)
     if name == "bias_release":
-        block = dict(hold_us=RELEASE_HOLD_US, run_us=BIAS_RELEASE_RUN_US, sleep_us=RELEASE_SLEEP_US,
-                     power_down=_releases(RELEASE_HOLD_US, BIAS_RELEASE_RUN_US, RELEASE_SLEEP_US, RAMP_US))
+        block |= dict(hold_us=RELEASE_HOLD_US, run_us=BIAS_RELEASE_RUN_US, sleep_us=RELEASE_SLEEP_US,
+                      power_down=_releases(RELEASE_HOLD_US, BIAS_RELEASE_RUN_US, RELEASE_SLEEP_US, RAMP_US))
     if name == "pd_release":
         vout, window_low, _ = _window(template, sizes)
         block |= dict(cload=_cload(template, sizes, "release_cload"), ramp_us=BLOCK_RAMP_US, max_step_ns=BLOCK_MAX_STEP_NS,

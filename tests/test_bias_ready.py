@@ -22,6 +22,27 @@ def test_ready_stays_low_until_the_start_up_releases(tmp_path, name):
     assert found["late"] > 3.5 and found["rest"] < 0.1
 
 
+@pytest.mark.parametrize("name", ["tt", "fs_cold"])
+def test_ready_holds_through_a_running_supply_edge(tmp_path, name):
+    corner = dict(corners.load()[name], vdd=1.8)
+    control = ("tran 20n 260u uic\nmeas tran before find v(ready) at=199u\nmeas tran least min v(ready) from=200u to=260u\n"
+               "meas tran kick max v(xdut.vstart) from=200u to=260u\nprint before least kick")
+    supply = "pwl(0 0 1u 1.8 200u 1.8 200.001u 3.6)"
+    found = spice.run(deck(corner, 0, control, supply), tmp_path, "edge", ["before", "least", "kick"])
+    assert found["before"] > 1.7 and found["kick"] > 1.0
+    assert found["least"] > 1.7
+
+
+@pytest.mark.parametrize("name", ["ss_cold", "ff_hot"])
+def test_ready_falls_on_an_interruption_and_rises_again(tmp_path, name):
+    corner = dict(corners.load()[name], vdd=3.6)
+    control = ("tran 20n 200u uic\nmeas tran before find v(ready) at=99u\nmeas tran back find v(ready) at=101.2u\n"
+               "meas tran late find v(ready) at=200u\nprint before back late")
+    supply = "pwl(0 0 1u 3.6 100u 3.6 100.001u 0 101u 0 101.001u 3.6)"
+    found = spice.run(deck(corner, 0, control, supply), tmp_path, "interruption", ["before", "back", "late"])
+    assert found["before"] > 3.5 and found["back"] < 0.1 and found["late"] > 3.5
+
+
 def test_power_down_switches_every_branch_off(tmp_path):
     corner = dict(corners.load()["ff_hot"], vdd=3.6)
     control = ("op\nlet supply_na = -i(vdd) * 1e9\nlet outputs_na = (i(vdiode) + i(vtail) - i(vptat)) * 1e9\n"

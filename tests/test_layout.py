@@ -311,10 +311,33 @@ def test_startup_block_goes_over_the_low_side_in_both_orders():
 
 
 def test_resistor_chain_in_any_order():
-    cell = read(NETLIST)
-    forward = stup_bias.resistor_chain(cell.resistors, "vss")
-    backward = stup_bias.resistor_chain(cell.resistors[::-1], "vss")
+    reference = [r for r in read(NETLIST).resistors if r.name.startswith("xr_")]
+    forward = stup_bias.resistor_chain(reference, "vss")
+    backward = stup_bias.resistor_chain(reference[::-1], "vss")
     assert [r.name for r, _ in forward] == [r.name for r, _ in backward] == ["xr_0", "xr_1"]
+
+
+def test_filter_chain_runs_from_its_first_segment():
+    filter_ = [r for r in read(NETLIST).resistors if r.name.startswith("xrf_")]
+    order = stup_bias.resistor_chain(filter_, None)
+    assert [r.name for r, _ in order] == [f"xrf_{i}" for i in range(len(filter_))]
+    assert order[0][1] == "vbn"
+
+
+def test_resistor_pins_rise_apart_on_the_left():
+    layout = stup_bias.plan(read(NETLIST))
+    pins, _, top = stup_bias._resistors(P.Canvas(), layout, 300000)
+    assert [net for net, _, _ in pins] == ["rs", "vbn", "vbnf"]
+    xs = [x for _, x, _ in pins]
+    assert xs == sorted(xs) and min(b - a for a, b in zip(xs, xs[1:])) >= P.M1_WIRE + P.M1_SPACE
+    assert all(y < top for _, _, y in pins)
+
+
+def test_filter_of_odd_segments_fails():
+    lines = [line for line in default_lines() if not line.startswith("xrf_3")]
+    lines = [line.replace(" rf3 vss ", " vbnf vss ") if line.startswith("xrf_2") else line for line in lines]
+    with pytest.raises(NetlistError, match="even number"):
+        stup_bias.draw(parse(cell_text(*lines)))
 
 
 def test_centroid_mirrors_each_kind():
@@ -359,7 +382,8 @@ def test_kick_chain_is_drawn_in_stacks_within_the_nmos_row(drawn):
     per_stack = stup_bias.draw(cell).per_stack
     assert 1 <= per_stack <= len(chain)
     nmos = [box for box in boxes(top, P.DIFF) if not encloses(boxes(top, P.NWELL), [box], 0)]
-    stacks = [box for box in nmos if round(box[3] - box[1], 3) == chain[0].w and box[2] - box[0] > chain[0].l]
+    inside = {box: [size(b) for b in map(bounds, channels(top)) if encloses([box], [b], 0)] for box in nmos}
+    stacks = [box for box, found in inside.items() if found and all(gate == (chain[0].w, chain[0].l) for gate in found)]
     assert len(stacks) == -(-len(chain) // per_stack)
     resistor_top = max(box[3] for box in boxes(top, P.POLYRES))
     assert all(resistor_top < stack[1] and stack[3] < max(box[3] for box in nmos) for stack in stacks)
@@ -503,9 +527,10 @@ def test_capacitor_gate_on_its_well_net_fails():
 
 def test_layout_draws_without_the_kick_chain():
     lines = [line for line in default_lines() if not line.startswith("xmks_")]
-    drawn = stup_bias.draw(parse(cell_text(*lines)))
+    cell = parse(cell_text(*lines))
+    drawn = stup_bias.draw(cell)
     assert drawn.per_stack == 0
-    assert (0.42, 20.0) not in gates(drawn.canvas.cell("stup_bias"))
+    assert Counter(gates(drawn.canvas.cell("stup_bias"))) == Counter((d.w, d.l) for d in cell.mos)
 
 
 def test_device_in_the_wrong_row_fails():

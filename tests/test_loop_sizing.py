@@ -6,7 +6,7 @@ from basalt.sizing import loop
 from basalt.sizing.bias import SizingError
 
 ROW = {"c_area": 2.0, "c_perimeter": 0.15}
-TARGETS = {"pm_min": 30.0, "psrr_max": -1.0}
+TARGETS = {"pm_min": 30.0, "psrr_max": -1.0, "pm_limit": 15.0, "psrr_limit": 0.0}
 
 
 def result(bench, corner, **figures):
@@ -70,6 +70,51 @@ def test_choose_takes_the_least_shortfall_when_none_meets(order):
               {"candidate_f": 200e-15, "found": found(pm=28.0, psrr=-2.0)}]
     chosen, met = loop.choose([trials[index] for index in order], TARGETS)
     assert not met and chosen["candidate_f"] == 200e-15
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_choose_gives_up_phase_margin_before_the_supply_gain_limit(order):
+    trials = [{"candidate_f": 125e-15, "found": found(pm=31.0, psrr=0.4)},
+              {"candidate_f": 150e-15, "found": found(pm=28.0, psrr=-1.0)}]
+    chosen, met = loop.choose([trials[index] for index in order], TARGETS)
+    assert not met and chosen["candidate_f"] == 150e-15
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_choose_gives_up_supply_gain_before_the_phase_margin_limit(order):
+    trials = [{"candidate_f": 125e-15, "found": found(pm=31.0, psrr=-0.9)},
+              {"candidate_f": 150e-15, "found": found(pm=16.0, psrr=-2.0)}]
+    chosen, met = loop.choose([trials[index] for index in order], TARGETS)
+    assert not met and chosen["candidate_f"] == 125e-15
+
+
+@pytest.mark.parametrize("change", [{"pm_limit": 30.0}, {"psrr_limit": -1.0}, {"psrr_limit": -2.0}])
+def test_choose_fails_where_a_target_leaves_no_room_to_its_limit(change):
+    trials = [{"candidate_f": 125e-15, "found": found(pm=20.0)}]
+    with pytest.raises(SizingError, match="no room"):
+        loop.choose(trials, {**TARGETS, **change})
+
+
+def test_signoff_limit_reads_the_row(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\n[[spec]]\nname = "pm"\nmin = 15\n')
+    assert loop.signoff_limit(limits, "pm", "min") == 15.0
+
+
+@pytest.mark.parametrize("text, match", [('[[corner]]\nname = "tt"\n[[spec]]\nname = "pm"\nmax = 15\n', "no number"),
+                                         ('[[corner]]\nname = "tt"\n[[spec]]\nname = "pm"\nmin = "x"\n', "no number"),
+                                         ('[[corner]]\nname = "tt"\n', "0 rows"),
+                                         ("[[spec\n", "cannot be read")])
+def test_signoff_limit_fails_on_a_missing_or_garbled_row(tmp_path, text, match):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(SizingError, match=match):
+        loop.signoff_limit(limits, "pm", "min")
+
+
+def test_signoff_limit_fails_without_the_file(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        loop.signoff_limit(tmp_path / "absent.toml", "pm", "min")
 
 
 def test_choose_without_trials_fails():

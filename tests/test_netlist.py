@@ -56,13 +56,22 @@ def test_device_counts_follow_the_sizes():
                       "startup_keeper": {"w": 0.42, "l": 0.9}, "startup_keeper_mirror": {"w": 1, "l": 16, "count": 2},
                       "startup_cap": {"w": 10, "l": 16, "count": 3}, "startup_clamp": {"w": 2, "l": 1, "count": 3},
                       "startup_sense": {"w": 10, "l": 1, "count": 2}, "startup_kick": {"w": 0.42, "l": 20, "count": 4},
-                      "switch": {"w": 1, "l": 1}, "output_voltage": 0.75}}
+                      "switch": {"w": 1, "l": 1}, "output_voltage": 0.75, "run_capacitor": {"w": 2, "l": 4},
+                      "reset_sense_pmos": {"w": 1, "l": 4}, "reset_sense_nmos": {"w": 4, "l": 1},
+                      "idle_reset": {"w": 0.42, "l": 20}, "idle_inverter_pmos": {"w": 1, "l": 2},
+                      "idle_inverter_nmos": {"w": 2, "l": 1}, "mirror_capacitor": {"w": 10, "l": 10},
+                      "settle_sink": {"w": 13, "l": 4}, "settle_cascode": {"w": 10, "l": 1},
+                      "filter_resistor": {"w": 0.35, "l": 100, "count": 6}, "filter_capacitor": {"w": 10, "l": 10, "count": 2}}}
     text = netlist.cell("stup_bias", sizes)
     assert len(re.findall(r"^xm1_", text, re.M)) == 8
     assert len(re.findall(r"^xm3_", text, re.M)) == 8
     assert len(re.findall(r"^xr_", text, re.M)) == 4
     assert re.search(r"^xr_3 rm3 vss vss ", text, re.M)
-    assert re.search(r"^xmks_0 vbp vstart ks1 ", text, re.M) and re.search(r"^xmks_3 ks3 vstart vss ", text, re.M)
+    assert re.search(r"^xmks_0 vbp vstart ks1 ", text, re.M) and re.search(r"^xmks_3 ks3 vstart ks4 ", text, re.M)
+    assert re.search(r"^xmkg ks4 vidle vss ", text, re.M)
+    assert len(re.findall(r"^xrf_", text, re.M)) == 6 and len(re.findall(r"^xmfc_\d+ vss vbnf vss ", text, re.M)) == 2
+    assert re.search(r"^xrf_0 vbn rf1 ", text, re.M) and re.search(r"^xrf_5 rf5 vbnf vss ", text, re.M)
+    assert len(re.findall(r"^xmnp_\d+ iptat vbnf vss ", text, re.M)) == 3
     assert re.search(r"^xmcl_0 vstart vstart cl1 ", text, re.M) and re.search(r"^xmcl_2 cl2 cl2 vss ", text, re.M)
     assert len(re.findall(r"^xmcap_", text, re.M)) == 3 and len(re.findall(r"^xmkm_", text, re.M)) == 2
     assert text.splitlines()[1] == ".subckt stup_bias vdd vss pd idiode itail iptat ready"

@@ -14,13 +14,15 @@ NAME = "stup_bias"
 # Rows by instance-name prefix, in order along x. A key ending in "_" takes every device of that
 # prefix; any other key names one device. A tuple ("centroid", sides, centre) spreads the side
 # kinds symmetrically about the centre kinds.
-PMOS_ROW = [["xmxp", "xmyp_", "xmip"], ("centroid", ["xmkm_"], ["xmkd"]), ("centroid", ["xmp1_", "xmp2_"], ["xmpd_", "xmpt_", "xmpc_"]),
-            ["xmc2_"], ["xmcd_"]]
-NMOS_ROW = [["xmyn_", "xmin", "xmxn", "xmxs"], ["xmkc", "xmk"], ["xmcl_"], ["xmnc"], ["xmns_"], ["xmc1_"],
-            ("centroid", ["xm1_", "xm3_"], ["xm2_"]), ["xmnp_"]]
+PMOS_ROW = [["xmxp", "xmyp_", "xmip", "xmxv"], ["xmrg", "xmsw", "xmvp", "xmqp"], ["xmrp"], ("centroid", ["xmkm_"], ["xmkd"]),
+            ("centroid", ["xmp1_", "xmp2_"], ["xmpd_", "xmpt_", "xmpc_", "xmsp"]), ["xmc2_"], ["xmcd_", "xmspc_"], ["xmcb"]]
+NMOS_ROW = [["xmyn_", "xmin", "xmxn", "xmxs", "xmxr", "xmxf"], ["xmkg", "xmra", "xmrb", "xmvn", "xmqn"], ["xmrs"], ["xmrc"],
+            ["xmkc", "xmk"], ["xmcl_"], ["xmnc"], ["xmns_"], ["xmc1_", "xmsc"], ("centroid", ["xm1_", "xm3_"], ["xm2_"]),
+            ["xmnp_", "xmsn"], ["xmfc_"]]
 KICK = "xmks_"
 CAPS = "xmcap_"
 RESISTOR = "xr_"
+FILTER = "xrf_"
 
 ISLAND_GAP = 600
 TRACK_PITCH = P.M2_WIRE + P.M2_SPACE
@@ -33,6 +35,11 @@ PIN_CLEAR = P.M1_WIRE + P.M1_SPACE
 RES_PITCH = 1200
 RES_BOTTOM = 1200
 RES_X0 = 1000
+# The filter's rows start right of the reference resistor's pin, which rises through them, and its
+# leftward rows end further right still, so that the pin of its far end clears the pad of its near end.
+FILTER_X0 = RES_X0 + 1500
+FILTER_STAGGER = 3000
+PAD_PIN = 600
 # From a row's poly ends to the diffusion of a block beyond it, room for three met1 jogs.
 STARTUP_GAP = 2400
 JOG_PITCH = P.M1_WIRE + P.M1_SPACE
@@ -79,6 +86,7 @@ class Plan:
     kick: list
     caps: list
     resistors: list
+    filter: list
     ports: list
     supply: str
     ground: str
@@ -118,14 +126,15 @@ def plan(cell: Cell) -> Plan:
     caps = take(CAPS)
     cap_names = {d.name for d in caps}
     resistors = take(RESISTOR)
+    filter_ = take(FILTER)
     if unplaced := [d.name for d in cell.devices if d.name not in claimed]:
         raise NetlistError(f"{cell.name}: the layout has no place for {', '.join(unplaced)}")
     if any(not isinstance(d, Mos) or d.kind != "n" or d.model in NATIVE for d in kick):
         raise NetlistError(f"the kick chain ({KICK}) must be 5 V NMOS")
     if any(not isinstance(d, Mos) or d.kind != "p" for d in caps):
         raise NetlistError(f"the capacitors ({CAPS}) must be PMOS")
-    if any(not isinstance(d, Res) for d in resistors):
-        raise NetlistError(f"a device under the resistor prefix {RESISTOR} is no resistor")
+    if any(not isinstance(d, Res) for d in resistors + filter_):
+        raise NetlistError(f"a device under the resistor prefixes {RESISTOR} and {FILTER} is no resistor")
     if not pmos or not nmos or not resistors:
         raise NetlistError(f"{cell.name} needs PMOS, NMOS and resistor devices")
     bodies = {"p": {d.b for d in cell.mos if d.kind == "p" and d.name not in cap_names},
@@ -134,7 +143,7 @@ def plan(cell: Cell) -> Plan:
         raise NetlistError("all PMOS bodies but the capacitors' must be on one net (the main nwell's tie) "
                            "and all NMOS bodies on one (the substrate's)")
     supply, ground = bodies["p"].pop(), bodies["n"].pop()
-    if any(r.sub != ground for r in resistors):
+    if any(r.sub != ground for r in resistors + filter_):
         raise NetlistError(f"a resistor's substrate terminal is not {ground}, the net of the substrate ties")
     cap_well = None
     if caps:
@@ -146,20 +155,25 @@ def plan(cell: Cell) -> Plan:
         cap_well = found.popitem()[0]
         if shorted := [d.name for d in caps if d.g == cap_well]:
             raise NetlistError(f"{', '.join(shorted)}: gate on {cap_well}, the capacitors' own well net")
-    return Plan(pmos, nmos, [_unit(d) for d in kick], [_unit(d) for d in caps], resistors, cell.ports, supply, ground,
-                cap_well)
+    return Plan(pmos, nmos, [_unit(d) for d in kick], [_unit(d) for d in caps], resistors, filter_, cell.ports, supply,
+                ground, cap_well)
 
 
-def resistor_chain(resistors: list[Res], ground: str) -> list[tuple[Res, str]]:
-    """The segments in series from the free end to ground, each with the net it is entered from."""
+def resistor_chain(resistors: list[Res], ground: str | None) -> list[tuple[Res, str]]:
+    """The segments in series from the free end to ground, each with the net it is entered from. A chain
+    with no ground end runs from the end of its first segment."""
     count: dict[str, int] = {}
     for r in resistors:
         for net in (r.a, r.b):
             count[net] = count.get(net, 0) + 1
     ends = [net for net, n in count.items() if n == 1]
-    if len(ends) != 2 or ground not in ends or any(n > 2 for n in count.values()):
-        raise NetlistError(f"the resistor segments must form one series chain that ends on {ground}")
-    net, left, order = next(e for e in ends if e != ground), list(resistors), []
+    if len(ends) != 2 or any(n > 2 for n in count.values()) or (ground is not None and ground not in ends):
+        raise NetlistError("the resistor segments must form one series chain" + (f" that ends on {ground}" if ground else ""))
+    if ground is None:
+        net = next(e for e in ends if e in (resistors[0].a, resistors[0].b))
+    else:
+        net = next(e for e in ends if e != ground)
+    left, order = list(resistors), []
     while left:
         segment = next(r for r in left if net in (r.a, r.b))
         left.remove(segment)
@@ -187,21 +201,15 @@ class Drawn:
     per_stack: int
 
 
-def _resistors(canvas: P.Canvas, plan_: Plan, right: int):
-    """The resistor segments in serpentine rows from the top row down. Returns the free end's
-    pad and y, the ground end's pad and y, and the top of the resistor area."""
-    chain = resistor_chain(plan_.resistors, plan_.ground)
-    lengths = [P.nm(r.l) for r, _ in chain]
-    widths = {r.w for r in plan_.resistors}
-    if len(widths) != 1:
-        raise NetlistError("the resistor segments must share one width")
-    width = P.nm(widths.pop())
-    room = right - 2 * RES_X0
+def _serpentine(canvas: P.Canvas, lengths: list[int], width: int, x0: int, room: int, top: int, per_row: bool = False):
+    """Segments in rows from the row at top down, rightward rows from x0 and leftward rows ending at
+    x0 + room, joined in li through the gaps between rows. The first segment's entry head and the last
+    one's exit head carry met1. Returns each segment's (entry pad, exit pad, y) and the lowest row's y."""
     rows: list[list[int]] = [[]]
     used = 0
     for index, length in enumerate(lengths):
         need = P.res_length(length) + (P.RES_GAP if rows[-1] else 0)
-        if rows[-1] and used + need > room:
+        if rows[-1] and (per_row or used + need > room):
             rows.append([])
             need = P.res_length(length)
             used = 0
@@ -209,24 +217,26 @@ def _resistors(canvas: P.Canvas, plan_: Plan, right: int):
             raise P.LayoutError(f"a resistor segment of {length / 1000} um is longer than the row of {room / 1000} um")
         rows[-1].append(index)
         used += need
-    top = RES_BOTTOM + (len(rows) - 1) * RES_PITCH
     heads = {}
+    last = len(lengths) - 1
     for r, indices in enumerate(rows):
         y = top - r * RES_PITCH
         rightward = r % 2 == 0
         total = sum(P.res_length(lengths[i]) for i in indices) + P.RES_GAP * (len(indices) - 1)
-        x = RES_X0 if rightward else RES_X0 + room - total
+        x = x0 if rightward else x0 + room - total
         along = indices if rightward else indices[::-1]
         for i in along:
-            met1 = (i == 0 and rightward, i == 0 and not rightward)
+            ends = (i == 0, i == last)
+            met1 = (ends[0], ends[1]) if rightward else (ends[1], ends[0])
             left, right_pad = P.res_xhigh_po(canvas, x + P.RES_HEAD, y, lengths[i], width, heads_met1=met1, implants=False)
-            heads[i] = (left, right_pad, y) if rightward else (right_pad, left, y)  # (entry pad, exit pad, y)
+            heads[i] = (left, right_pad, y) if rightward else (right_pad, left, y)
             x += P.res_length(lengths[i]) + P.RES_GAP
         for a, b in zip(along, along[1:]):
             canvas.rect(P.LI, heads[a][1 if rightward else 0][1], y - width // 2, heads[b][0 if rightward else 1][0], y + width // 2)
+
     # turns between rows, through the gap between them
     h = P.CONT // 2
-    for i in range(len(lengths) - 1):
+    for i in range(last):
         (_, exit_pad, ya), (entry_pad, _, yb) = heads[i], heads[i + 1]
         if ya != yb:
             xa, xb = P.snap(sum(exit_pad) / 2), P.snap(sum(entry_pad) / 2)
@@ -234,12 +244,51 @@ def _resistors(canvas: P.Canvas, plan_: Plan, right: int):
             canvas.rect(P.LI, xa - h, middle - h, xa + h, ya)
             canvas.rect(P.LI, min(xa, xb) - h, middle - h, max(xa, xb) + h, middle + h)
             canvas.rect(P.LI, xb - h, yb, xb + h, middle + h)
+    return heads, top - (len(rows) - 1) * RES_PITCH
+
+
+def _width(resistors: list[Res]) -> int:
+    widths = {r.w for r in resistors}
+    if len(widths) != 1:
+        raise NetlistError("the resistor segments must share one width")
+    return P.nm(widths.pop())
+
+
+def _resistors(canvas: P.Canvas, plan_: Plan, right: int):
+    """The reference resistor in serpentine rows from RES_BOTTOM up, and the filter, one segment a
+    row, above it. Returns the pins that rise from the chains' free ends as (net, x, y), the ground
+    end's pad and y, and the top of the resistor area."""
+    chain = resistor_chain(plan_.resistors, plan_.ground)
+    width = _width(plan_.resistors + plan_.filter)
+    lengths = [P.nm(r.l) for r, _ in chain]
+    room = right - 2 * RES_X0
+    _, bottom = _serpentine(P.Canvas(), lengths, width, RES_X0, room, 0)
+    top = RES_BOTTOM - bottom
+    heads, _ = _serpentine(canvas, lengths, width, RES_X0, room, top)
     x0 = min(pad[0] for left, right_pad, _ in heads.values() for pad in (left, right_pad))
     x1 = max(pad[1] for left, right_pad, _ in heads.values() for pad in (left, right_pad))
-    P.res_implants(canvas, x0, RES_BOTTOM, x1, width, top)
     entry, _, y_free = heads[0]
     _, exit_pad, y_ground = heads[len(lengths) - 1]
-    return (chain[0][1], entry, y_free), (exit_pad, y_ground), top + width // 2
+    pins = [(chain[0][1], RES_X0 + PAD_PIN, y_free)]
+    if not entry[0] + 200 <= pins[0][1] <= entry[1] - 200:
+        raise P.LayoutError("the resistor's free end is not under its pin")
+
+    if plan_.filter:
+        order = resistor_chain(plan_.filter, None)
+        lengths = [P.nm(r.l) for r, _ in order]
+        if len(lengths) % 2:
+            raise NetlistError(f"the filter ({FILTER}) needs an even number of segments, so that both its ends lie on the left")
+        longest = max(P.res_length(length) for length in lengths)
+        filter_top = top + len(lengths) * RES_PITCH
+        found, _ = _serpentine(canvas, lengths, width, FILTER_X0, longest + FILTER_STAGGER, filter_top, per_row=True)
+        (near, _, y_near), (_, far, y_far) = found[0], found[len(lengths) - 1]
+        far_net = next(net for net in (order[-1][0].a, order[-1][0].b) if net != order[-1][1])
+        pins += [(order[0][1], near[0] + PAD_PIN, y_near), (far_net, far[0] + PAD_PIN, y_far)]
+        x0 = min(x0, FILTER_X0)
+        x1 = max(x1, max(pad[1] for left, right_pad, _ in found.values() for pad in (left, right_pad)))
+        top = filter_top
+    P.res_implants(canvas, x0, RES_BOTTOM, x1, width, top)
+    return pins, (exit_pad, y_ground), top + width // 2
 
 
 def _low_stretch(row: P.Row, row_width: int, width: int) -> tuple[int, int]:
@@ -332,15 +381,18 @@ def draw(cell: Cell) -> Drawn:
         block_y = under + STARTUP_GAP
         nmos_height = max(nmos_height, block_y + block.height)
         nmos_width = max(nmos_width, block_x + block.width)
-    free_end_x = RES_X0 + 600
-    nmos_x = free_end_x + 500
-    longest = max(P.res_length(P.nm(r.l)) for r in layout.resistors)
+    pin_x = [RES_X0 + PAD_PIN]
+    if layout.filter:
+        stagger = FILTER_STAGGER + max(P.res_length(P.nm(r.l)) for r in layout.filter) - P.res_length(P.nm(layout.filter[-1].l))
+        pin_x += [FILTER_X0 + PAD_PIN, FILTER_X0 + stagger + PAD_PIN]
+    pins_right = max(pin_x)
+    nmos_x = pins_right + 500
+    longest = max([P.res_length(P.nm(r.l)) for r in layout.resistors]
+                  + [FILTER_X0 - RES_X0 + FILTER_STAGGER + P.res_length(P.nm(r.l)) for r in layout.filter])
     inner_right = max(nmos_x + nmos_width + EDGE_MARGIN, longest + 2 * RES_X0)
 
-    # resistor
-    (free_net, free_pad, y_free), (ground_pad, y_ground), resistor_top = _resistors(canvas, layout, inner_right)
-    if not free_pad[0] + 200 <= free_end_x <= free_pad[1] - 200:
-        raise P.LayoutError("the resistor's free end is not under its pin")
+    # resistors
+    resistor_pins, (ground_pad, y_ground), resistor_top = _resistors(canvas, layout, inner_right)
 
     # NMOS row and guard ring
     nmos_bottom = resistor_top + P.RES_TO_DIFF
@@ -358,7 +410,7 @@ def draw(cell: Cell) -> Drawn:
     canvas.rect(P.NSDM, x0 - P.IMPLANT_OVER, nmos_bottom - P.IMPLANT_OVER, x1 + P.IMPLANT_OVER, y_n + P.IMPLANT_OVER)
     canvas.rect(P.HVNTM, x0 - P.HVNTM_OVER, nmos_bottom - P.HVNTM_OVER, x1 + P.HVNTM_OVER, y_n + P.HVNTM_OVER)
     bottom_pins += [(pin.net, nmos_x + pin.x, y_n - pin.y) for pin in nmos.pins]
-    bottom_pins.append((free_net, free_end_x, y_free))
+    bottom_pins += resistor_pins
     corner = guard.li_centre[1], guard.li_centre[3]
     P.mcon_pad(canvas, *corner)
     bottom_pins.append((layout.ground, *corner))
@@ -367,8 +419,8 @@ def draw(cell: Cell) -> Drawn:
     if layout.kick:
         # The jogs stay over the low stretch that the block was placed on, and on its side of the
         # met1 that rises from the resistor's free end and from the ring's corner.
-        taken = [pin.x for pin in nmos.pins] + [free_end_x - nmos_x, corner[0] - nmos_x]
-        span = (max(block_x - JOG_REACH, free_end_x - nmos_x + NMOS_PIN_PITCH),
+        taken = [pin.x for pin in nmos.pins] + [pins_right - nmos_x, corner[0] - nmos_x]
+        span = (max(block_x - JOG_REACH, pins_right - nmos_x + NMOS_PIN_PITCH),
                 min(block_x + block.width + JOG_REACH, corner[0] - nmos_x - NMOS_PIN_PITCH))
         jogs = _startup_jogs(block.pins, block_x, block_y, taken, NMOS_PIN_PITCH, span)
         block = P.stack_block(nmos_frame.at(block_x, block_y), layout.kick, per_stack, first_net=layout.ground, start_pin=True)

@@ -386,8 +386,8 @@ def mismatch_cases(sizes):
                       + [(".ends stup_divider", f"vinject vref vrefo {INJECTED:g}\n.ends stup_divider")],
                       "nfet_g5v0d10v5", [reference["w"] * reference["l"] * reference["units"]])
     nmos, pmos = bias["nmos"], bias["pmos"]
-    cases["correction_copy"] = ([(f"xmnp_{i} iptat vbn vss", f"xmnp_{i} iptat vbno vss") for i in range(bias["ptat_units"])]
-                                + [(".ends stup_bias", f"vinject vbno vbn {INJECTED:g}\n.ends stup_bias")],
+    cases["correction_copy"] = ([(f"xmnp_{i} iptat vbnf vss", f"xmnp_{i} iptat vbnfo vss") for i in range(bias["ptat_units"])]
+                                + [(".ends stup_bias", f"vinject vbnfo vbnf {INJECTED:g}\n.ends stup_bias")],
                                 "nfet_g5v0d10v5", [nmos["w"] * nmos["l"] * bias["ptat_units"],
                                                    nmos["w"] * nmos["l"] * bias["reference_units"]])
     cases["reference_copy"] = ([(f"xmpd_{i} idc vbp vdd", f"xmpd_{i} idc vbpo vdd") for i in range(bias["diode_units"])]

@@ -84,10 +84,13 @@ def meets(found, targets):
 
 
 def choose(trials, targets):
-    # The Q-reduction capacitor that meets PM and the supply gain with the greatest PM, or else the one whose
-    # worse shortfall against its target is the least.
+    # The Q-reduction capacitor that meets PM and the supply gain with the greatest PM, or else the one that gives
+    # up the least of the room between a target and the sign-off limit behind it. A shortfall of 1 reaches the limit.
     if not trials:
         raise SizingError("no Q-reduction capacitor was tried")
+    if not (targets["pm_min"] > targets["pm_limit"] and targets["psrr_max"] < targets["psrr_limit"]):
+        raise SizingError(f"the targets PM {targets['pm_min']:g} deg and supply gain {targets['psrr_max']:g} dB leave "
+                          f"no room to the limits {targets['pm_limit']:g} deg and {targets['psrr_limit']:g} dB")
     passing = [trial for trial in trials if meets(trial["found"], targets)]
     if passing:
         return max(passing, key=lambda trial: trial["found"]["pm"]["pm_deg"]), True
@@ -96,9 +99,19 @@ def choose(trials, targets):
         found = trial["found"]
         if found["voided"] or not all(key in found for key in ("pm", "psrr")):
             return math.inf
-        return max((targets["pm_min"] - found["pm"]["pm_deg"]) / targets["pm_min"],
-                   (found["psrr"]["psrr_db"] - targets["psrr_max"]) / 20)
+        return max((targets["pm_min"] - found["pm"]["pm_deg"]) / (targets["pm_min"] - targets["pm_limit"]),
+                   (found["psrr"]["psrr_db"] - targets["psrr_max"]) / (targets["psrr_limit"] - targets["psrr_max"]))
     return min(trials, key=shortfall), False
+
+
+def signoff_limit(limits, row, bound):
+    try:
+        found = grid.read_grid(limits, row)[0].get(bound)
+    except grid.GridError as error:
+        raise SizingError(str(error)) from None
+    if isinstance(found, bool) or not isinstance(found, (int, float)):
+        raise SizingError(f"{row}: the limits file gives no number as its {bound}, but {found!r}")
+    return float(found)
 
 
 def reference_current(bias_report, corner, vdd):
@@ -194,7 +207,8 @@ def size(spec, sizes, bias_report, divider, resistance, corners, folder, jobs=1,
          limits=corner_table.LIMITS, passive_table="char/passives.csv"):
     folder = Path(folder, "loop")
     compensation = spec["compensation"]
-    targets = {"pm_min": compensation["pm_min"], "psrr_max": compensation["psrr_max"]}
+    targets = {"pm_min": compensation["pm_min"], "psrr_max": compensation["psrr_max"],
+               "pm_limit": signoff_limit(limits, "pm", "min"), "psrr_limit": signoff_limit(limits, "psrr", "max")}
     row = next(entry for entry in passives.load(passive_table) if entry["corner"] == "typ")
     beta = divider["r2_ohm"] / (divider["r1_ohm"] + divider["r2_ohm"])
     points = grid.expected_points(limits, "ugf")

@@ -21,3 +21,15 @@ meas tran t_half when iref=$&half rise=last
 let t_late = t_half - $&tramp
 let t_on_us = (t_late + abs(t_late)) / 2 * 1e6
 print iref_na peak_ratio t_on_us diode_ratio tail_ratio ptat_ratio
+
+* iptat's peak, and ready's last rise against the last time a copy stood outside its band
+let iptat_peak_ratio = ptat_ratio
+meas tran vdd_end find v(vdd) at=$&tstop
+let ready_level = vdd_end / 2
+let outside = (i(vdiode) gt idiode_end * {{ band }}) or (i(vdiode) lt idiode_end / {{ band }})
+let outside = outside or (i(vtail) gt itail_end * {{ band }}) or (i(vtail) lt itail_end / {{ band }})
+let outside = outside or (iptat gt iptat_end * {{ band }}) or (iptat lt iptat_end / {{ band }})
+meas tran t_outside when outside=0.5 fall=last
+meas tran t_ready when v(ready)=$&ready_level rise=last
+let ready_margin_us = (t_ready - t_outside) * 1e6
+print iptat_peak_ratio ready_margin_us

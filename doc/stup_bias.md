@@ -16,26 +16,40 @@ Three cascodes keep the current off the supply. The reference branch of the PMOS
 
 ### Start-up
 
-A beta multiplier also rests in a state with no current (thesis section 4.1.1). The start-up circuit removes that state with a node vstart that is high while the reference sleeps and low once it runs. The cell reaches that state in two ways, on a supply edge or ramp and on the release of power-down with the supply steady, and the start-up covers both.
+A beta multiplier also rests in a state with no current (thesis section 4.1.1). The start-up circuit removes that state with a node vstart that is high while the reference sleeps and low once it runs. The cell reaches that state in two ways, on a supply edge or ramp and on the release of power-down with the supply steady, and the start-up covers both. A run latch lets the kick act only while the reference current is absent, so a supply edge of a running reference neither kicks it nor lowers `ready`.
 
 | Part | Devices | Role |
 | --- | --- | --- |
-| kick | two nfet_g5v0d10v5 of 0.42/20 um in series, gates on vstart | pulls the PMOS mirror gate down while vstart is high |
+| kick | two nfet_g5v0d10v5 of 0.42/12 um in series, gates on vstart, and one of 1/1 um, gate on vidle | pulls the PMOS mirror gate down while vstart is high and the run latch is idle |
 | sense | one nfet_g5v0d10v5 of 10/1 um, gate on M2's gate | discharges vstart once M2 conducts |
 | coupling capacitor | four pfet_g5v0d10v5 of 10/16 um, gates on vstart, the rest on pdb | lifts vstart when pdb rises, with the supply or on the release of power-down |
 | clamp | two diode-connected nfet_g5v0d10v5 of 2/1 um in series | holds vstart at about two gate-source voltages |
 | keeper | nfet_03v3_nvt of 0.42/0.9 um, gate on vss and source on M2's gate, behind an NMOS switch on pdb, into a PMOS mirror of 1/16 um devices onto vstart | pulls vstart up whenever M2's gate sits near 0 V |
-| ready | a NOR gate of vstart and pd | high once the start-up has released and the cell is on |
+| mirror capacitor | one pfet_g5v0d10v5 of 10/10 um, gate on the mirror gate, the rest on vdd | carries the mirror gate with a supply edge, so that a running reference keeps its current |
+| run latch | a PMOS unit of the mirror behind a 1/1 um PMOS switch on vsurge, charging vrun, an nfet_g5v0d10v5 of 2/4 um on vrun, and an inverter of 1/2 and 2/1 um from vrun to vidle | vrun high says that the reference runs and has settled |
+| latch reset | a 1/1 um NMOS on vq, where vq follows vstart through a 1/4 um PMOS while M2's gate is low and a 4/1 um NMOS grounds it once M2's gate rises, and a 1/1 um NMOS on vidle in series with a 0.42/20 um NMOS on vstart | empties vrun while vstart is high and the reference has no current, and keeps it empty while the latch is idle |
+| settling comparator | a PMOS unit of the mirror with the output cascode of two 10/1 um devices, behind a 1/1 um switch on vrun, against an nfet_g5v0d10v5 of 13/4 um on the filtered PTAT gate under a 10/1 um cascode on the cascode bias | holds vsurge high, and so the latch idle, while the mirror carries more than about 1.25 times the current of the filtered gate |
+| ready | a NOR gate of vidle and pd | high once the latch runs and the cell is on |
 
-The capacitor's other plate is pdb, the output of the pd inverter. While pd is low pdb follows the supply, and when pd falls pdb rises from 0 V to VDD, so both a supply edge and a release carry vstart up. The clamp stops it at about two NMOS gate-source voltages, so the kick's drive depends far less on the supply than a gate at VDD would. The kick pulls the mirror gate down, the mirror charges M2's gate, and once M2 conducts the sense device discharges vstart and the kick turns off. On the extracted cell the reference passes half its final current at most 4.0 us after a 1 ns edge and at most 4.1 us after a release, both at sf_hot and 1.8 V, where the clamp bleeds the start node fastest.
+The capacitor's other plate is pdb, the output of the pd inverter. While pd is low pdb follows the supply, and when pd falls pdb rises from 0 V to VDD, so both a supply edge and a release carry vstart up. The clamp stops it at about two NMOS gate-source voltages, so the kick's drive depends far less on the supply than a gate at VDD would. The kick pulls the mirror gate down, the mirror charges M2's gate, and once M2 conducts the sense device discharges vstart and the kick turns off. On the extracted cell the reference passes half its final current at most 3.76 us after a 1 ns edge and at most 3.53 us after a release, both at sf_hot and 1.8 V, where the clamp bleeds the start node fastest.
 
-The keeper sets the DC state. The native device conducts with its gate and source both near 0 V, so a sleeping reference always has current pushed into M2's gate and mirrored onto vstart. Once the reference runs, M2's gate sits 0.45 to 0.8 V above ground and the native device is off with its gate below its source. The keeper then draws under 0.3 nA at every corner and supply (`make size`), and the start-up as a whole draws nothing else, because vstart rests at 0 V and the NOR gate's inputs sit at the rails. At the hot corners the keeper alone restarts a cell whose kick is missing, 21 to 57 us after the edge (see Results), but at tt and the cold corners its leakage is too small to lift vstart. The NMOS switch in series keeps the native device's drain below 3.3 V and cuts the keeper in power-down.
+The keeper sets the DC state. The native device conducts with its gate and source both near 0 V, so a sleeping reference always has current pushed into M2's gate and mirrored onto vstart. Once the reference runs, M2's gate sits 0.45 to 0.8 V above ground and the native device is off with its gate below its source. The keeper then draws under 0.3 nA at every corner and supply (`make size`). At the hot corners the keeper alone restarts a cell whose kick is missing, 21 to 57 us after the edge (see Results), but at tt and the cold corners its leakage is too small to lift vstart. The NMOS switch in series keeps the native device's drain below 3.3 V and cuts the keeper in power-down.
 
-The `ready` output lets the OTA tail and the push-pull mirror stay off until the start-up has released. It is low in power-down.
+### Run latch and ready
+
+The latch starts empty after a supply from zero, after an interruption of the supply and on every release of power-down. With vrun low, vidle is high, so the kick may act and `ready` is low. The reset keeps vrun empty while vstart is high and M2's gate is low, which covers the first microsecond of any restart, when the mirror gate already conducts but M2 has not yet followed. An interruption empties vrun as well, since vrun discharges into the nwell of its source device when vdd falls.
+
+The comparator decides when the latch may fill. Its PMOS copy follows the mirror gate at once, while its NMOS sink follows the filtered PTAT gate, which lags M2's gate by the filter's time constant. During the start-up surge and for several time constants after it the copy is the stronger, vsurge sits at vdd and the switch in front of vrun stays open. Once the filtered gate has come close to M2's gate, the sink of 1.3 NMOS units takes over, vsurge falls and a copy of I_ref / 2 fills vrun within about a microsecond. vidle then falls, the kick is disabled and `ready` rises. In a probe of the schematic the sink carried 1.24 to 1.27 times the copy's current at every corner and at 1.8 and 3.6 V, so at the moment the latch fills the mirror's outputs lie within about 1.25 times the filtered output's current, and iptat has reached about 0.8 of its settled value. The copy is cascoded like the diode output, so that the ratio does not move with the supply.
+
+Once vrun is high, the switch on vrun cuts the comparator, so the latch draws no current at rest. On a supply edge of a running reference, vstart rises with pdb, but M2's gate is high and the latch is full, so neither reset acts, the kick stays disabled and `ready` stays high. The mirror capacitor carries the mirror gate with the edge, so that the reference keeps its current through it, although the outputs still overshoot for a short time (see Supply edges while the reference runs).
+
+### Filtered PTAT sink
+
+The PTAT output takes its gate from vbnf, which is M2's gate vbn seen through four res_xhigh_po_0p35 segments of 115 um in series and an nfet_g5v0d10v5 capacitor of 10/10 um. With the gates of the output and of the comparator's sink the filter node carries about 0.7 pF against 3.4 Mohm, a time constant of about 2.4 us. The start-up surge of M2's gate lasts a few microseconds, so the filter averages it, and iptat stays under 1.85 times its settled value after every restart (see Results). No DC current flows through the filter, so the settled iptat is the same as without it. An NMOS switch on pd grounds vbnf in power-down. The segments form a resistor chain of their own beside the reference resistor, and the block's transient guard watches its nodes like every other chain.
 
 ### Power-down
 
-With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD, and NMOS switches pull M2's gate and vstart to ground. The keeper's switch opens, and `ready` goes low. Every branch is then off, the cascode bias decays through its diode, and the outputs float. Every switch and logic device has L = 1 um. At ff_hot and 3.6 V the cell then draws 0.41 nA from vdd, and `ready` sits at 0 V (`tests/test_bias_ready.py`, which also checks that `ready` is low 100 ns after a 1 ns edge while the kick acts and high 40 us later, at ss_cold and ff_hot).
+With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD, and NMOS switches pull M2's gate, the filtered gate, vstart and vrun to ground, while a PMOS switch on pdb lifts vsurge to VDD. The keeper's switch opens, and `ready` goes low. Every branch is then off, the cascode bias decays through its diode, and the outputs float. Every switch and logic device has L = 1 um. At ff_hot and 3.6 V the cell then draws 0.54 nA from vdd, and `ready` sits at 0 V (`tests/test_bias_ready.py`, which also checks at ss_cold and ff_hot that `ready` is low 100 ns after a 1 ns edge while the kick acts and high 40 us later, and that it falls on a 1 us interruption of 3.6 V and rises again, and at tt and fs_cold that it stays high through a 1.8 to 3.6 V edge of a running supply).
 
 ### Release from power-down
 
@@ -53,45 +67,33 @@ A keeper whose current does not hang on leakage needs a bias of its own that wou
 
 ### Supply edges while the reference runs
 
-The start node also rises on a fast supply edge while the reference runs, since pdb follows the supply. The kick then fires, `ready` falls, and every output overshoots for about a microsecond. In a probe of the schematic with the supply ramped to 1.8 V, held until 200 us and stepped to 3.6 V in 1 ns, `ready` stayed low for 826 ns at tt and 981 ns at fs_cold, and the outputs rose to 4.7 to 5.0 times their settled values at tt and 7.3 to 7.8 times at fs_cold. In the regulator the PTAT output then pulls the divider tap down and the loop drives the pass device on, and `ready` cannot hold the OTA off without also cutting the loop on every edge (design review rows R3-2 and R4-4).
+The start node also rises on a fast supply edge while the reference runs, since pdb follows the supply. Without the run latch the kick then fired, `ready` fell and every output overshot for about a microsecond. In a probe of the schematic with the supply ramped to 1.8 V, held until 200 us and stepped to 3.6 V in 1 ns, `ready` stayed low for 826 ns at tt and 981 ns at fs_cold, and the outputs rose to 4.7 to 5.0 times their settled values at tt and 7.3 to 7.8 times at fs_cold. In the regulator the PTAT output then pulled the divider tap down and the loop drove the pass device on, and `ready` could not hold the OTA off without also cutting the loop on every edge (design review rows R3-2 and R4-4).
 
-A run latch was studied on the schematic and is not in the cell. A copy of I_ref / 2 charges a node vrun that says the reference runs, against a reset that acts only while the latch is idle and vstart is high, and the kick and `ready` both wait for the latch to be idle. A 10/10 um PMOS capacitor from the mirror gate to vdd lets the gate follow the edge. `doc/studies/stup_bias_run_latch.patch` holds the change to the cell's netlist.
+With the latch and the filter the same probe gives the figures below.
 
-| Figure | Cell as drawn | With the run latch |
+| Figure | Without the latch | With the latch and the filter |
 | --- | --- | --- |
-| `ready` after a running 1.8 to 3.6 V edge | low for 826 ns (tt) and 981 ns (fs_cold) | never below 1.80 V at tt and fs_cold |
-| greatest output peak after that edge, over its settled value | 4.97 (tt), 7.76 (fs_cold) | 2.16 (tt), 2.75 (fs_cold) |
-| peak_ramp of the regulator, on the schematic | 2.127 to 3.013 V, one point voided | 2.120 to 2.921 V |
-| supply current at ff_hot and 3.6 V | 433.84 nA | 433.95 nA |
+| `ready` after a running 1.8 to 3.6 V edge | low for 826 ns (tt) and 981 ns (fs_cold) | never below 1.7 V at tt and fs_cold |
+| greatest PMOS output after that edge, from 50 ns on, over its settled value | 4.97 (tt), 7.76 (fs_cold), with iptat | 2.16 (tt), 2.64 (fs_cold) |
+| greatest iptat after that edge, from 50 ns on, over its settled value | | 1.32 (tt), 1.39 (fs_cold) |
 
-The edge figures come from probe runs of both netlists at tt and fs_cold. The peak_ramp and supply figures come from the exploring runs of the study at the six corners, which also gave t_on at most 2.89 us after a supply ramp and 2.85 us after a release on the schematic, and a dead-start peak ratio of 22.9 against 18.1 at fs_cold and 3.6 V. The latch bounds the surge that the review found, but the regulator's peaks from dropout barely fall without the clamp of the OTA output, so the cell and its layout stay as drawn until the two are built together.
-
-A second version adds to the latch a settling comparator, which lets `ready` rise only once the PTAT sink's filtered gate has caught up, and feeds the PTAT sink through a filter of four res_xhigh_po pieces of 115 um and a 10/10 um NMOS capacitor, about 2.4 us. `ready` then rises only when every output lies within 0.67 to 1.5 times its settled value, and the PTAT output stays under 1.85 times its settled value after a supply edge and after a release. The cell was drawn, 248.8 x 42.4 um, and passed DRC in KLayout and Magic, LVS and pex (`signoff run signoff/stup.toml --only drc,lvs,pex` in a copy of the project with the change applied). `doc/studies/stup_bias_latch.patch` holds the change to the template, the sizes, the layout generator, the benches, the rows and the tests. It is not in the cell, because in the whole block it moves six loop and supply-gain runs of `make size`'s grid at the cold corners onto a wrong root of res_xhigh_po, and `make size` then stops (design review row R6-2).
-
-| Figure | Schematic | Extracted cell |
-| --- | --- | --- |
-| PTAT output's peak over its settled value, supply edge and release (at most 1.85) | 1.23 and 1.22 | 1.16 and 1.17, fs_cold, 3.6 V |
-| `ready`'s last rise after every output settled within the band, least | 3.16 us | 6.48 us, ff_hot |
-| t_on after a supply edge and after a release (at most 5 us) | 2.41 and 2.33 us | 3.76 and 3.53 us, sf_hot, 1.8 V |
-| bias_peak (stretch, at most 3) | 27.8 | 27.0, fs_cold, 3.6 V |
-| `ready` after a restart | 8 to 21 us | 12 to 39 us |
-| supply current at ff_hot, 3.6 V | 433.8 nA | |
-
-The runs were `signoff sim signoff/stup.toml bias_startup bias_release --schematic --samples 0 -j 1` and `signoff sim signoff/stup.toml bias bias_startup bias_release --samples 0 -j 1` in that copy. The mismatch rows of the release ran at sf_hot, 1.8 V and ff_hot, 3.6 V only, with 3.92 us of t_on at most and 5.95 us of margin at least.
+`tests/test_bias_ready.py` checks the `ready` figure at both corners. Although the kick stays off, the PMOS outputs still reach about twice their settled values after the edge, and the filter holds iptat to under 1.4 times.
 
 ## Pins
 
 | Pin | Direction | Current at tt, 27 C, 2.7 V | Use |
 | --- | --- | --- | --- |
-| vdd | supply | 275.4 nA | 1.8 to 3.6 V |
+| vdd | supply | 275.5 nA | 1.8 to 3.6 V |
 | vss | ground | | substrate |
 | pd | input | none | high (vdd) switches the cell off |
 | idiode | output, sources current | I_ref / 2, PTAT | reference diode of stup_divider, cascoded |
 | itail | output, sources current | I_ref / 2, PTAT | tail of the OTA input pair |
 | iptat | output, sinks current | 1.5 I_ref by device ratio, PTAT | correction current at the divider tap |
-| ready | output, logic | none | high once the start-up has released, low in power-down |
+| ready | output, logic | none | rises after a restart once every output has settled, stays high through supply edges of a running reference, low in power-down |
 
-The supply current comes from `make size` at tt with every output held at 0.75 V. It holds the two branches of the core, the two PMOS outputs, the cascode bias and the keeper. The sink current of iptat is drawn from the divider, not from vdd.
+The supply current comes from `make size` at tt with every output held at 0.75 V. It holds the two branches of the core, the two PMOS outputs, the cascode bias and the keeper. The run latch and its comparator draw nothing once `ready` is high. The sink current of iptat is drawn from the divider, not from vdd.
+
+A restart is a supply from zero, an interruption of the supply or a release of power-down. After a restart `ready` rises once every output lies within a factor of 1.5 of its settled value, that is between 0.67 and 1.5 times it, and stays there. It is the signal on which the regulator holds its pass gate at vdd, so it does not fall on a supply edge of a running reference.
 
 The push-pull stage of the OTA takes no current from this cell. It mirrors the OTA's NMOS loads with the ratio m = 6, where thesis figure 6.3 has 4.
 
@@ -101,7 +103,7 @@ The push-pull stage of the OTA takes no current from this cell. It mirrors the O
 
 | Bypass | R | I_ref at tt | Supply at tt, 2.7 V | Supply at ff_hot, 3.6 V |
 | --- | --- | --- | --- | --- |
-| e = 0, drawn | 2 x 43.13 um, 636 kohm | 79.0 nA | 275.4 nA | 433.8 nA |
+| e = 0, drawn | 2 x 43.13 um, 636 kohm | 79.0 nA | 275.5 nA | 433.8 nA |
 | e = 1 | 2 x 20.83 um | 79.0 nA | 360.7 nA | 568.9 nA |
 
 The step also prints the textbook formula's value, 1.55 times the simulated current with the slope factor n = 2.18 read from the characterisation tables, the headroom of the PMOS mirror, the cascoded output, M1 and M1's cascode at the cold corners at 1.8 V against 4 VT (least margin 42 mV, M1 at ss_cold), and the supply current at every corner. The supply current must stay within `supply_max` (500 nA) and the keeper's within `startup_supply_max` (5 nA) at every corner and supply, or the step fails. Each figure is read 60 us after a 1 us ramp from zero, like the `bias` bench.
@@ -126,6 +128,12 @@ With the model card's resistor TC at ff_hot and 3.6 V, the same step gives I_ref
 | M1 cascode | two nfet_g5v0d10v5, W/L = 10/1 um |
 | cascode bias diode | nfet_g5v0d10v5, W/L = 1/16 um |
 | M2, M1 | 2 and 8 units |
+| start-up kick | two nfet_g5v0d10v5 of W/L = 0.42/12 um and an enable of 1/1 um |
+| run latch | PMOS unit source, 2/4 um NMOS capacitor, inverter of 1/2 and 2/1 um, reset of 1/1, 1/4, 4/1 and 0.42/20 um |
+| settling comparator | PMOS unit with two 10/1 um cascodes, against an nfet_g5v0d10v5 of 13/4 um under a 10/1 um cascode |
+| mirror capacitor | pfet_g5v0d10v5, W/L = 10/10 um |
+| PTAT gate filter | four segments of res_xhigh_po_0p35, 115 um each, and an nfet_g5v0d10v5 capacitor of 10/10 um |
+| switches and logic | W/L = 1/1 um |
 | R | two segments of res_xhigh_po_0p35, 43.13 um each, 636 kohm |
 | target I_ref at tt | 79 nA |
 
@@ -136,54 +144,79 @@ The target lies near the row's 80 nA nominal and above the thesis's 75 nA. The k
 | Bench | Figure | What it does |
 | --- | --- | --- |
 | `bias` | `iref_na` | VDD ramps from zero over 1 us, and the figures are read 60 us later with the outputs held at 0.75 V. iref_na is the sum of the two PMOS outputs, which together copy the reference branch 1:1. iptat_na, supply_na and ready_v are printed too. |
-| `bias_startup` | `iref_na`, `t_on_us`, `peak_ratio` | VDD ramps from zero over `tramp` with every node at 0 V, and iref_na is read 200 us after the ramp. t_on_us is the time after the end of the ramp at which I_ref last rises through half its final value, zero when it does so during the ramp. peak_ratio is the greatest of the three outputs' peaks over their final values, read from 50 ns after the end of the ramp. |
-| `bias_release` | `iref_na`, `t_on_us` | VDD ramps from zero over 1 us with pd high. pd falls in 1 ns at 200 us, rises again at 300 us for 20 us and falls again, and iref_na is read 100 us after the second release. t_on_us is the later of the two times from a release until I_ref last rises through half its level before the next event. A release after which the cell stays below 5 nA makes the measure fail. |
+| `bias_startup` | `iref_na`, `t_on_us`, `peak_ratio`, `iptat_peak_ratio`, `ready_margin_us` | VDD ramps from zero over `tramp` with every node at 0 V, and iref_na is read 200 us after the ramp. t_on_us is the time after the end of the ramp at which I_ref last rises through half its final value, zero when it does so during the ramp. peak_ratio is the greatest of the three outputs' peaks over their final values, read from 50 ns after the end of the ramp, and iptat_peak_ratio is that of iptat alone. ready_margin_us is the time at which `ready` last rises through half the supply, less the last time at which any output lay outside the settled band of its final value (see Pins). A `ready` that never rises makes the measure fail. |
+| `bias_release` | `iref_na`, `t_on_us`, `iptat_peak_ratio`, `ready_margin_us` | VDD ramps from zero over 1 us with pd high. pd falls in 1 ns at 200 us, rises again at 300 us for 20 us and falls again, and iref_na is read 100 us after the second release. t_on_us is the later of the two times from a release until I_ref last rises through half its level before the next event. A release after which the cell stays below 5 nA makes the measure fail. iptat_peak_ratio and ready_margin_us are read as in `bias_startup` between each release and the next event, the peak from 50 ns after the release, against the levels at that event, and the greater ratio and the lesser margin are printed. |
 
 The `bias` bench reads a settled transient instead of an operating point. The body of res_xhigh_po has a voltage coefficient that turns its resistance negative at kilovolts, and an operating point of this cell settled on such a root in 1 or 2 of 360 mismatch samples, whether it started from a nodeset near the reference's own state, with more Newton steps, without gmin stepping or with a shunt of 1e12 or 1e14 ohm on every node. A transient that starts with every node at 0 V never visits that root. A cell that never wakes makes the measure of t_on_us fail, which voids the run.
 
 ## Results
 
-The rows below come from the whole sign-off run of `make test` in CI on a clean clone, on the extracted layout (`build/signoff/stup/spec/values.csv`). bias_iref and bias_t_on_release run at the six corners at VDD of 1.8 and 3.6 V, bias_iref_mc and bias_t_on_release_mc at the same points in 30 mismatch samples each, and the supply start-up rows also at ramps of 1 ns and 100 us. Every run ended without an ngspice error.
+The rows below come from `signoff sim signoff/stup.toml bias bias_startup bias_release --samples 0 -j 1 --out build/sim/extracted` on the extracted layout (`build/sim/extracted/spec/values.csv`). bias_iref and the release rows run at the six corners at VDD of 1.8 and 3.6 V, and the supply start-up rows also at ramps of 1 ns and 100 us. Every run ended without an ngspice error. The mismatch rows come from the run named under the second table.
 
 | Row | Limit | Least | Greatest | Worst at |
 | --- | --- | --- | --- | --- |
 | bias_iref | 40 to 160 nA | 50.2 nA | 125.6 nA | ss_cold vdd=1.8 |
-| bias_iref_mc | 40 to 160 nA in every sample | 46.7 nA | 135.8 nA | ss_cold vdd=1.8 sample 13 |
-| bias_startup | at least 40 nA | 50.2 nA | 125.5 nA | ss_cold tramp=100u vdd=1.8 |
-| bias_t_on | at most 5 us | 0.00 us | 4.03 us | sf_hot tramp=1n vdd=1.8 |
-| bias_t_on_release | at most 5 us | 0.43 us | 4.08 us | sf_hot vdd=1.8 |
-| bias_t_on_release_mc | at most 5 us in every sample | 0.42 us | 4.55 us | sf_hot vdd=1.8 sample 1 |
-| bias_peak (stretch) | at most 3 | 1.00 | 17.54 | fs_cold tramp=1n vdd=3.6, missed at 7 of 24 points |
+| bias_startup | at least 40 nA | 50.2 nA | 125.6 nA | ss_cold tramp=100u vdd=1.8 |
+| bias_t_on | at most 5 us | 0.00 us | 3.76 us | sf_hot tramp=1n vdd=1.8 |
+| bias_t_on_release | at most 5 us | 0.42 us | 3.53 us | sf_hot vdd=1.8 |
+| bias_iptat_peak | at most 1.85 | 1.00 | 1.16 | fs_cold tramp=1n vdd=3.6 |
+| bias_iptat_peak_release | at most 1.85 | 1.00 | 1.17 | fs_cold vdd=3.6 |
+| bias_ready_margin | at least 0 us | 6.48 us | 25.72 us | ff_hot tramp=100u vdd=1.8 |
+| bias_ready_margin_release | at least 0 us | 6.64 us | 25.76 us | ff_hot vdd=3.6 |
+| bias_peak (stretch) | at most 3 | 1.00 | 27.03 | fs_cold tramp=1n vdd=3.6, missed at 8 of 24 points |
 
-| Corner | I_ref at 1.8 V (nA) | I_ref at 3.6 V (nA) | 30 samples at 1.8 V (nA) | 30 samples at 3.6 V (nA) |
+The mismatch rows ran in 30 samples at the two points where their nominal figures lie nearest the limits, with `signoff sim signoff/stup.toml bias_release --samples 30 --corner sf_hot --at vdd=1.8 -j 1 --out build/sim/extracted_mc` and the same with `--corner ff_hot --at vdd=3.6`. The other four corners were not run in mismatch. bias_iref_mc was not run again, since the reference's DC circuit is unchanged.
+
+| Row | Limit | Point | Least | Greatest |
 | --- | --- | --- | --- | --- |
-| tt | 77.6 | 80.4 | 73.2 to 86.3 | 75.9 to 89.2 |
-| ss_cold | 50.2 | 52.9 | 46.7 to 57.7 | 49.2 to 60.6 |
-| ff_hot | 122.6 | 125.6 | 117.0 to 132.7 | 119.9 to 135.8 |
-| sf_cold | 50.5 | 53.1 | 47.0 to 58.0 | 49.4 to 60.8 |
-| sf_hot | 90.1 | 92.5 | 85.8 to 98.2 | 88.1 to 100.8 |
-| fs_cold | 50.7 | 53.4 | 47.1 to 58.3 | 49.6 to 61.2 |
+| bias_t_on_release_mc | at most 5 us in every sample | sf_hot vdd=1.8 | 3.20 us | 3.92 us (sample 18) |
+| bias_ready_margin_release_mc | at least 0 us in every sample | sf_hot vdd=1.8 | 8.68 us (sample 1) | 15.80 us |
+| bias_t_on_release_mc | at most 5 us in every sample | ff_hot vdd=3.6 | 1.05 us | 1.16 us (sample 18) |
+| bias_ready_margin_release_mc | at least 0 us in every sample | ff_hot vdd=3.6 | 5.95 us (sample 2) | 8.61 us |
 
-| Corner | t_on, 1 ns to 1.8 V (us) | t_on, 1 ns to 3.6 V (us) | t_on after a release at 1.8 V (us) | t_on after a release at 3.6 V (us) | Peak over final, 1 ns to 1.8 V | Peak over final, 1 ns to 3.6 V |
+
+| Corner | I_ref at 1.8 V (nA) | I_ref at 3.6 V (nA) | t_on, 1 ns to 1.8 V (us) | t_on, 1 ns to 3.6 V (us) | t_on after a release at 1.8 V (us) | t_on after a release at 3.6 V (us) | Peak over final, 1 ns to 1.8 V | Peak over final, 1 ns to 3.6 V |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 77.6 | 80.4 | 1.84 | 0.51 | 2.22 | 0.74 | 3.92 | 8.09 |
+| ss_cold | 50.2 | 52.9 | 1.90 | 0.43 | 2.40 | 0.59 | 6.99 | 20.82 |
+| ff_hot | 122.7 | 125.6 | 2.58 | 0.77 | 2.55 | 1.10 | 1.32 | 2.55 |
+| sf_cold | 50.5 | 53.1 | 1.31 | 0.46 | 1.62 | 0.64 | 8.28 | 17.69 |
+| sf_hot | 90.2 | 92.6 | 3.76 | 1.21 | 3.53 | 1.63 | 1.23 | 2.36 |
+| fs_cold | 50.6 | 53.3 | 1.79 | 0.30 | 2.30 | 0.42 | 7.16 | 27.03 |
+
+| Corner | `ready` after a 1 ns edge to 1.8 V (us) | to 3.6 V (us) | ready_margin_us, 1.8 V | ready_margin_us, 3.6 V | iptat peak, 1 ns to 3.6 V | iptat peak after a release at 3.6 V |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.71 | 0.53 | 2.09 | 0.79 | 2.66 | 5.27 |
-| ss_cold | 1.74 | 0.44 | 2.18 | 0.62 | 4.87 | 13.36 |
-| ff_hot | 2.74 | 0.82 | 2.71 | 1.33 | 1.06 | 1.81 |
-| sf_cold | 1.24 | 0.47 | 1.54 | 0.68 | 5.90 | 11.45 |
-| sf_hot | 4.03 | 1.36 | 4.08 | 2.00 | 1.00 | 1.70 |
-| fs_cold | 1.58 | 0.30 | 2.04 | 0.43 | 5.03 | 17.54 |
+| tt | 22.0 | 18.4 | 12.58 | 12.73 | 1.05 | 1.05 |
+| ss_cold | 33.1 | 29.8 | 20.48 | 22.63 | 1.05 | 1.05 |
+| ff_hot | 16.1 | 11.8 | 7.26 | 6.70 | 1.07 | 1.08 |
+| sf_cold | 34.3 | 37.9 | 19.78 | 25.72 | 1.06 | 1.06 |
+| sf_hot | 22.1 | 17.1 | 10.61 | 10.74 | 1.05 | 1.05 |
+| fs_cold | 32.1 | 23.5 | 20.05 | 15.16 | 1.16 | 1.17 |
 
-In 30 mismatch samples at each corner and supply the reference started after both releases every time. The longest times were 4.55 us at sf_hot and 1.8 V and 3.01 us at ff_hot and 1.8 V, and at every other point the spread stayed within 0.2 us of the nominal figure. The capacitor now follows the supply through the pd inverter, and the start after a 1 ns supply edge is slower than with the capacitor on vdd at every corner, by up to 0.68 us at sf_hot and 3.6 V.
+`ready` rises 12 to 39 us after a restart on the extracted cell, against 8 to 21 us on the schematic. The margin is the comparator's own delay. Near its decision the sink leads the copy by a few nA, so vsurge falls from vdd over several microseconds (about 8 us at sf_cold and 3.6 V in a probe of the schematic), and on the extracted cell it also carries the drain diffusions and wiring of the cascode and the switches.
+
+The same rows on the schematic come from `signoff sim signoff/stup.toml bias_startup bias_release --schematic --samples 0 -j 1 --out build/sim/schematic`.
+
+| Row | Limit | Least | Greatest | Worst at |
+| --- | --- | --- | --- | --- |
+| bias_startup | at least 40 nA | 50.2 nA | 124.8 nA | ss_cold tramp=1n vdd=1.8 |
+| bias_t_on | at most 5 us | 0.00 us | 2.41 us | sf_hot tramp=1n vdd=1.8 |
+| bias_t_on_release | at most 5 us | 0.27 us | 2.33 us | sf_hot vdd=1.8 |
+| bias_iptat_peak | at most 1.85 | 1.00 | 1.23 | fs_cold tramp=1n vdd=3.6 |
+| bias_iptat_peak_release | at most 1.85 | 1.00 | 1.22 | fs_cold vdd=3.6 |
+| bias_ready_margin | at least 0 us | 3.16 us | 10.70 us | ff_hot tramp=1n vdd=3.6 |
+| bias_ready_margin_release | at least 0 us | 3.20 us | 10.74 us | ff_hot vdd=3.6 |
+| bias_peak (stretch) | at most 3 | 1.00 | 27.77 | fs_cold tramp=1n vdd=3.6, missed at 8 of 24 points |
 
 From 1.8 to 3.6 V, iptat moves at most 0.93% (ss_cold) and I_ref up to 5.2%, because the tail output is not cascoded. The first cell's iptat moved under 0.5%: its bypass device, whose drain sits at VDD, cancelled most of the core's own supply dependence, and in a probe on the schematic the bypass brought it back to 0.1 to 0.4%. The larger figure stands as a miss against the line regulation (DR8).
 
-The peak after a 1 ns edge stays within 3 times the final value only at the hot corners and at tt, 1.8 V. At the cold corners the clamp sits at about 2.1 V, so at 3.6 V the kick's gate is driven about 0.5 V harder than the coupling capacitor can lift it at 1.8 V, and the mirror gate falls well below its working level for about a microsecond. In a probe on the schematic of the cell with its capacitor on vdd, with ten kick devices in series the peak stayed within 2, but the reference turned on 7 to 13 us after the edge at 1.8 V. With three devices the extracted cell took 7.0 us at sf_hot and 1.8 V, so the hot corners need the present strength to meet t_on. A probe that kicked M2's gate instead of the mirror gate, with the PTAT sink moved onto M1's resistor, kept the PMOS outputs within 1.1 times their final value but took 4 to 22 us to turn on, because M1's own current then has to pull the mirror gate down. The row is a stretch row and stands in `signoff/pending` with these figures. The `ready` output is low while the kick acts, so the OTA tail and the push-pull mirror can ignore it.
+The peak after a 1 ns edge stays within 3 times the final value only at the hot corners. At the cold corners the clamp sits at about 2.1 V, so at 3.6 V the kick's gate is driven about 0.5 V harder than the coupling capacitor can lift it at 1.8 V, and the mirror gate falls well below its working level for about a microsecond. With kick devices of 0.42/15 um the extracted cell took 5.10 us to start at sf_hot and 1.8 V, and 4.49 us with the mirror capacitor halved, because that capacitor loads the gate that the kick pulls down. The kick devices are therefore 0.42/12 um, which brings t_on to 3.76 us there and raises the peak at fs_cold and 3.6 V from 21.4 to 27.0 times the final value. iptat stays within 1.17 times its final value at every corner, because the filter averages the surge. The row is a stretch row and stands in `signoff/pending`. `ready` is low while the kick acts and until the outputs have settled, so the regulator can hold its pass gate through the surge.
 
 With the kick chain removed (fault `bias_startup_removed`), the cell stays without current at tt and at every cold corner, and the fault run fails bias_startup. On the schematic with the same patch, the keeper alone starts the cell 21 to 57 us after a 1 ns edge at ff_hot and sf_hot.
 
 ## Start-up over supply ramps
 
-`make startup-ramps` runs the `bias_startup` bench on the schematic at ss_cold and ff_hot with ramps of 1 ns to 100 ms, outside CI, and writes [startup_ramps.md](startup_ramps.md). The turn-on level is the supply at which I_ref passes half its final value.
+`make startup-ramps` runs the `bias_startup` bench on the schematic at ss_cold and ff_hot with ramps of 1 ns to 100 ms, outside CI, and writes [startup_ramps.md](startup_ramps.md). The turn-on level is the supply at which I_ref passes half its final value. The table below and that file were made from the cell before the run latch and the filter were added, and have not been made again since.
 
 | Ramp | ss_cold, 1.8 V: turn-on level | ss_cold: turn-on time from zero | ff_hot, 3.6 V: turn-on level | ff_hot: turn-on time from zero |
 | --- | --- | --- | --- | --- |
@@ -197,4 +230,4 @@ The cell turned on at every ramp. On slow ramps it wakes once the supply reaches
 
 ## Layout
 
-The layout measures 185.8 by 34.9 um (6490 um2). The native keeper sits on its own diffusion with the kit's native and low-threshold marks. The coupling capacitors stand beside the NMOS guard ring in an nwell of their own, which its own n-tap ring ties to pdb. It keeps at least the kit's 2.0 um between high-voltage nwells from the PMOS row's nwell. DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same sign-off run.
+The layout measures 248.8 by 42.4 um (10555 um2). The native keeper sits on its own diffusion with the kit's native and low-threshold marks. The filter's four segments lie one a row above the reference resistor, both of its ends on the left beside the resistor's pin, where their pins rise past the NMOS row. The coupling capacitors stand beside the NMOS guard ring in an nwell of their own, which its own n-tap ring ties to pdb. It keeps at least the kit's 2.0 um between high-voltage nwells from the PMOS row's nwell. DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same sign-off run.
