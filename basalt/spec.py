@@ -150,7 +150,7 @@ SCHEMA = {
         "hold": device(),
         "clamp": {"reference": device(), "mirror": device(count=True), "sink": device(), "follower": device(),
                   "capacitor": device()},
-        "discharge": {"pull_up": device(), "output": device()},
+        "discharge": {"pull_up": device(), "output": device(), "idle_max": Field("A", 0.1e-9, 5e-9)},
         "lift": {"capacitor": device(), "sink": device(count=True), "source": device(count=True),
                  "kick_sink": device(count=True)},
     },

@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 from basalt import corners, netlist, spice
+from basalt.char import lookup
 from basalt.char.fit import thermal_voltage
+from basalt.sizing import block, loop
 
 CELLS = "".join(Path("cells", f"{name}.spice").read_text()
                 for name in ("stup_bias", "stup_divider", "stup_ota", "stup_pass", "stup_mim", "stup"))
@@ -75,6 +77,47 @@ def test_line_slope_against_the_prediction(tmp_path):
     high = settled(tmp_path, "high", corner("tt", 3.6), "100u")
     slope = (high["vout"] - low["vout"]) / 1.8 * 1e3
     assert slope == pytest.approx(report()["line"]["predicted_mv_per_v"], rel=0.25)
+
+
+def sized():
+    if not SIZES.exists():
+        pytest.fail(f"{SIZES} is missing; run make size first")
+    return json.loads(SIZES.read_text())
+
+
+def test_clamp_level_against_the_prediction(tmp_path):
+    sizes = sized()
+    old, new = block.SENSE_HELD
+    assert CELLS.count(old) == 1
+    held = CELLS.replace(old, new)
+
+    # The chain guard follows the divider's top from vout to the held node.
+    bench = netlist.bench("dc", sizes, block_cells=held).split("\n", 1)[1]
+    found = settled(tmp_path, "clamp", corner("tt", 1.8), "100u", held, {"ota": "v(xdut.ota)"}, bench=bench)
+    iref = loop.reference_current(sizes["bias_report"], "tt", 1.8)
+    predicted = block.clamp_level(lookup.Tables("char"), sizes, corner("tt"), iref)
+    assert found["ota"] == pytest.approx(predicted["clamp_v"], rel=0.05)
+    assert found["ota"] < predicted["level_v"]
+
+
+def test_discharge_idle_against_the_prediction(tmp_path):
+    sizes = sized()
+    device = "@m.xdut.xota.xmdo.msky130_fd_pr__nfet_g5v0d10v5[id]"
+    bench = DC.replace("\ntran ", f"\nsave all {device}\ntran ", 1)
+    found = settled(tmp_path, "discharge", corner("ff_hot", 3.6), "1u", probes={"discharge_a": f"abs({device})"},
+                    bench=bench)
+    iref = loop.reference_current(sizes["bias_report"], "ff_hot", 3.6)
+    predicted = block.discharge_idle(lookup.Tables("char"), sizes, corner("ff_hot"), iref)
+    assert found["discharge_a"] == pytest.approx(predicted["idle_a"], rel=0.3)
+
+
+@pytest.mark.xfail(strict=True, reason="miss:prediction:discharge_push")
+def test_discharge_push_against_the_prediction(tmp_path):
+    sizes = sized()
+    found = settled(tmp_path, "push", corner("ff_hot", 3.6), "1u", probes={"push": "v(xdut.xota.push)"})
+    iref = loop.reference_current(sizes["bias_report"], "ff_hot", 3.6)
+    predicted = block.discharge_idle(lookup.Tables("char"), sizes, corner("ff_hot"), iref)
+    assert predicted["push_v"] / 2 <= found["push"] <= 2 * predicted["push_v"]
 
 
 def hierarchy():

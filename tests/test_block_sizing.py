@@ -282,3 +282,115 @@ def test_cells_edit_applied_once(sized):
 def test_cells_edit_not_found_once(sized, old, count):
     with pytest.raises(SizingError, match=f"holds {count} places"):
         sized.cells([(old, "")])
+
+
+class Law:
+    # one weak-inversion law for every device, the current per square scaled by device type
+    scale = {"nfet_g5v0d10v5": 1e-7, "pfet_g5v0d10v5": 4e-8}
+
+    def point(self, device, process, temp, width, length, vds, vsb=0.0, gm_id=None, id_w=None, vgs=None):
+        slope = 1.5 * thermal_voltage(temp)
+        per_square = self.scale[device] / length
+        if vgs is None:
+            vgs = 0.6 + slope * math.log(id_w / per_square)
+        return {"vgs": vgs, "id_w": per_square * math.exp((vgs - 0.6) / slope)}
+
+
+UNITS = {"bias": {"diode_units": 1, "reference_units": 2, "tail_units": 1},
+         "reference": {"w": 2.33, "l": 4.0, "units": 1},
+         "ota": {"m": 6, "load": {"w": 2.0, "l": 8.0}, "mirror": {"w": 2.0, "l": 1.0},
+                 "clamp": {"reference": {"w": 0.58, "l": 4.0}, "mirror": {"w": 1.0, "l": 2.0, "count": 1},
+                           "sink": {"w": 0.42, "l": 16.0}},
+                 "discharge": {"pull_up": {"w": 0.42, "l": 20.0}, "output": {"w": 0.42, "l": 4.0}}}}
+ROOM = {"name": "tt", "process": "tt", "temp": 27.0}
+VT = thermal_voltage(27.0)
+
+
+def with_pull_up(width, length):
+    sizes = json.loads(json.dumps(UNITS))
+    sizes["ota"]["discharge"]["pull_up"] = {"w": width, "l": length}
+    return sizes
+
+
+def test_clamp_level_worked_by_hand():
+    # 80 nA of I_ref gives the diode 40 nA and the tail 40 nA, and each copy scales by W/L at the diode's VGS.
+    found = block.clamp_level(Law(), UNITS, ROOM, 80e-9)
+    replica = 40e-9 * 0.58 / 2.33
+    sink = 40e-9 * (0.42 / 16) / (2.33 / 4)
+    level = 0.6 + 1.5 * VT * math.log(replica / 2 / (1e-7 / 8))
+    assert found["replica_a"] == pytest.approx(replica, rel=1e-9)
+    assert found["sink_a"] == pytest.approx(sink, rel=1e-9)
+    assert found["level_v"] == pytest.approx(level, rel=1e-9)
+    assert found["clamp_v"] == pytest.approx(level - VT * math.log(40e-9 / sink), rel=1e-9)
+    assert 0.07 < level - found["clamp_v"] < 0.09
+
+
+@pytest.mark.parametrize("iref", [0.0, -80e-9, math.nan, math.inf, None, True, "80 nA"])
+def test_clamp_level_without_a_reference_current(iref):
+    with pytest.raises(SizingError, match="positive reference current"):
+        block.clamp_level(Law(), UNITS, ROOM, iref)
+
+
+def test_discharge_idle_worked_by_hand():
+    # M7 carries 6 x 20 nA on 2/1 um, and the 0.42/20 um copy takes a fortieth of its current density.
+    found = block.discharge_idle(Law(), UNITS, ROOM, 80e-9)
+    pull_up = 120e-9 / 2.0 / 20 * 0.42
+    push = -VT * math.log(1 - pull_up / 20e-9)
+    assert found["pull_up_a"] == pytest.approx(1.26e-9, rel=1e-9) == pull_up
+    assert found["pull_down_a"] == pytest.approx(20e-9, rel=1e-9)
+    assert found["push_v"] == pytest.approx(push, rel=1e-9)
+    assert found["push_v"] == pytest.approx(1.683e-3, rel=1e-3)
+    assert found["idle_a"] == pytest.approx(1e-7 / 4 * math.exp((push - 0.6) / (1.5 * VT)) * 0.42, rel=1e-9)
+
+
+@pytest.mark.parametrize("width, on", [(0.99 / 3, False), (1.01 / 3, True)])
+def test_discharge_idle_either_side_of_a_balanced_pull_up(width, on):
+    # A pull-up copy of W/L = 1/3 carries 20 nA, just the pull-down unit's current.
+    sizes = with_pull_up(width, 1.0)
+    if on:
+        with pytest.raises(SizingError, match="outweighs the pull-down"):
+            block.discharge_idle(Law(), sizes, ROOM, 80e-9)
+    else:
+        assert block.discharge_idle(Law(), sizes, ROOM, 80e-9)["push_v"] == pytest.approx(-VT * math.log(0.01), rel=1e-6)
+
+
+@pytest.mark.parametrize("iref", [0.0, -80e-9, math.nan, math.inf, None, True, "80 nA"])
+def test_discharge_idle_without_a_reference_current(iref):
+    with pytest.raises(SizingError, match="positive reference current"):
+        block.discharge_idle(Law(), UNITS, ROOM, iref)
+
+
+@pytest.mark.parametrize("idle, passes", [(4.9e-9, True), (5e-9, True), (5.1e-9, False)])
+def test_discharge_idle_either_side_of_the_limit(idle, passes):
+    row = {"case": "block_ff_hot_tc", "discharge_a": idle}
+    if passes:
+        assert block.check_discharge(row, 5e-9) == idle
+    else:
+        with pytest.raises(SizingError, match=r"5\.100 nA in block_ff_hot_tc, above 5 nA"):
+            block.check_discharge(row, 5e-9)
+
+
+@pytest.mark.parametrize("idle", [None, math.nan, "4 nA", True])
+def test_discharge_idle_unread(idle):
+    row = {"case": "block_ff_hot_tc"} if idle is None else {"case": "block_ff_hot_tc", "discharge_a": idle}
+    with pytest.raises(SizingError, match="no idle current"):
+        block.check_discharge(row, 5e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_clamp_runs_at_the_least_supply_and_the_greatest_load(order):
+    spec = {"block": {"supplies": [1.8, 3.6][::order], "loads": [1e-6, 100e-6][::order]}}
+    cases = block.clamp_cases(spec, {"tt": ROOM, "ff_hot": dict(ROOM, name="ff_hot")})
+    assert [(name, vdd, load) for name, _, vdd, load in cases] == [("clamp_tt", 1.8, 100e-6),
+                                                                    ("clamp_ff_hot", 1.8, 100e-6)]
+
+
+@pytest.mark.parametrize("corner, vdd, matches", [("ff_hot", 3.6, True), ("ff_hot", 1.8, False), ("tt", 3.6, False)])
+def test_reference_with_the_tc_from_the_same_corner(corner, vdd, matches):
+    report = {"supply_tc": {"corner": "ff_hot", "vdd": 3.6, "iref_na": 156.7, "supply_na": 544.9}}
+    row = {"case": "block_ff_hot_tc", "corner": corner, "vdd": vdd}
+    if matches:
+        assert block.reference_with_tc(report, row) == pytest.approx(156.7e-9)
+    else:
+        with pytest.raises(SizingError, match="current with the TC is from ff_hot and 3.6 V"):
+            block.reference_with_tc(report, row)

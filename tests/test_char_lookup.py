@@ -283,3 +283,34 @@ def test_unknown_process_fails(folder):
 def test_either_gm_id_or_current_density(folder, given):
     with pytest.raises(CharError, match="give either gm_id or id_w"):
         lookup.Tables(folder).point(**query(**given))
+
+
+@pytest.mark.parametrize("vgs", [0.0, 0.3, 1.0])
+def test_gate_voltage_on_a_row_gives_the_tables_own_values(folder, vgs):
+    row = at(rows(folder), vgs)
+    found = lookup.Tables(folder).point(**query(vgs=vgs))
+    assert found["vgs"] == vgs
+    assert found["id_w"] == pytest.approx(row["id_w_a_um"], rel=1e-9)
+    assert found["gm_id"] == pytest.approx(row["gm_id_per_v"], rel=1e-9)
+    assert found["cgg_w"] == pytest.approx(row["cgg_w_f_um"], rel=1e-9)
+
+
+def test_gate_voltage_between_rows_interpolates_in_log_current(folder):
+    low, high = at(rows(folder), 0.3), at(rows(folder), 0.35)
+    found = lookup.Tables(folder).point(**query(vgs=0.325))
+    assert found["id_w"] == pytest.approx(math.sqrt(low["id_w_a_um"] * high["id_w_a_um"]), rel=1e-9)
+    assert low["id_w_a_um"] < found["id_w"] < high["id_w_a_um"]
+
+
+def test_gate_voltage_edges(folder):
+    tables = lookup.Tables(folder)
+    assert tables.point(**query(vgs=1.8))["id_w"] == pytest.approx(rows(folder)[-1]["id_w_a_um"], rel=1e-9)
+    for value in (-1e-6, 1.8 + 1e-6):
+        with pytest.raises(CharError, match=re.escape(f"VGS {value:g} V lies outside")):
+            tables.point(**query(vgs=value))
+
+
+@pytest.mark.parametrize("given", [{"gm_id": 10.0}, {"id_w": 1e-9}])
+def test_gate_voltage_with_another_operating_point_fails(folder, given):
+    with pytest.raises(CharError, match="give vgs alone"):
+        lookup.Tables(folder).point(**query(vgs=0.3, **given))

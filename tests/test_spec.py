@@ -217,6 +217,7 @@ REFERENCE_TEMP = r'^temp = 27(?=\ndiode)'
     (DIVIDER_SWITCH, "divider.switch.l"),
     (r'^pair = .*$', "ota.pair.count"),
     (r'^body_current_max = .*\n', "ota.body_current_max"),
+    (r'^idle_max = .*\n', "ota.discharge.idle_max"),
     (r'^margin = 1.6\n', "pass.margin"),
     (r'^l = "0.5 um"\n', "pass.l"),
     (r'^miller = .*$', "compensation.miller.count"),
@@ -260,6 +261,7 @@ def test_block_sections_unknown_key(tmp_path, old, new, key):
     (r'^resistor = \{w = "0.35 um", segments = 4\}$', 'resistor = {w = "0.35 uA", segments = 4}',
      "divider.resistor.w", "A, expected m"),
     (r'^pair = .*$', 'pair = {w = "10 um", l = "0.5 uV", count = 8}', "ota.pair.l", "V, expected m"),
+    (r'^idle_max = .*$', 'idle_max = "5 nV"', "ota.discharge.idle_max", "V, expected A"),
     (r'^w = "1 um"$', 'w = "1 uF"', "pass.w", "F, expected m"),
     (r'^back_gate = .*$', 'back_gate = {count = 1, corner = "75 kV"}', "compensation.back_gate.corner",
      "V, expected Hz"),
@@ -325,6 +327,7 @@ LIMITS = [
     ("ota.switch.l", OTA_SWITCH, 'switch = {{w = "1 um", l = "{}"}}', ["0.5 um", "20 um"], ["0.49 um", "20.1 um"]),
     ("ota.body_current_max", r'^body_current_max = .*$', 'body_current_max = {}', ["0.01", "0.10"],
      ["0.0099", "0.101"]),
+    ("ota.discharge.idle_max", r'^idle_max = .*$', 'idle_max = "{}"', ["0.1 nA", "5 nA"], ["0.09 nA", "5.1 nA"]),
     ("pass.w", r'^w = "1 um"$', 'w = "{}"', ["0.42 um", "10 um"], ["0.41 um", "10.1 um"]),
     ("pass.l", r'^l = "0.5 um"$', 'l = "{}"', ["0.5 um", "1 um"], ["0.49 um", "1.01 um"]),
     ("pass.margin", r'^margin = 1.6$', 'margin = {}', ["1.05", "1.95"], ["1.04", "1.96"]),
@@ -401,6 +404,7 @@ def test_block_sections_read():
     assert loaded["block"]["avt"]["pfet_g5v0d10v5"] == pytest.approx(12e-3)
     assert loaded["divider"]["switch"]["w"] == pytest.approx(1e-6)
     assert loaded["ota"]["pair"] == pytest.approx({"w": 10e-6, "l": 0.5e-6, "count": 8})
+    assert loaded["ota"]["discharge"]["idle_max"] == pytest.approx(5e-9)
     assert loaded["pass"]["corners"] == ["sf_hot", "sf_cold"]
     assert loaded["compensation"]["miller"]["count"] == 2
     assert loaded["compensation"]["ugf_min"] == pytest.approx(20e3)

@@ -81,6 +81,20 @@ class Curve:
         found["n"] = self.n
         return found
 
+    def biased(self, vgs):
+        # The whole sweep, below the weak-inversion band as well, since a device held near VGS = 0 idles there.
+        if not self.vgs[0] <= vgs <= self.vgs[-1]:
+            raise CharError(f"VGS {vgs:g} V lies outside {self.vgs[0]:.4g} to {self.vgs[-1]:.4g} V of {self.where}")
+        found = {"vgs": float(vgs)}
+        for figure in ("id_w", "gm_id", "gm_gds", "cgg_w"):
+            values = getattr(self, figure)
+            if figure in LOGARITHMIC:
+                found[figure] = math.exp(float(np.interp(vgs, self.vgs, np.log(values))))
+            else:
+                found[figure] = float(np.interp(vgs, self.vgs, values))
+        found["n"] = self.n
+        return found
+
 
 class Tables:
     def __init__(self, folder="char"):
@@ -118,7 +132,9 @@ class Tables:
             self.curves[(device, name)] = curves
         return self.curves[(device, name)]
 
-    def point(self, device, process, temp, width, length, vds, vsb=0.0, gm_id=None, id_w=None):
+    def point(self, device, process, temp, width, length, vds, vsb=0.0, gm_id=None, id_w=None, vgs=None):
+        if vgs is not None and (gm_id is not None or id_w is not None):
+            raise CharError("give vgs alone, or either gm_id or id_w")
         weights = {}
         for corner_temp, temp_share in bracket("temperature", self.temperatures(device, process), temp):
             curves = self._corner(device, process, corner_temp)
@@ -134,7 +150,8 @@ class Tables:
                 weights[(corner_temp, key)] = temp_share * math.prod(share for _, share in corner_key)
         blend = dict.fromkeys(FIGURES, 0.0)
         for (corner_temp, key), weight in weights.items():
-            found = self._corner(device, process, corner_temp)[key].at(gm_id=gm_id, id_w=id_w)
+            curve = self._corner(device, process, corner_temp)[key]
+            found = curve.at(gm_id=gm_id, id_w=id_w) if vgs is None else curve.biased(vgs)
             for figure in FIGURES:
                 blend[figure] += weight * (math.log(found[figure]) if figure in LOGARITHMIC else found[figure])
         for figure in LOGARITHMIC:

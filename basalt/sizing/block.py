@@ -11,7 +11,7 @@ from ..char import lookup, passives
 from ..char.fit import thermal_voltage
 from ..studies import resistor_tc
 from . import loop, startup
-from .loop import compared, outside
+from .loop import compared, outside, reference_current
 from .bias import SizingError, _settled, device, micron
 
 REFERENCE_WIDTHS = np.geomspace(0.5, 20.0, 9)
@@ -23,6 +23,8 @@ STRETCHED = 0.01
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PROVISIONAL_MIM = {"miller": 1.75e-12, "q_reduction": 125e-15, "back_gate": 1e-12}
+SENSE_HELD = ("xdivider vsense vfb vref pdb vss stup_divider",
+              "vheld held vss 0\nxdivider held vfb vref pdb vss stup_divider")
 
 
 def fraction(target, largest):
@@ -180,7 +182,8 @@ def sized_sections(spec, bias_sizes):
                     "w": micron(spec["divider"]["resistor"]["w"]), "switch": device(spec["divider"]["switch"])},
         "ota": {"pair": device(ota["pair"]), "load": device(ota["load"]), "m": ota["push_pull_ratio"],
                 "mirror": device(ota["mirror"]), "well_sink": device(ota["well_sink"]), "switch": device(ota["switch"]),
-                "hold": device(ota["hold"]), **{part: {name: device(entry) for name, entry in ota[part].items()}
+                "hold": device(ota["hold"]), **{part: {name: device(entry) for name, entry in ota[part].items()
+                                                       if isinstance(entry, dict)}
                                                 for part in ("clamp", "discharge", "lift")},
                 "back_gate": {"segments": spec["compensation"]["back_gate_resistor"]["segments"],
                               "l": micron(spec["compensation"]["back_gate_resistor"]["l"])}},
@@ -430,8 +433,13 @@ def bias_resistor_sigma(sizes, constant):
     return constant / math.sqrt(resistor["w"] * resistor["l"] * resistor["segments"])
 
 
+def discharge_probe():
+    return {"discharge_a": f"abs({instance('xota', 'xmdo', NFET)}[id])"}
+
+
 def block_probes(sizes, report):
     probes, groups = device_probes(sizes)
+    probes.update(discharge_probe())
     bias = sizes["bias"]
     tail = f"abs({instance('xbias', 'xmpt_0', PFET)}[id]) * {bias['tail_units']}"
     diode = f"abs({instance('xbias', 'xmpd_0', PFET)}[id]) * {bias['diode_units']}"
@@ -449,6 +457,13 @@ def corner_cases(spec, corners):
     supplies, loads = spec["block"]["supplies"], spec["block"]["loads"]
     return [(f"block_{name}_{vdd:g}_{load * 1e6:g}u", corner, vdd, load) for name, corner in corners.items()
             for vdd in supplies for load in loads]
+
+
+def clamp_cases(spec, corners):
+    # Dropout comes at the lowest supply. At 3.6 V the tail slews Cc over the whole rise of vout to the rail, which
+    # at fs_cold takes longer than the settled read allows.
+    supply, load = min(spec["block"]["supplies"]), max(spec["block"]["loads"])
+    return [(f"clamp_{name}", corner, supply, load) for name, corner in corners.items()]
 
 
 def size(spec, bias_sizes, bias_report, folder, limits=corner_table.LIMITS, log=print, tables="char", jobs=1):
@@ -539,15 +554,24 @@ def size(spec, bias_sizes, bias_report, folder, limits=corner_table.LIMITS, log=
     # quiescent current, flat and with the card's TC
     hot = corners["ff_hot"]
     carried, _ = resistor_tc.with_card_tc(block.cells(), dict(hot, vdd=max(block_spec["supplies"])), folder, "block_tc")
-    tc = block.settled([("block_ff_hot_tc", hot, max(block_spec["supplies"]), min(block_spec["loads"]))], {}, carried)[0]
+    tc = block.settled([("block_ff_hot_tc", hot, max(block_spec["supplies"]), min(block_spec["loads"]))],
+                       discharge_probe(), carried)[0]
+    tc = dict(tc, case="block_ff_hot_tc", corner=hot["name"], vdd=max(block_spec["supplies"]),
+              load=min(block_spec["loads"]))
     report["iddq"] = {"typical_ua": typical_row["iddq_ua"], "worst": max(rows, key=lambda row: row["iddq_ua"])["case"],
                       "worst_ua": max(row["iddq_ua"] for row in rows), "ff_hot_tc_ua": tc["iddq_ua"],
                       "limit_ua": block_spec["iddq_max"] * 1e6}
-    check_iddq([*rows, dict(tc, case="block_ff_hot_tc")], block_spec["iddq_max"])
+    check_iddq([*rows, tc], block_spec["iddq_max"])
+
+    # idle current of the output discharge with the card's TC
+    idle_max = spec["ota"]["discharge"]["idle_max"]
+    report["discharge"] = {"ff_hot_tc_a": tc["discharge_a"], "limit_a": idle_max}
+    check_discharge(tc, idle_max)
 
     # predictions beside ngspice
     report["predictions"] = predictions(spec, sizes, bias_report, report, rows, typical_row, corners, folder, tables,
                                         groups, jobs)
+    report["predictions"] += protection(spec, sizes, bias_report, block, rows, typical_row, tc, corners, tables)
     report["line"] = line(spec, sizes, report, rows, corners, folder, jobs)
     log(table(sizes, report, block_spec["prediction_factor"]))
 
@@ -600,6 +624,79 @@ def check_iddq(rows, limit):
     return worst
 
 
+def check_discharge(row, limit):
+    idle = row.get("discharge_a")
+    if isinstance(idle, bool) or not isinstance(idle, (int, float)) or math.isnan(idle):
+        raise SizingError(f"no idle current of the output discharge was read in {row.get('case', 'the run')}")
+    if not idle <= limit:
+        raise SizingError(f"the output discharge idles at {idle * 1e9:.3f} nA in {row.get('case', 'the run')}, "
+                          f"above {limit * 1e9:g} nA")
+    return idle
+
+
+def positive_reference(iref, figure):
+    if isinstance(iref, bool) or not isinstance(iref, (int, float)) or not 0 < iref < math.inf:
+        raise SizingError(f"{figure} needs a positive reference current, not {iref!r}")
+    return iref
+
+
+def clamp_level(tables, sizes, corner, iref):
+    positive_reference(iref, "the clamp level")
+    bias, ota, reference = sizes["bias"], sizes["ota"], sizes["reference"]
+    clamp, load = ota["clamp"], ota["load"]
+    process, temp = corner["process"], corner["temp"]
+
+    # replica current, copied from the reference diode
+    diode = iref * bias["diode_units"] / bias["reference_units"]
+    vref = tables.point(loop.NFET, process, temp, reference["w"], reference["l"], 1.0,
+                        id_w=diode / (reference["w"] * reference["units"]))["vgs"]
+    shape = clamp["reference"]
+    copy = tables.point(loop.NFET, process, temp, shape["w"], shape["l"], 1.0, vgs=vref)["id_w"] * shape["w"]
+    replica = copy * clamp["mirror"]["count"]
+
+    # replica's gate and the level shift's sink
+    level = tables.point(loop.NFET, process, temp, load["w"], load["l"], 1.0, id_w=replica / load["w"])["vgs"]
+    shape = clamp["sink"]
+    sink = tables.point(loop.NFET, process, temp, shape["w"], shape["l"], 1.0, vgs=vref)["id_w"] * shape["w"]
+
+    # follower carrying the whole tail
+    # The natives' sources sit above the tables' highest VSB, so the drop between the two equal natives comes from
+    # the weak-inversion law of two devices that share gate and body, VT ln of their current ratio.
+    tail = iref * bias["tail_units"] / bias["reference_units"]
+    return {"vref_v": vref, "replica_a": replica, "level_v": level, "sink_a": sink, "follower_a": tail,
+            "clamp_v": level - thermal_voltage(temp) * math.log(tail / sink)}
+
+
+def discharge_idle(tables, sizes, corner, iref):
+    positive_reference(iref, "the discharge's idle current")
+    bias, ota = sizes["bias"], sizes["ota"]
+    mirror, discharge, load = ota["mirror"], ota["discharge"], ota["load"]
+    process, temp = corner["process"], corner["temp"]
+    half = iref * bias["tail_units"] / bias["reference_units"] / 2
+
+    # pull-up copy of M7 at the push-pull current
+    source_gate = tables.point(loop.PFET, process, temp, mirror["w"], mirror["l"], 1.0,
+                               id_w=ota["m"] * half / mirror["w"])["vgs"]
+    shape = discharge["pull_up"]
+    pull_up = tables.point(loop.PFET, process, temp, shape["w"], shape["l"], 1.0, vgs=source_gate)["id_w"] * shape["w"]
+    if not pull_up < half:
+        raise SizingError(f"the pull-up copy of {pull_up * 1e9:.2f} nA outweighs the pull-down unit of "
+                          f"{half * 1e9:.2f} nA at {corner['name']}, so the discharge is on while the loop regulates")
+
+    # push node over the pull-down unit in its linear region
+    # The unit has M4's shape and gate, so it saturates at M4's current, and a weak-inversion channel carries
+    # I_sat (1 - exp(-VDS / VT)) below saturation.
+    push = -thermal_voltage(temp) * math.log(1 - pull_up / half)
+
+    # output device at the push level
+    # The kit's model holds a channel at a few millivolts to about 1.5 VT per e-fold of current, and the tables put
+    # the pull-up copy up to 1.5 times low, so push comes out up to 2.7 times under ngspice. xmdo's current moves
+    # only e-fold per n VT of push, so its idle current is still predicted within 25%.
+    shape = discharge["output"]
+    idle = tables.point(loop.NFET, process, temp, shape["w"], shape["l"], 1.0, vgs=push)["id_w"] * shape["w"]
+    return {"pull_up_a": pull_up, "pull_down_a": half, "push_v": push, "idle_a": idle}
+
+
 def predicted_output(point, divider_report, resistance_scale):
     r1 = divider_report["r1_ohm"] * resistance_scale
     r2 = divider_report["r2_ohm"] * resistance_scale
@@ -620,11 +717,10 @@ def predictions(spec, sizes, bias_report, report, rows, typical_row, corners, fo
     for (name, corner), point in zip(corners.items(), points):
         scale = piece_resistance(corner, sizes["divider"]["l"], folder, f"piece_{name}") / base
         vout, divider_current = predicted_output(point, divider, scale)
+        row = corner_row(rows, typical_row, name, corner)
         if name == "tt":
-            row, bias_supply, iref = typical_row, chosen["supply_typical_na"] * 1e-9, chosen["iref_na"] * 1e-9
+            bias_supply, iref = chosen["supply_typical_na"] * 1e-9, chosen["iref_na"] * 1e-9
         else:
-            row = next(row for row in rows if row["corner"] == name and math.isclose(row["vdd"], corner["vdd"])
-                       and math.isclose(row["load"], TYPICAL_LOAD))
             entry = supply[(name, corner["vdd"])]
             bias_supply, iref = entry["supply_na"] * 1e-9, entry["iref_na"] * 1e-9
         tail = iref * bias["tail_units"] / bias["reference_units"]
@@ -642,6 +738,48 @@ def predictions(spec, sizes, bias_report, report, rows, typical_row, corners, fo
             found.append(compared(f"{group} {figure}", "tt", values[figure], typical_row[f"{group}_{figure}"],
                                   factor, unit) | {"region": values["region"]})
     return found
+
+
+def corner_row(rows, typical_row, name, corner):
+    if name == "tt":
+        return typical_row
+    return next(row for row in rows if row["corner"] == name and math.isclose(row["vdd"], corner["vdd"])
+                and math.isclose(row["load"], TYPICAL_LOAD))
+
+
+def protection(spec, sizes, bias_report, block, rows, typical_row, tc, corners, tables):
+    factor = spec["block"]["prediction_factor"]
+    table_set = lookup.Tables(tables)
+    found = []
+
+    # clamp level in dropout, with the divider's sense input held at vss
+    cases = clamp_cases(spec, corners)
+    held = block.settled(cases, {"ota": "v(xdut.ota)"}, block.cells([SENSE_HELD]))
+    for (_, corner, vdd, _), measured in zip(cases, held):
+        predicted = clamp_level(table_set, sizes, corner, reference_current(bias_report, corner["name"], vdd))
+        found.append(compared("clamp level", f"{corner['name']} {vdd:g} V", predicted["clamp_v"], measured["ota"],
+                              factor, "V") | {"level_v": predicted["level_v"], "sink_a": predicted["sink_a"]})
+
+    # discharge idle while the loop regulates
+    def idle(figure, corner, iref, row):
+        predicted = discharge_idle(table_set, sizes, corner, iref)
+        return compared(figure, f"{corner['name']} {row['vdd']:g} V", predicted["idle_a"], row["discharge_a"], factor,
+                        "A") | {"pull_up_a": predicted["pull_up_a"], "push_v": predicted["push_v"]}
+    for name, corner in corners.items():
+        row = corner_row(rows, typical_row, name, corner)
+        found.append(idle("discharge idle", corner, reference_current(bias_report, name, row["vdd"]), row))
+
+    # and with the card's TC, from the bias cell's current with the TC
+    found.append(idle("discharge idle TC", corners[tc["corner"]], reference_with_tc(bias_report, tc), tc))
+    return found
+
+
+def reference_with_tc(bias_report, row):
+    hot = bias_report["supply_tc"]
+    if hot["corner"] != row["corner"] or not math.isclose(hot["vdd"], row["vdd"]):
+        raise SizingError(f"the bias cell's current with the TC is from {hot['corner']} and {hot['vdd']:g} V, "
+                          f"not from {row['corner']} and {row['vdd']:g} V")
+    return hot["iref_na"] * 1e-9
 
 
 def line(spec, sizes, report, rows, corners, folder, jobs):
@@ -674,6 +812,8 @@ def table(sizes, report, factor):
     rows += [
         f"  I_DDq            tt {iddq['typical_ua']:.3f} uA, greatest {iddq['worst_ua']:.3f} uA ({iddq['worst']}), "
         f"ff_hot with the card's TC {iddq['ff_hot_tc_ua']:.3f} uA, limit {iddq['limit_ua']:g} uA",
+        f"  discharge idle   ff_hot with the card's TC {report['discharge']['ff_hot_tc_a'] * 1e9:.3g} nA, limit "
+        f"{report['discharge']['limit_a'] * 1e9:g} nA",
         f"  Vout window      {window_report['low_v']:.3f} to {window_report['high_v']:.3f} V with "
         f"{window_report['spread_v'] * 1e3:.1f} mV of mismatch, margin {window_report['margin_v'] * 1e3:.0f} mV",
     ]

@@ -128,7 +128,7 @@ With pd high, an inverter gives pdb low. The bias cell switches itself off, NMOS
 
 ## Sizing
 
-`make size` sizes the bias cell first and then the block, from `specs/stup.toml`, and writes `build/stup/sizes.json` and the budget table. It sizes the reference diode, the divider, its piece length with the whole block and the pass device in that order. It then runs the block settled at the six corners, both supplies and both loads, the mismatch gains, the headroom and the body current, and compares its own predictions with ngspice. It then sizes the compensation (see Compensation). Last it runs the start-up bench at each corner at 1.8 V after a 1 ns ramp and prints the settling time after the bias cell's `ready` beside the slewing figure. It fails when the Vout window with mismatch leaves 1.2 to 1.8 V, when the tail has less than 4 VT at a headroom corner, when the well current reaches 10% of the pair's drain current, when I_DDq passes 1.5 uA, when a small-signal run of the grid is voided, or when the back-gate corner leaves its band.
+`make size` sizes the bias cell first and then the block, from `specs/stup.toml`, and writes `build/stup/sizes.json` and the budget table. It sizes the reference diode, the divider, its piece length with the whole block and the pass device in that order. It then runs the block settled at the six corners, both supplies and both loads, the mismatch gains, the headroom and the body current, and compares its own predictions with ngspice. It then sizes the compensation (see Compensation). Last it runs the start-up bench at each corner at 1.8 V after a 1 ns ramp and prints the settling time after the bias cell's `ready` beside the slewing figure. It fails when the Vout window with mismatch leaves 1.2 to 1.8 V, when the tail has less than 4 VT at a headroom corner, when the well current reaches 10% of the pair's drain current, when I_DDq passes 1.5 uA, when the output discharge idles above 5 nA at ff_hot and 3.6 V with the card's resistor TC, when a small-signal run of the grid is voided, or when the back-gate corner leaves its band.
 
 The mismatch budget injects 1 mV at the gate of each matched pair, or stretches each matched resistor by 1%, in the whole block at tt, and takes the change of Vout as its gain. Each pair's sigma comes from the Pelgrom constants in the specification file, and the budget is the root sum of squares. The same sources with their gains give the rise of Vref that the headroom runs add.
 
@@ -159,6 +159,24 @@ The mismatch budget is dominated by the bias cell's PMOS mirror, whose error mov
 The prediction beside each DC figure uses the device tables of `make char` for each device's ID, VGS, gm and region at tt, and Vref, I_P and the divider for Vout and I_DDq at each corner. Every DC figure lies within a factor of two of ngspice. Vout and I_DDq agree within 4%. The furthest is the input pair's VGS, predicted 1.23 times the simulated value, because the tables hold the pair with its body on its source while the block biases its well forward.
 
 The loop's predictions at tt, 2.7 V, 500 pF and 50 uA and at the grid points of the least UGF, the least PM and the greatest supply gain are printed the same way. The UGF lies within 1.4 times of ngspice at all four. The PM at the point of the least PM and the frequency of the supply gain's peak at tt and at that point lie more than a factor of two off, and each stands in `signoff/pending` as a miss. At 1.8 V and 100 uA the pass device's current density lies outside the tables, so no PM or pair frequency is predicted there.
+
+Two figures of the supply-step protection are predicted from the tables at the six corners. The clamp level is the voltage of ota in dropout, run at 1.8 V and 100 uA with the divider's sense input held at vss. Its prediction is the VGS of the replica xmcr at the current that xmcc copies from the reference diode, less VT ln of the tail current over the current of the sink xmck, since the follower carries the whole tail and the two equal natives share gate and body. The idle current of xmdo is read while the loop regulates, at each corner's supply with 100 uA and at ff_hot, 3.6 V and 1 uA with the card's resistor TC. Its prediction puts push at VT ln(1 / (1 - I_up / I_down)), the drain voltage at which the pull-down unit xmdd, in its linear region, carries the current of the pull-up copy xmdu, and reads xmdo's current at that gate voltage. The table comes from a run of `make size JOBS=2`, whose netlists are the committed ones, and every figure lies within a factor of two of ngspice.
+
+| Figure | Condition | Predicted | ngspice | Ratio |
+| --- | --- | --- | --- | --- |
+| clamp level | tt, 1.8 V | 0.651 V | 0.647 V | 1.007 |
+| clamp level | ss_cold, 1.8 V | 0.772 V | 0.758 V | 1.018 |
+| clamp level | ff_hot, 1.8 V | 0.484 V | 0.507 V | 0.956 |
+| clamp level | sf_cold, 1.8 V | 0.730 V | 0.728 V | 1.002 |
+| clamp level | sf_hot, 1.8 V | 0.448 V | 0.462 V | 0.970 |
+| clamp level | fs_cold, 1.8 V | 0.787 V | 0.772 V | 1.020 |
+| discharge idle | tt, 2.7 V | 6.95e-16 A | 7.76e-16 A | 0.896 |
+| discharge idle | ss_cold, 1.8 V | 6.12e-20 A | 7.43e-20 A | 0.823 |
+| discharge idle | ff_hot, 3.6 V | 1.40e-12 A | 1.50e-12 A | 0.933 |
+| discharge idle | sf_cold, 1.8 V | 7.55e-18 A | 9.50e-18 A | 0.795 |
+| discharge idle | sf_hot, 1.8 V | 3.97e-12 A | 4.19e-12 A | 0.946 |
+| discharge idle | fs_cold, 3.6 V | 7.46e-21 A | 8.77e-21 A | 0.851 |
+| discharge idle with the card's resistor TC | ff_hot, 3.6 V, 1 uA | 1.40e-12 A | 1.51e-12 A | 0.924 |
 
 ### Release from power-down
 
@@ -321,6 +339,7 @@ A quartered tail current was tried first as the UGF fault. Cutting the tail devi
 
 - The loop's predicted PM takes the complex pole pair as two real poles at its frequency, since the analysis gives its Q only as proportional to gm4 / CQ. Where the pair comes near the UGF, at 1 nF and 1 uA, the prediction is far too high (90.0 against 32.5 degrees at ff_hot and 3.6 V). The zero and the pair's frequency are not read from ngspice.
 - The phase margin is taken at the first unity crossing only.
+- The predicted level of the discharge's node push takes a channel at a few millivolts to carry its saturation current times 1 - exp(-VDS / VT). The kit's model gives about 1.5 VT per e-fold of current there, and the tables put the pull-up copy up to 1.5 times low, so at ff_hot, 3.6 V and 1 uA the dc bench gives 4.90 mV against 1.83 mV predicted. The block's tests keep this case as the expected failure `miss:prediction:discharge_push`. xmdo's current moves only e-fold per n VT of push, so its idle current is still predicted at 0.80 to 0.95 times ngspice.
 - The load-step bench is not built yet.
 - The supply-step protection is drawn on the schematic only. Every ramp run is voided by the guard during the 1 us interruption, where the bias cell's resistor node falls to about -0.2 V (see With the protection drawn).
 - With the bias cell as drawn, `ready` falls for 1.5 to 2 us on every fast rising edge of a running supply, so the gate hold turns the pass device off after a step from regulation, and with 100 uA and 100 pF the output falls to 0.21 V before the loop recovers. A `ready` that falls only on a true restart removes this.
