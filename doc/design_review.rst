@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table carries the findings of the plan's design reviews under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4, the reviews of the first and second cuts of the supply-edge protection under R3-1 to R3-8 and R4-1 to R4-5, the findings of the third cut's runs on the schematic under R5-1 to R5-7, and those of building the protection into the cells under R6-1 to R6-4. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
+The table carries the findings of the plan's design reviews under their identifiers, and the cases of the second review of the plan under R2-1 to R2-4, the reviews of the first and second cuts of the supply-edge protection under R3-1 to R3-8 and R4-1 to R4-5, the findings of the third cut's runs on the schematic under R5-1 to R5-7, and those of building the protection into the cells under R6-1 to R6-7. Each row gives the failing case in brief, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -119,8 +119,8 @@ The table carries the findings of the plan's design reviews under their identifi
      - high
      - Two failures of the third cut with the run latch sat on a wrong root of res_xhigh_po. On the return from the 1 us interruption at fs_cold, 1 nF and 1 uA the divider node beside the foot switch jumped to kilovolts and left vout at 3.668 V, and the start below regulation at fs_cold, 1 nF and 100 uA held the bias resistor's node at 10.4 kV. The ramp bench's guard watched only six nodes.
      - Every transient run of the block ends in a guard of the resistor chains (DR20), and the benches keep transient settings that stay on the circuit's own root.
-     - The guard's tests in ``tests/test_chain_guard.py``, among them a node at 2.3 kV. The two runs of the failing case wait for the clamp and the run latch in the cells.
-     - guard done, runs open
+     - The guard's tests in ``tests/test_chain_guard.py``, among them a node at 2.3 kV. With the clamp, the run latch and the chain holds of R6-1 in the cells, no run of the ramp or pd_release bench is voided at the six corners on the schematic, and the interruption at fs_cold, 1 nF and 1 uA ends at 1.557 V (the block's data sheet, With the run latch and the chain holds).
+     - done on the schematic
    * - DR19
      - high
      - A running step from regulation at 1.8 V to 3.6 V at fs_cold or ff_hot with 100 pF and 100 uA leaves the gate behind at about 0.07 of the supply, and vout passes 2.0 V within 30 to 80 ns by hand. The block peaked at 2.022 V there at fs_cold, 1 nF and 100 uA without protection, and the third cut's study at 1.999 V with it, so no margin is left for extraction and mismatch.
@@ -137,8 +137,8 @@ The table carries the findings of the plan's design reviews under their identifi
      - high
      - On the second release at 3.6 V, 100 pF and 1 uA the bias kick lifts every copy for about 0.5 us after ``ready`` rises. The loop's target Vref (1 + R1/R2) + I_P R1 passes 2.0 V once I_P exceeds about 1.85 times its final value, so M6 pulls the gate down inside the kick and vout passes 2.0 V, 2.667 V at fs_cold in the block's runs.
      - A gate hold from the first nanosecond of any restart until every bias copy is within 1.5 times its settled value, and a PTAT sink fed through a filtered mirror gate of about 2 us.
-     - The gate hold on ``ready`` is in stup_ota. A bias cell with the run latch, the filtered PTAT sink, a ``ready`` that waits until every copy is within 1.5 times its settled value, and prints of the PTAT peak passed DRC, LVS, pex and its own rows on the extracted cell, with the PTAT peak at 1.17 times its settled value at most. It is kept as ``doc/studies/stup_bias_latch.patch`` and is not in the block, because with it ``make size`` voids 6 small-signal runs of the grid (R6-2). With the present bias cell the second release peaks at 1.684 V at most in the run logs, and every pd_release run is voided by the chain guard (R6-1).
-     - hold built, bias cell open
+     - The gate hold on ``ready`` is in stup_ota, and the bias cell holds the run latch, the filtered PTAT sink and a ``ready`` that waits until every copy is within 1.5 times its settled value. The cell passes DRC, LVS and pex, and on the extracted cell the PTAT peak is 1.10 times its settled value at most. On the schematic the releases peak at 1.559 V at most and peak_pd_release is met at every point.
+     - done, bias cell on its layout, block on the schematic
    * - R2-1
      - high
      - From dropout at 1.35 V the gate is near 0 V, so a step of VDD to 3.6 V leaves VSG at 1.35 V whatever the coupling, and the output passes 2.0 V in under 2 us. The ramp row starts only from 0 V.
@@ -245,14 +245,14 @@ The table carries the findings of the plan's design reviews under their identifi
      - high
      - The third cut's native clamp of the OTA output, without the bias cell's run latch, leaves the dropout starts at fs_cold above 2.0 V, 2.183 V at most at 1 nF and 1 uA and 4 of 24 points outside peak_ramp, because the bias start-up still fires on the supply step.
      - The clamp together with the run latch of R4-4.
-     - The clamp is in stup_ota with the bias cell as drawn, without the run latch. In the run logs of the CI sign-off run every start peaks at 1.772 V at most, the fall and rise at fs_cold, 100 pF and 1 uA, but every run is voided by the chain guard (R6-1).
-     - built, row voided
+     - The clamp and the run latch are in the cells. The dropout starts peak at 1.865 V at most, but the start 50 mV below regulation at fs_cold and 100 pF peaks at 2.048 V with 1 uA and 2.009 V with 100 uA (R6-5).
+     - built, 2 points open
    * - R5-2
      - high
      - With the clamp and the run latch, the 1 us interruption at fs_cold, 1 nF and 1 uA leaves vout at 3.668 V, and the start from below regulation at fs_cold, 1 nF and 100 uA falls to 0 V and ends at 0.849 V.
      - None found yet. The latch's behaviour on a short interruption and the clamp's replica after a step need a study at fs_cold.
-     - Both failures were wrong roots of res_xhigh_po (DR18). The chain guard now voids such runs, and the run latch is not in the block (R6-2).
-     - guard done, latch open
+     - Both failures were wrong roots of res_xhigh_po (DR18). The chain guard voids such runs. With the latch in the block the interruption at fs_cold, 1 nF and 1 uA ends at 1.557 V, and the start below regulation at fs_cold, 1 nF and 100 uA ends at 1.558 V, neither voided.
+     - done on the schematic
    * - R5-3
      - high
      - The clamp's idle current and the balance current enter the first stage and are copied six times into each side of the push-pull stage. The block draws 1.226 uA at ff_hot, 3.6 V and 1 uA against 1.062 uA without the clamp, and ``make size`` stops on 1.539 uA with the card's resistor TC.
@@ -286,15 +286,15 @@ The table carries the findings of the plan's design reviews under their identifi
    * - R6-1
      - high
      - The chain guard voids every run of the ramp and pd_release benches on the circuit's own behaviour. The 1 us interruption pulls the supply to 0 V in 1 ns, the PMOS mirror gate follows it to -0.41 V, and the cascode's drain capacitance kicks M1's drain and then the bias resistor's top to -0.20 V at tt, 100 pF and 100 uA. On the power-down edge the foot switch dumps its channel charge into the divider's foot (-0.40 V) and the mirror gate's 1/1 um discharge kicks the resistor's top through M1's gate capacitance (-0.36 V), at tt, 1.8 V and 1 uA. Junctions hold both nodes there, beyond the guard's 0.1 V below vss.
-     - In probes, a 1 pF capacitor from M1's drain to vss held the resistor's top at -0.02 V in the interruption, and a 0.42/20 um pull-down in the OTA's power-down inverter with a 0.42/20 um discharge of M2's gate held both nodes within 0.08 V on the power-down edge. Each change moves the small-signal operating points (R6-2).
-     - Probe runs of the ramp and pd_release decks at tt. The rows stand in ``signoff/pending`` with the figures of their run logs.
-     - open
+     - Twenty-four 10/10 um NMOS capacitors on the resistor's top, a 0.42/20 um discharge of M2's gate, a 0.42/20 um pull-down in the OTA's power-down inverter and a 4/4 um NMOS capacitor on the divider's foot. Capacitors on M1's drain held the chain as well but stalled the core after its start-up surge, to 8.37 us of bias_t_on on the extracted cell, and the mirror capacitor moved to pdb slowed the release to 5.05 us. The bias cell's data sheet, Supply interruptions, lists the eleven variants that were run.
+     - ``signoff sim signoff/stup.toml ramp pd_release --schematic`` at the six corners voids no run, and the bias rows hold on the extracted cell.
+     - done on the schematic
    * - R6-2
      - high
      - A change to the cells can move the operating point of a loop or supply-gain run onto a wrong root of res_xhigh_po. With the two power-down devices of R6-1 the supply-gain run at tt, 1.8 V, 100 pF and 100 uA landed at vfb = -0.72 V. With the bias cell's run latch and filtered PTAT sink, ``make size`` voided 6 runs of its grid at the cold corners, where the first Newton attempt fails and source stepping overflows a resistor body.
-     - Nodesets from a settling transient of each run were tried and fixed the first case, but not fs_cold, 3.6 V, 1 nF and 100 uA, and made ``make size`` five times slower. Six nodeset schemes were tried on the bias cell's decks. None is in the benches.
-     - ``make size`` and the loop and psrr rows. Listed under ``miss:models:res_xhigh_po_negative_root``.
-     - open
+     - Nodesets from a settling transient of each run were tried and fixed the first case, but not fs_cold, 3.6 V, 1 nF and 100 uA, and made ``make size`` five times slower. The benches now take the operating point from ngspice's transient operating point, 300 us from 0 V in steps of at most 0.3 us. With 1 us steps ``make size`` voided 1 to 3 runs of each CQ candidate, one with vout at 3.599 V and the bias resistor's top at -0.5 V.
+     - ``make size`` voids no run of the kept CQ, but 1 run at 125 fF and 2 at 200 fF. Listed under ``miss:models:res_xhigh_po_negative_root``.
+     - kept CQ clean, other candidates open
    * - R6-3
      - medium
      - The natives' gate-drain capacitance ties the clamp node to vdd. A supply step lifts it, the level shift lifts the replica's gate, and the replica holds the clamp at ground for about 20 us. At fs_cold, 1 nF and 1 uA the start below regulation then peaked at 2.22 V in probe runs.
@@ -305,5 +305,23 @@ The table carries the findings of the plan's design reviews under their identifi
      - medium
      - The bias cell as drawn lowers ``ready`` for 1.5 to 2 us on every fast rising edge of a running supply, so the gate hold turns the pass device off, and at 100 uA the output falls to 0.21 V after a running step.
      - The bias cell's run latch, which keeps ``ready`` high through a running edge, and the large-signal boost of a later issue.
-     - The stretch row ramp_least.
+     - With the latch the start from regulation no longer collapses. Its least vout after the step is 0.809 V at sf_cold, 100 pF and 100 uA, against 0.21 V before, and what remains of ramp_least comes from the fall to 1.8 V, after which the gate stays high, and from the starts near dropout (R6-5).
+     - latch done, boost open
+   * - R6-5
+     - high
+     - With the run latch ``ready`` stays high through a running step, so the gate hold no longer turns the pass device off on the step from dropout. The start 50 mV below regulation at fs_cold, 100 pF and 1 uA peaks at 2.048 V, against 1.730 V before the latch. The pass gate starts at 5 mV and reaches 0.97 V in 20 ns, 1.66 V in 50 ns and 2.50 V in 100 ns, while vout passes 1.94 V at 50 ns.
+     - A faster first 50 ns of the gate on a step from dropout, from a stronger edge lift or a hold that acts on the step alone and not on running edges. Not built.
+     - peak_ramp, 2 of 24 points at fs_cold and 100 pF, in ``signoff/pending``.
+     - open
+   * - R6-6
+     - medium
+     - The latch's ``ready`` rises 10.7 to 42.2 us after a start from zero or a release on the extracted bias cell, and the gate hold keeps the pass device off until then. At the cold corners the output then slews for about 75 us more, so vout_startup misses at 10 of 48 points after a 1 ns ramp and vout_pd_release at 5 of 24 with 100 uA, 0.885 and 0.914 V at sf_cold and 1.8 V.
+     - The start-up boost of DR14, which a later issue builds with the large-signal boost.
+     - vout_startup, vout_pd_release and vout_after_ramp_low in ``signoff/pending``.
+     - open
+   * - R6-7
+     - medium
+     - At fs_cold and 1 uA, with 100 pF and with 1 nF, the ramp bench's operating point at 1.8 V came out with the bias cell in its zero-current state and vout at 0.008 and 0.001 V. The start's check looks only for nodes beyond the rails, so the start from regulation ran as a start from zero.
+     - A check that the bias current or vout lies near its working level at each start's operating point. Not built.
+     - ``miss:bench:ramp_operating_point_off`` in ``signoff/pending``.
      - open

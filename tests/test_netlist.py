@@ -61,7 +61,9 @@ def test_device_counts_follow_the_sizes():
                       "idle_reset": {"w": 0.42, "l": 20}, "idle_inverter_pmos": {"w": 1, "l": 2},
                       "idle_inverter_nmos": {"w": 2, "l": 1}, "mirror_capacitor": {"w": 10, "l": 10},
                       "settle_sink": {"w": 13, "l": 4}, "settle_cascode": {"w": 10, "l": 1},
-                      "filter_resistor": {"w": 0.35, "l": 100, "count": 6}, "filter_capacitor": {"w": 10, "l": 10, "count": 2}}}
+                      "filter_resistor": {"w": 0.35, "l": 100, "count": 6}, "filter_capacitor": {"w": 10, "l": 10, "count": 2},
+                      "resistor_capacitor": {"w": 10, "l": 10, "count": 5},
+                      "gate_discharge": {"w": 0.42, "l": 20}}}
     text = netlist.cell("stup_bias", sizes)
     assert len(re.findall(r"^xm1_", text, re.M)) == 8
     assert len(re.findall(r"^xm3_", text, re.M)) == 8
@@ -74,6 +76,10 @@ def test_device_counts_follow_the_sizes():
     assert len(re.findall(r"^xmnp_\d+ iptat vbnf vss ", text, re.M)) == 3
     assert re.search(r"^xmcl_0 vstart vstart cl1 ", text, re.M) and re.search(r"^xmcl_2 cl2 cl2 vss ", text, re.M)
     assert len(re.findall(r"^xmcap_", text, re.M)) == 3 and len(re.findall(r"^xmkm_", text, re.M)) == 2
+    assert len(re.findall(r"^xmtc_\d+ vss rs vss vss ", text, re.M)) == 5
+    assert re.search(r"^xmcb vdd vbp vdd vdd ", text, re.M)
+    assert len(re.findall(r"^xmcd_\d+ idiode vbp idc vdd \S+ w=10 l=1$", text, re.M)) == 2
+    assert re.search(r"^xmxn vbn pd vss vss \S+ w=0.42 l=20$", text, re.M)
     assert text.splitlines()[1] == ".subckt stup_bias vdd vss pd idiode itail iptat ready"
 
 

@@ -18,7 +18,7 @@ PMOS_ROW = [["xmxp", "xmyp_", "xmip", "xmxv"], ["xmrg", "xmsw", "xmvp", "xmqp"],
             ("centroid", ["xmp1_", "xmp2_"], ["xmpd_", "xmpt_", "xmpc_", "xmsp"]), ["xmc2_"], ["xmcd_", "xmspc_"], ["xmcb"]]
 NMOS_ROW = [["xmyn_", "xmin", "xmxn", "xmxs", "xmxr", "xmxf"], ["xmkg", "xmra", "xmrb", "xmvn", "xmqn"], ["xmrs"], ["xmrc"],
             ["xmkc", "xmk"], ["xmcl_"], ["xmnc"], ["xmns_"], ["xmc1_", "xmsc"], ("centroid", ["xm1_", "xm3_"], ["xm2_"]),
-            ["xmnp_", "xmsn"], ["xmfc_"]]
+            ["xmnp_", "xmsn"], ["xmfc_"], ["xmtc_"]]
 KICK = "xmks_"
 CAPS = "xmcap_"
 RESISTOR = "xr_"

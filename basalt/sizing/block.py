@@ -179,10 +179,11 @@ def sized_sections(spec, bias_sizes):
                   "vout_min": spec["block"]["vout_min"], "vout_max": spec["block"]["vout_max"], "vref": spec["reference"]["voltage"]},
         "reference": {"w": None, "l": micron(spec["reference"]["diode"]["l"]), "units": spec["reference"]["diode"]["units"]},
         "divider": {"r1_units": None, "r2_units": None, "segments": spec["divider"]["resistor"]["segments"], "l": None,
-                    "w": micron(spec["divider"]["resistor"]["w"]), "switch": device(spec["divider"]["switch"])},
+                    "w": micron(spec["divider"]["resistor"]["w"]), "switch": device(spec["divider"]["switch"]),
+                    "foot_capacitor": device(spec["divider"]["foot_capacitor"])},
         "ota": {"pair": device(ota["pair"]), "load": device(ota["load"]), "m": ota["push_pull_ratio"],
                 "mirror": device(ota["mirror"]), "well_sink": device(ota["well_sink"]), "switch": device(ota["switch"]),
-                "hold": device(ota["hold"]), **{part: {name: device(entry) for name, entry in ota[part].items()
+                "hold": device(ota["hold"]), "inverter_pull_down": device(ota["inverter_pull_down"]), **{part: {name: device(entry) for name, entry in ota[part].items()
                                                        if isinstance(entry, dict)}
                                                 for part in ("clamp", "discharge", "lift")},
                 "back_gate": {"segments": spec["compensation"]["back_gate_resistor"]["segments"],

@@ -9,7 +9,7 @@ This sheet covers the DC design and the loop. No cell but stup_bias is drawn yet
 | Cell | Devices | Role |
 | --- | --- | --- |
 | stup_bias | beta multiplier with start-up | I_ref of 79 nA at tt, the diode and tail currents of I_ref / 2 and the PTAT sink at the tap |
-| stup_divider | reference diode, R1 over R2, foot switch | Vref at 0.75 V and the tap vfb at half of vsense |
+| stup_divider | reference diode, R1 over R2, foot switch and its capacitor | Vref at 0.75 V and the tap vfb at half of vsense |
 | stup_ota | input pair on its own well, NMOS loads, push-pull stage, supply-step protection, power-down switches | drives the pass gate and keeps the output down on supply steps |
 | stup_pass | 9 pfet_g5v0d10v5 of 1/0.5 um in parallel | carries the load from vdd to vout |
 | stup_mim | cap_mim_m3_1 capacitors | Miller capacitor, Q-reduction capacitor and the back-gate capacitor |
@@ -40,7 +40,7 @@ The loop is compensated after the Lau, Mok and Leung scheme (start-up regulators
 
 | Part | Devices | Value at tt | Role |
 | --- | --- | --- | --- |
-| Miller capacitor Cc | two cap_mim_m3_1 of 20 x 20 um | 1.62 pF | from ota to vout, sets the dominant pole and UGF = beta gm1 / (2 pi Cc) |
+| Miller capacitor Cc | two cap_mim_m3_1 of 19.8 x 19.8 um | 1.59 pF | from ota to vout, sets the dominant pole and UGF = beta gm1 / (2 pi Cc) |
 | Q-reduction capacitor CQ | one cap_mim_m3_1 of 8.5 x 8.5 um | 150 fF | from the pass gate to mg, damps the complex pole pair of the gate and output nodes |
 | back-gate resistor | two res_xhigh_po of 0.35 x 147.99 um | 2.18 Mohm | ties the well of the output mirror device M8 to vdd |
 | back-gate capacitor C_PSRR | one cap_mim_m3_1 of 21.9 x 21.9 um | 0.97 pF | holds M8's well against supply ripple above 75 kHz |
@@ -50,19 +50,21 @@ M2, M4 and M6 form a feed-forward path from vfb to the pass gate, which puts a l
 The sizing step sets the parts in this order.
 
 1. Cc from beta gm1 / (2 pi Cc) for a UGF of 20 kHz, with the least gm1 of the grid's corners from the device tables. That gives 2.06 pF from 345 nS at ss_cold.
-2. Two corrections of Cc by the ratio of the least UGF of the grid to 20 kHz, with the middle CQ candidate. The loop benches gave 16.16 kHz with 2.05 pF and 19.52 kHz with 1.66 pF, and Cc ends at 1.62 pF.
-3. CQ among the candidates of the specification file, each run over the whole grid with both benches. Among the candidates with PM of at least 30 degrees and a supply gain of at most -0.5 dB, the one with the greatest PM is kept. If none meets both, the one with the least shortfall is kept and the table says so.
+2. Two corrections of Cc by the ratio of the least UGF of the grid to 20 kHz, with the middle CQ candidate. The loop benches gave 15.95 kHz with 2.05 pF and 19.39 kHz with 1.64 pF, and Cc ends at 1.59 pF.
+3. CQ among the candidates of the specification file, each run over the whole grid with both benches. Among the candidates with PM of at least 30 degrees and a supply gain of at most -0.5 dB, the one with the greatest PM is kept. If none meets both, the step keeps the one that gives up the least of the room between each target and the sign-off limit behind it, 15 degrees of PM and 0 dB of supply gain, and the table says so.
 4. C_PSRR for a corner of 75 kHz with the back-gate resistor as the kit's model gives it. The step fails unless the corner lies above the greatest UGF of the grid and below the frequency of the greatest supply gain.
 
 | CQ | Least UGF | Least PM | Greatest supply gain |
 | --- | --- | --- | --- |
-| 75 fF | 20.72 kHz | 40.93 degrees | +5.29 dB |
-| 100 fF | 20.29 kHz | 35.92 degrees | +1.89 dB |
-| 125 fF | 19.83 kHz | 31.97 degrees | +0.61 dB |
-| 150 fF (kept) | 19.36 kHz | 29.56 degrees | -0.35 dB |
-| 200 fF | 17.14 kHz | 25.77 degrees | -1.04 dB |
+| CQ | Least UGF | Least PM | Greatest supply gain | Runs voided |
+| --- | --- | --- | --- | --- |
+| 75 fF | 20.72 kHz | 39.56 degrees | +5.08 dB | 0 |
+| 100 fF | 20.30 kHz | 34.52 degrees | +1.65 dB | 0 |
+| 125 fF | 19.84 kHz | 30.51 degrees | +0.42 dB | 1 |
+| 150 fF (kept) | 19.22 kHz | 28.04 degrees | -0.50 dB | 0 |
+| 200 fF | 17.05 kHz | 24.28 degrees | -1.17 dB | 2 |
 
-No candidate meets both targets with the supply-step protection in place, so the one with the least shortfall is kept. With Cc quartered, PM falls below 15 degrees at every corner at 1 nF and 1 uA, to between 6.9 and 9.9 degrees, and stays above it elsewhere on the grid.
+No candidate meets both targets with the supply-step protection and the bias cell's run latch in place. 125 fF keeps 30.5 degrees but passes 0 dB of supply gain, so 150 fF is kept, with 28.0 degrees and -0.50 dB. Three runs of the other candidates were voided by the operating-point check (see Benches). With Cc quartered, PM falls to between 2.4 and 12.4 degrees at ten of the twelve points at 1 nF and 1 uA, the run at ff_hot and 3.6 V there is voided, and ss_cold at 3.6 V keeps at least 15 degrees. Elsewhere on the grid only the run at fs_cold, 1.8 V, 1 nF and 100 uA is voided.
 
 ### Pass device
 
@@ -108,13 +110,13 @@ The natives' gate-drain capacitance ties the clamp node to vdd. Without xmcv a s
 
 **Output discharge.** xmdu copies a small part of the pull-up current of M8, and xmdd copies one sixth of the pull-down current of M6. While the loop regulates, the pull-down copy is the larger by ten times or more at every corner, and its drain node push sits near vss. When vout stands above its target, vfb rises above vref, mg falls and ota rises, pp falls, the pull-up copy wins, and push rises to turn on xmdo, which drains the output. At 1 uA and 1 nF only the load and the divider would otherwise discharge an overshoot, at about 1 mV per us.
 
-**Gate hold.** xmh ties the pass gate to vdd while `ready` is low. `ready` is low in power-down and rises once the bias cell has started. The bias cell as drawn also lowers it for 1.5 to 2 us on every fast rising edge of a running supply, so the hold then turns the pass device off as well (see Limitations).
+**Gate hold.** xmh ties the pass gate to vdd while `ready` is low. `ready` is low in power-down and after every restart of the bias cell until each of its outputs lies within 1.5 times its settled value, and the bias cell's run latch keeps it high through supply edges of a running reference (the bias cell's data sheet, Run latch and ready). It rises 10.7 to 42.2 us after a 1 ns edge on the extracted bias cell, so the hold keeps the pass device off for that long after a start from zero or a release.
 
 **Edge lift.** A rising edge of vdd drives C dV/dt through the capacitor xmlc into the diode xmln. The copies xmlm_0 and xmlm_1 draw twice that current from the diode xmlp, and xmlo_0 and xmlo_1 source twice that again into the pass gate. The gate's rise kicks mg through CQ, and M6 would then pull the gate back within tens of nanoseconds (R5-7 of the design review table), so xmlq_0 and xmlq_1 draw twice the edge current off mg at the same time. The lift has no bias, and its diode rests at vss between edges. In probe runs from regulation at 1.8 V with the hold left out, as it will be once `ready` stays high on a running edge, the lift lowered the peak after the step to 3.6 V from 1.929 to 1.650 V at ff_hot, 100 pF and 100 uA. At fs_cold it lowered the first peak from 1.958 to 1.852 V, and the bias cell's surge on the step then lifted the output to 1.914 V a few microseconds later.
 
 ### Power-down
 
-With pd high, an inverter gives pdb low. The bias cell switches itself off, NMOS switches pull ota and mg to ground, and a PMOS switch pulls the pass gate to VDD. The protection's own switches open the natives' drain and hold the comparator's node and the lift's diode at vss, and `ready` is low, so the hold joins the gate switch. The switch at the foot of R2 opens, so that vout sees no load through the divider. Every switch has L = 1 um. The pass device holds VDD against vout with L = 0.5 um, which the power-down rule for such devices does not allow (see Limitations).
+With pd high, an inverter gives pdb low. Its pull-down is a 0.42/20 um device, so pdb falls slowly and the divider's foot switch, xmf, opens without kicking the foot below ground. A 4/4 um NMOS capacitor on the foot takes the rest of the switch's channel charge. The bias cell switches itself off, NMOS switches pull ota and mg to ground, and a PMOS switch pulls the pass gate to VDD. The protection's own switches open the natives' drain and hold the comparator's node and the lift's diode at vss, and `ready` is low, so the hold joins the gate switch. The switch at the foot of R2 opens, so that vout sees no load through the divider. Every switch has L = 1 um. The pass device holds VDD against vout with L = 0.5 um, which the power-down rule for such devices does not allow (see Limitations).
 
 ## Pins
 
@@ -134,25 +136,25 @@ The mismatch budget injects 1 mV at the gate of each matched pair, or stretches 
 
 ## Results
 
-The figures come from the `make size` run that wrote the committed netlists and from `signoff sim signoff/stup.toml dc pd --schematic -j 1 --samples 0` on the schematic. The mismatch samples were last run before the supply-step protection was drawn.
+The figures come from the `make size` run that wrote the committed netlists and from `signoff sim signoff/stup.toml dc pd pd_release ramp startup loop psrr --schematic --samples 0 -j 5` on the schematic. The mismatch samples come from the whole sign-off run, `signoff run signoff/stup.toml`, on the same netlists.
 
 | Figure | Condition | Value | Limit |
 | --- | --- | --- | --- |
 | Vout | tt, 2.7 V, 100 uA | 1.500 V | 1.2 to 1.8 V |
-| Vout | six corners, 1.8 and 3.6 V, 1 and 100 uA | 1.399 (sf_hot) to 1.559 V (fs_cold) | 1.2 to 1.8 V |
+| Vout | six corners, 1.8 and 3.6 V, 1 and 100 uA | 1.396 (sf_hot) to 1.559 V (fs_cold) | 1.2 to 1.8 V |
 | Vout, 30 mismatch samples | six corners, both supplies, both loads, 720 runs | 1.363 to 1.640 V | 1.2 to 1.8 V |
 | Vout sigma from mismatch | budget at tt | 28.9 mV | |
-| Vout window with 3 sigma | budget | 1.312 to 1.645 V | 1.2 to 1.8 V |
+| Vout window with 3 sigma | budget | 1.309 to 1.645 V | 1.2 to 1.8 V |
 | I_DDq | tt, 2.7 V, 100 uA | 0.710 uA | 1.5 uA |
 | I_DDq | ff_hot, 3.6 V, 1 uA | 1.118 uA | 1.5 uA |
-| I_DDq with the card's resistor TC | ff_hot, 3.6 V | 1.405 uA | 1.5 uA |
+| I_DDq with the card's resistor TC | ff_hot, 3.6 V | 1.404 uA | 1.5 uA |
 | tail VSD with Vref raised by 3 sigma | ss_cold and sf_cold, 1.8 V | 179 and 230 mV | 4 VT, 80 mV |
 | well current over drain current | ff_hot and sf_hot | 5.9% and 7.3% | 10% |
 | line slope | tt, 1.8 to 3.6 V, 100 uA | 1.661 mV/V | |
-| power-down current with vout held at 1.8 V | six corners, 1.8 and 3.6 V | 0.082 to 1.230 nA (sf_hot, 3.6 V) | 10 nA |
-| UGF | six corners, 1.8 and 3.6 V, 100 pF and 1 nF, 1 and 100 uA | 19.36 (sf_hot, 1.8 V, 1 nF, 1 uA) to 46.3 kHz | at least 5 kHz |
-| phase margin | the same grid | 29.6 (ff_hot, 3.6 V, 1 nF, 1 uA) to 102.5 degrees | at least 15 degrees |
-| supply-to-output gain | the same grid, 1 Hz to 100 MHz | -21.9 to -0.35 dB (fs_cold, 3.6 V, 100 pF, 100 uA) | at most 0 dB |
+| power-down current with vout held at 1.8 V | six corners, 1.8 and 3.6 V | 0.091 to 1.453 nA (sf_hot, 3.6 V) | 10 nA |
+| UGF | six corners, 1.8 and 3.6 V, 100 pF and 1 nF, 1 and 100 uA | 19.22 (sf_hot, 1.8 V, 1 nF, 1 uA) to 44.8 kHz | at least 5 kHz |
+| phase margin | the same grid | 28.0 (ff_hot, 3.6 V, 1 nF, 1 uA) to 101.0 degrees | at least 15 degrees |
+| supply-to-output gain | the same grid, 1 Hz to 100 MHz | -21.3 to -0.50 dB (fs_cold, 3.6 V, 100 pF, 100 uA) | at most 0 dB |
 
 The mismatch budget is dominated by the bias cell's PMOS mirror, whose error moves I_P and with it the drop I_P R1, at a gain of 11.4 mV per mV. The Monte Carlo of the sign-off run agrees with the budget. Its 30 samples give a sigma of 28.9 to 31.7 mV at each corner, supply and load.
 
@@ -160,7 +162,7 @@ The prediction beside each DC figure uses the device tables of `make char` for e
 
 The loop's predictions at tt, 2.7 V, 500 pF and 50 uA and at the grid points of the least UGF, the least PM and the greatest supply gain are printed the same way. The UGF lies within 1.4 times of ngspice at all four. The PM at the point of the least PM and the frequency of the supply gain's peak at tt and at that point lie more than a factor of two off, and each stands in `signoff/pending` as a miss. At 1.8 V and 100 uA the pass device's current density lies outside the tables, so no PM or pair frequency is predicted there.
 
-Two figures of the supply-step protection are predicted from the tables at the six corners. The clamp level is the voltage of ota in dropout, run at 1.8 V and 100 uA with the divider's sense input held at vss. Its prediction is the VGS of the replica xmcr at the current that xmcc copies from the reference diode, less VT ln of the tail current over the current of the sink xmck, since the follower carries the whole tail and the two equal natives share gate and body. The idle current of xmdo is read while the loop regulates, at each corner's supply with 100 uA and at ff_hot, 3.6 V and 1 uA with the card's resistor TC. Its prediction puts push at VT ln(1 / (1 - I_up / I_down)), the drain voltage at which the pull-down unit xmdd, in its linear region, carries the current of the pull-up copy xmdu, and reads xmdo's current at that gate voltage. The table comes from a run of `make size JOBS=2`, whose netlists are the committed ones, and every figure lies within a factor of two of ngspice.
+Two figures of the supply-step protection are predicted from the tables at the six corners. The clamp level is the voltage of ota in dropout, run at 1.8 V and 100 uA with the divider's sense input held at vss. Its prediction is the VGS of the replica xmcr at the current that xmcc copies from the reference diode, less VT ln of the tail current over the current of the sink xmck, since the follower carries the whole tail and the two equal natives share gate and body. The idle current of xmdo is read while the loop regulates, at each corner's supply with 100 uA and at ff_hot, 3.6 V and 1 uA with the card's resistor TC. Its prediction puts push at VT ln(1 / (1 - I_up / I_down)), the drain voltage at which the pull-down unit xmdd, in its linear region, carries the current of the pull-up copy xmdu, and reads xmdo's current at that gate voltage. The table comes from the `make size` run that wrote the committed netlists, and every figure lies within a factor of two of ngspice.
 
 | Figure | Condition | Predicted | ngspice | Ratio |
 | --- | --- | --- | --- | --- |
@@ -180,7 +182,7 @@ Two figures of the supply-step protection are predicted from the tables at the s
 
 ### Release from power-down
 
-The rows vout_pd_release and peak_pd_release run on the schematic at the six corners, at 1.8 and 3.6 V and at 1 and 100 uA, in `signoff sim signoff/stup.toml bias_release pd_release -j 8`. After the first release, from a discharged output, the block enters the window at every point, 2.9 us (fs_cold, 3.6 V) to 34.1 us (sf_hot, 1.8 V) after pd falls, and peaks at no more than 1.567 V. The second release, after 20 us of power-down, overshoots at 1 uA.
+This section and the next describe the block before the supply-step protection, and With the run latch and the chain holds gives the block as drawn. The rows vout_pd_release and peak_pd_release run on the schematic at the six corners, at 1.8 and 3.6 V and at 1 and 100 uA, in `signoff sim signoff/stup.toml bias_release pd_release -j 8`. After the first release, from a discharged output, the block enters the window at every point, 2.9 us (fs_cold, 3.6 V) to 34.1 us (sf_hot, 1.8 V) after pd falls, and peaks at no more than 1.567 V. The second release, after 20 us of power-down, overshoots at 1 uA.
 
 | Row | Limit | Range over 24 points | Worst at | Points outside |
 | --- | --- | --- | --- | --- |
@@ -269,6 +271,37 @@ The Q-reduction capacitor doubled from 150 to about 300 fF (12.02 x 12.02 um) wa
 
 The sign-off run of `.ci/run` voided all 24 points of pd_release, because the bias cell's resistor node and the divider's foot fall more than 0.1 V below vss on a release, which the cells before the protection do as well at tt, 1.8 V and 1 uA. Read from the runs' logs, vout 100 us after the second release lies within 1.284 V (sf_cold, 1.8 V, 100 uA) to 1.556 V, and the peak after either release is at most 1.684 V (fs_cold, 3.6 V, 1 uA), against 2.667 V without protection. The hold keeps the pass device off while `ready` is low after each release.
 
+#### With the run latch and the chain holds
+
+The bias cell now holds the run latch, the settling comparator and the filtered PTAT sink, and four further parts keep the resistor chains inside the chain guard's bound. They are 24 NMOS capacitors of 10/10 um on the bias resistor's top and a 0.42/20 um discharge of M2's gate (the bias cell's data sheet, Supply interruptions), a 0.42/20 um pull-down in the OTA's power-down inverter, and a 4/4 um NMOS capacitor on the divider's foot. No ramp or pd_release run is voided any more. The figures come from `signoff sim signoff/stup.toml dc pd pd_release ramp startup loop psrr --schematic --samples 0 -j 5` at the six corners.
+
+| Row | Limit | Range over the grid | Worst at | Points outside |
+| --- | --- | --- | --- | --- |
+| peak_ramp | at most 2.0 V | 1.508 to 2.048 V | fs_cold, 100 pF, 1 uA, 50 mV below regulation | 2 of 24, both at fs_cold and 100 pF |
+| vout_after_ramp | at most 1.8 V | 1.398 to 1.565 V | fs_cold, 1 nF, 1 uA | none |
+| vout_after_ramp_low | at least 1.2 V | 0.942 to 1.499 V | sf_cold, 1 nF, 100 uA, from 0 V | 7 of 24 |
+| ramp_least (stretch) | at least 1.2 V | 0.001 to 1.428 V | fs_cold, 1 nF, 1 uA | 17 of 24 |
+| vout_pd_release | 1.2 to 1.8 V | 0.914 to 1.558 V | sf_cold, 1.8 V, 100 uA | 5 of 24, all at 100 uA |
+| peak_pd_release | at most 2.0 V | 1.396 to 1.559 V | fs_cold, 3.6 V, 1 uA | none |
+| vout_startup | 1.2 to 1.8 V | 0.885 to 1.558 V | sf_cold, 1.8 V, 100 uA, 1 ns | 10 of 48, all at the cold corners after 1 ns |
+| startup_t_settle (stretch) | at most 50 us | 0 to 125.8 us | sf_cold, 1.8 V, 100 uA, 1 ns | 14 of 24 |
+
+| Start | Highest peak | At |
+| --- | --- | --- |
+| from 0 V | 1.501 V | tt, 1 nF, 1 uA |
+| from 0.6 V | 1.501 V | tt, 1 nF, 1 uA |
+| from 1.35 V | 1.865 V | fs_cold, 100 pF, 1 uA |
+| 50 mV below regulation | 2.048 V | fs_cold, 100 pF, 1 uA |
+| from 1.8 V, regulating | 1.851 V | fs_cold, 100 pF, 100 uA |
+| 1 us interruption | 1.559 V | fs_cold, 1 nF, 1 uA |
+| fall to 1.8 V and rise | 1.699 V | fs_cold, 1 nF, 1 uA |
+
+The latch keeps `ready` high through a step of a running supply, so the gate hold no longer acts on the starts from dropout and from regulation. That removes the output's collapse after a running step (R6-4), but the start 50 mV below regulation at fs_cold and 100 pF now rises above 2.0 V, where with the cell before the latch the hold turned the pass device off and the start peaked at 1.730 V. In dropout the loop holds the pass gate at 5 mV. After the step to 3.6 V in 1 ns the gate reaches 0.97 V in 20 ns, 1.66 V in 50 ns and 2.50 V in 100 ns, carried by the edge lift and the push-pull stage, while the fully open pass device charges 100 pF from 1.51 V through 1.94 V at 50 ns to 2.048 V at 200 ns. The peak is set within the first 100 ns by how fast the gate passes the pass device's threshold, about 2.6 V below the new supply. At 1 nF the same start peaks at 1.842 V (fs_cold, 1 uA). The figures come from a probe of that run's deck at 0.999 to 5 us after the step.
+
+The slow starts come from `ready`. After a start from zero or a release the latch waits until every bias output has settled, 10.7 to 42.2 us on the extracted bias cell, and only then does the hold let the pass gate go. At the cold corners the tail then slews Cc for about 75 us more, so vout is still under the window 100 us after a 1 ns ramp, and with 100 uA 100 us after a release. The start-up boost of DR14 and the large-signal boost of the push-pull stage belong to a later issue.
+
+At fs_cold and 1 uA, with 100 pF and with 1 nF, the operating point of the start at 1.8 V came out with the bias cell in its zero-current state and vout at 0.008 and 0.001 V, so that start began from zero instead of from regulation. Its ramp_least figure is that state's, and the start's own check does not catch it, since no node lies beyond the rails.
+
 #### Supply current of the protection
 
 The clamp's currents enter the first stage and return six times in each side of the push-pull stage, so the protection's budget is set there. Each option below was run in a probe of the drawn block, the supply current in the dc bench's settled run at ff_hot, 3.6 V and 1 uA, flat and with the card's resistor TC, and the loop and supply-gain benches at the grid's worst points for PM and supply gain.
@@ -307,7 +340,7 @@ Every transient run of the block, in the dc, pd, pd_release, ramp and startup be
 
 The startup bench starts from every node at 0 V. `t_settle_us` is the time after the end of the ramp from which vout stays inside 1.2 to 1.8 V until the end of the run, 150 us after the ramp, and zero when vout entered during the ramp and stayed. An output that never enters the window, or that is outside it at the end of the run, makes the measure fail instead of printing a figure. Both benches use gear integration, since trapezoidal integration rings at nanoampere currents.
 
-The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. Newton's method, gmin stepping and source stepping each landed on roots far from the circuit's own in earlier runs, and nodesets at the typical levels held only until a cell changed (design review rows R6-1 and R6-2). Each bench therefore takes its operating point from ngspice's transient operating point (`optran`), with the first iteration, gmin stepping and source stepping left out. The supply steps on with every node at 0 V, the block starts up as on the startup bench, and the state after 300 us in steps of at most 1 us is the point about which the sweep is linearised. A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. The loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep, so that both ratios share one operating point. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
+The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. Newton's method, gmin stepping and source stepping each landed on roots far from the circuit's own in earlier runs, and nodesets at the typical levels held only until a cell changed (design review rows R6-1 and R6-2). Each bench therefore takes its operating point from ngspice's transient operating point (`optran`), with the first iteration, gmin stepping and source stepping left out. The supply steps on with every node at 0 V, the block starts up as on the startup bench, and the state after 300 us in steps of at most 0.3 us is the point about which the sweep is linearised. With steps of 1 us a few runs of each CQ candidate still reached a wrong root in the transient, and with 0.3 us the kept candidate reaches none (R6-2). A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. The loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep, so that both ratios share one operating point. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
 
 ## Faults
 
@@ -331,7 +364,7 @@ The patches follow the capacitors as sized with the supply-step protection. The 
 | miller_eightfold | sf_hot, 1.8 V, 100 pF, 100 uA | UGF 2.64 kHz | UGF 20.45 kHz | UGF at least 5 kHz |
 | back_gate_capacitor_removed | sf_cold, 3.6 V, 100 pF, 100 uA | +1.21 dB at 1.26 MHz | -0.91 dB at 1.41 MHz | at most 0 dB |
 
-The sign-off run of `.ci/run` caught the three faults with the capacitors sized with the protection. Two more faults stand in `signoff/pending` uncaught, because their rows fail without them too. clamp_removed takes the clamp's native follower out of stup_ota and must fail peak_ramp, which the chain guard voids at every point (R6-1). startup_removed must fail vout_startup, which the slow start-up with the clamp misses at two points at sf_cold and 1.8 V.
+In the whole sign-off run on the development machine, `signoff run signoff/stup.toml`, with the capacitors sized with the protection and the run latch, miller_quartered failed pm with 2.29 degrees at fs_cold, 3.6 V, 1 nF and 1 uA (12 of 48 points outside), and back_gate_capacitor_removed failed psrr with +2.14 dB at fs_cold, 3.6 V, 100 pF and 100 uA (4 outside). miller_eightfold failed ugf only because all 48 runs were voided. With eight times Cc the tail slews the OTA output for longer than the 300 us of the transient operating point, so the operating-point check voids every run and no UGF is read (`miss:fault:miller_eightfold_voided`). Two more faults stand in `signoff/pending` uncaught, because their rows fail without them too. clamp_removed takes the clamp's native follower out of stup_ota and must fail peak_ramp, which misses at two points at fs_cold without it (R6-5). startup_removed must fail vout_startup, which the slow start-up misses at ten points at the cold corners (R6-6).
 
 A quartered tail current was tried first as the UGF fault. Cutting the tail device's width to a quarter only halved the UGF, whose least value fell to 9.58 kHz at sf_hot, still above the row, and two of its runs at 1.8 V, 100 pF and 100 uA, at sf_cold and fs_cold, were voided. Four times Cc gave a least UGF of 5.27 kHz, since the sized loop has 4.09 times the row's 5 kHz at its least point, and so the fault takes eight times Cc.
 
@@ -341,10 +374,9 @@ A quartered tail current was tried first as the UGF fault. Cutting the tail devi
 - The phase margin is taken at the first unity crossing only.
 - The predicted level of the discharge's node push takes a channel at a few millivolts to carry its saturation current times 1 - exp(-VDS / VT). The kit's model gives about 1.5 VT per e-fold of current there, and the tables put the pull-up copy up to 1.5 times low, so at ff_hot, 3.6 V and 1 uA the dc bench gives 4.90 mV against 1.83 mV predicted. The block's tests keep this case as the expected failure `miss:prediction:discharge_push`. xmdo's current moves only e-fold per n VT of push, so its idle current is still predicted at 0.80 to 0.95 times ngspice.
 - The load-step bench is not built yet.
-- The supply-step protection is drawn on the schematic only. Every ramp run is voided by the guard during the 1 us interruption, where the bias cell's resistor node falls to about -0.2 V (see With the protection drawn).
-- With the bias cell as drawn, `ready` falls for 1.5 to 2 us on every fast rising edge of a running supply, so the gate hold turns the pass device off after a step from regulation, and with 100 uA and 100 pF the output falls to 0.21 V before the loop recovers. A `ready` that falls only on a true restart removes this.
-- The push-pull stage has no large-signal boost. After the supply falls to 1.8 V the output is still under the window 100 us later at sf_cold, 100 pF and 100 uA (1.150 V), and with the clamp the start-up settles in up to 107 us at sf_cold against the 50 us of startup_t_settle.
-- No candidate of CQ meets both the PM target of 30 degrees and the supply-gain target of -0.5 dB with the protection in place. The grid keeps 29.6 degrees and -0.35 dB, inside the rows but with less margin than before.
-- The release rows are voided by the guard on the bias cell's resistor node and the divider's foot, with or without the protection (see Release from power-down with the protection).
-- The nine pass devices have L = 0.5 um and hold VDD against vout in power-down. Their leakage is inside the 1.23 nA measured at sf_hot, but they break the rule that such devices have L of 1 um or more, listed as `miss:design:pass_length_in_power_down`.
+- The supply-step protection is drawn on the schematic only, apart from the bias cell. The start 50 mV below regulation peaks at 2.048 V at fs_cold and 100 pF, since with the run latch the gate hold no longer acts on a running step (R6-5).
+- The gate hold waits for the bias cell's `ready`, 10.7 to 42.2 us after a start or a release, and the push-pull stage has no large-signal boost. At the cold corners the output is still under the window 100 us after a 1 ns ramp and, with 100 uA, after a release, start-up settles in up to 125.8 us against the 50 us of startup_t_settle, and after the supply falls to 1.8 V the output drains to 0.001 to 0.114 V with 100 pF and 100 uA (R6-6).
+- No candidate of CQ meets both the PM target of 30 degrees and the supply-gain target of -0.5 dB with the protection in place. The grid keeps 28.0 degrees and -0.50 dB, inside the rows but with less margin than before.
+- The ramp bench's check of a start's operating point does not catch a bias cell in its zero-current state, which happened at fs_cold and 1 uA in the start at 1.8 V (R6-7).
+- The nine pass devices have L = 0.5 um and hold VDD against vout in power-down. Their leakage is inside the 1.45 nA measured at sf_hot, but they break the rule that such devices have L of 1 um or more, listed as `miss:design:pass_length_in_power_down`.
 - ngspice keeps res_xhigh_po flat over temperature. The I_DDq figure with the card's TC comes from a stand-in resistor (doc/resistor_tc.md).

@@ -49,7 +49,7 @@ The PTAT output takes its gate from vbnf, which is M2's gate vbn seen through fo
 
 ### Power-down
 
-With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD, and NMOS switches pull M2's gate, the filtered gate, vstart and vrun to ground, while a PMOS switch on pdb lifts vsurge to VDD. The keeper's switch opens, and `ready` goes low. Every branch is then off, the cascode bias decays through its diode, and the outputs float. Every switch and logic device has L = 1 um. At ff_hot and 3.6 V the cell then draws 0.54 nA from vdd, and `ready` sits at 0 V (`tests/test_bias_ready.py`, which also checks at ss_cold and ff_hot that `ready` is low 100 ns after a 1 ns edge while the kick acts and high 40 us later, and that it falls on a 1 us interruption of 3.6 V and rises again, and at tt and fs_cold that it stays high through a 1.8 to 3.6 V edge of a running supply).
+With pd high, an inverter drives a PMOS switch that pulls the PMOS gates to VDD, and NMOS switches pull M2's gate (through a 0.42/20 um device, see Supply interruptions), the filtered gate, vstart and vrun to ground, while a PMOS switch on pdb lifts vsurge to VDD. The keeper's switch opens, and `ready` goes low. Every branch is then off, the cascode bias decays through its diode, and the outputs float. Every switch and logic device has L = 1 um. At ff_hot and 3.6 V the cell then draws 0.54 nA from vdd, and `ready` sits at 0 V (`tests/test_bias_ready.py`, which also checks at ss_cold and ff_hot that `ready` is low 100 ns after a 1 ns edge while the kick acts and high 40 us later, and that it falls on a 1 us interruption of 3.6 V and rises again, and at tt and fs_cold that it stays high through a 1.8 to 3.6 V edge of a running supply).
 
 ### Release from power-down
 
@@ -78,6 +78,30 @@ With the latch and the filter the same probe gives the figures below.
 | greatest iptat after that edge, from 50 ns on, over its settled value | | 1.32 (tt), 1.39 (fs_cold) |
 
 `tests/test_bias_ready.py` checks the `ready` figure at both corners. Although the kick stays off, the PMOS outputs still reach about twice their settled values after the edge, and the filter holds iptat to under 1.4 times.
+
+### Supply interruptions
+
+When the supply drops to 0 V within a nanosecond, the PMOS gates' capacitance carries the mirror gate below ground, and it stays there for about a microsecond, since no device can lift it while the supply is off. The pair cascode then conducts backwards and pulls M1's drain down with the mirror gate, and M1, whose gate still holds about 0.4 V, pulls the resistor's top with them. On the schematic as first built, the resistor's top fell to -0.14 V at tt and to -0.28 V at the cold corners during the 1 us interruption of the block's ramp bench, and on the power-down edge the fast discharge of M2's gate kicked it through M1's gate capacitance to as low as -0.36 V. The block's transient benches void a run in which a node of a resistor chain leaves the rails by more than 0.1 V (the block's data sheet, Benches), because on this kit such a node is more often a wrong root than the circuit.
+
+Two parts keep the chain near that bound. Twenty-four 10/10 um NMOS capacitors hold the resistor's top, and M2's gate discharges through a 0.42/20 um device in power-down. The capacitors stand in depletion at the node's working level of 0.05 to 0.2 V and reach their full oxide capacitance only when the node is driven below ground. They also slow the core's recovery from its start-up surge, since the surge charges the resistor's top to about 0.6 V. In the extracted cell at sf_cold, 3.6 V and a 1 ns edge, I_ref falls to 37.8 nA after the surge with the 24 capacitors, against 49.1 nA without them, and half its final value is 26.5 nA.
+
+The choices below were run on the schematic with `signoff sim signoff/stup.toml ramp pd_release --schematic --samples 0` in copies of the project with each change, and some also with the bias_startup and bias_release benches. The ramp and pd_release columns count the runs of the block's 24 that the chain guard voids. From the second row on, every change also holds the slow discharge of M2's gate, a 0.42/20 um pull-down in the OTA's power-down inverter and a 4/4 um capacitor on the divider's foot (the block's data sheet, Supply-step protection). The extracted figures come from the extracted netlist of the bias_startup run at sf_cold, 3.6 V and 1 ns, with capacitors taken out or added by hand.
+
+| Change | ramp | pd_release | Bias start-up |
+| --- | --- | --- | --- |
+| cell with the run latch alone | 24 | 24 | met |
+| the three other parts, no capacitor | 24 | 16 | |
+| 2 capacitors on the resistor's top | 24 | 14 | |
+| 3 capacitors on M1's drain, without the foot capacitor | 24 | 18 | |
+| 3 on M1's drain and 4 on the resistor's top | 16 | 6 | |
+| the same and the mirror capacitor on pdb instead of vdd | 16 | 6 | |
+| 3 on M1's drain, 12 on the resistor's top, the mirror capacitor on pdb | 0 | 2 | bias_t_on_release 5.05 us at sf_hot, 1.8 V, on the schematic |
+| 12 on the resistor's top | 16 | 0 | |
+| 3 on M1's drain and 16 on the resistor's top | 0 | 0 | met on the schematic, bias_t_on 8.37 us on the extracted cell, where I_ref falls to 24.7 nA after the surge |
+| 16 on the resistor's top | 8 | 0 | I_ref falls to 41.8 nA on the extracted cell |
+| 24 on the resistor's top, drawn | 0 | see Results | I_ref falls to 37.8 nA on the extracted cell |
+
+The mirror capacitor on pdb carries the mirror gate down less when the supply falls, but on a release of power-down pdb's rise lifts the mirror gate against the kick. A capacitor on M1's drain stalls the core after the surge, since the drain cannot follow the cascode. A 1/1 um PMOS from pdb to the mirror gate, gated by vdd, voided two ramp runs at fs_cold with an ngspice overflow and was dropped as well. The outcome for the block is in the block's data sheet, Supply-step protection.
 
 ## Pins
 
@@ -132,6 +156,8 @@ With the model card's resistor TC at ff_hot and 3.6 V, the same step gives I_ref
 | run latch | PMOS unit source, 2/4 um NMOS capacitor, inverter of 1/2 and 2/1 um, reset of 1/1, 1/4, 4/1 and 0.42/20 um |
 | settling comparator | PMOS unit with two 10/1 um cascodes, against an nfet_g5v0d10v5 of 13/4 um under a 10/1 um cascode |
 | mirror capacitor | pfet_g5v0d10v5, W/L = 10/10 um |
+| resistor top capacitor | 24 nfet_g5v0d10v5 of W/L = 10/10 um |
+| M2 gate discharge | nfet_g5v0d10v5, W/L = 0.42/20 um |
 | PTAT gate filter | four segments of res_xhigh_po_0p35, 115 um each, and an nfet_g5v0d10v5 capacitor of 10/10 um |
 | switches and logic | W/L = 1/1 um |
 | R | two segments of res_xhigh_po_0p35, 43.13 um each, 636 kohm |
@@ -147,70 +173,78 @@ The target lies near the row's 80 nA nominal and above the thesis's 75 nA. The k
 | `bias_startup` | `iref_na`, `t_on_us`, `peak_ratio`, `iptat_peak_ratio`, `ready_margin_us` | VDD ramps from zero over `tramp` with every node at 0 V, and iref_na is read 200 us after the ramp. t_on_us is the time after the end of the ramp at which I_ref last rises through half its final value, zero when it does so during the ramp. peak_ratio is the greatest of the three outputs' peaks over their final values, read from 50 ns after the end of the ramp, and iptat_peak_ratio is that of iptat alone. ready_margin_us is the time at which `ready` last rises through half the supply, less the last time at which any output lay outside the settled band of its final value (see Pins). A `ready` that never rises makes the measure fail. |
 | `bias_release` | `iref_na`, `t_on_us`, `iptat_peak_ratio`, `ready_margin_us` | VDD ramps from zero over 1 us with pd high. pd falls in 1 ns at 200 us, rises again at 300 us for 20 us and falls again, and iref_na is read 100 us after the second release. t_on_us is the later of the two times from a release until I_ref last rises through half its level before the next event. A release after which the cell stays below 5 nA makes the measure fail. iptat_peak_ratio and ready_margin_us are read as in `bias_startup` between each release and the next event, the peak from 50 ns after the release, against the levels at that event, and the greater ratio and the lesser margin are printed. |
 
+The release bench holds ngspice's internal step to 100 ns, which takes a third of the run time of the 20 ns print step that it used before and keeps the 372 release runs of the sign-off within its time. The two forms were run side by side on the extracted cell of one sign-off run.
+
+| Point | Figure | 20 ns step | 100 ns step |
+| --- | --- | --- | --- |
+| sf_hot, 1.8 V | t_on_us | 3.523 | 3.527 |
+| sf_hot, 1.8 V | ready_margin_us | 9.401 | 9.395 |
+| fs_cold, 3.6 V | iptat_peak_ratio | 1.0988 | 1.0987 |
+| fs_cold, 3.6 V | ready_margin_us | 18.68 | 18.78 |
+| ff_hot, 3.6 V | t_on_us | 1.132 | 1.144 |
+| ff_hot, 3.6 V | ready_margin_us | 5.807 | 5.782 |
+
 The `bias` bench reads a settled transient instead of an operating point. The body of res_xhigh_po has a voltage coefficient that turns its resistance negative at kilovolts, and an operating point of this cell settled on such a root in 1 or 2 of 360 mismatch samples, whether it started from a nodeset near the reference's own state, with more Newton steps, without gmin stepping or with a shunt of 1e12 or 1e14 ohm on every node. A transient that starts with every node at 0 V never visits that root. A cell that never wakes makes the measure of t_on_us fail, which voids the run.
 
 ## Results
 
-The rows below come from `signoff sim signoff/stup.toml bias bias_startup bias_release --samples 0 -j 1 --out build/sim/extracted` on the extracted layout (`build/sim/extracted/spec/values.csv`). bias_iref and the release rows run at the six corners at VDD of 1.8 and 3.6 V, and the supply start-up rows also at ramps of 1 ns and 100 us. Every run ended without an ngspice error. The mismatch rows come from the run named under the second table.
+The rows below come from `signoff sim signoff/stup.toml bias bias_startup bias_release --samples 0 -j 3` on the extracted layout. bias_iref and the release rows run at the six corners at VDD of 1.8 and 3.6 V, and the supply start-up rows also at ramps of 1 ns and 100 us. Every run ended without an ngspice error.
 
 | Row | Limit | Least | Greatest | Worst at |
 | --- | --- | --- | --- | --- |
-| bias_iref | 40 to 160 nA | 50.2 nA | 125.6 nA | ss_cold vdd=1.8 |
-| bias_startup | at least 40 nA | 50.2 nA | 125.6 nA | ss_cold tramp=100u vdd=1.8 |
-| bias_t_on | at most 5 us | 0.00 us | 3.76 us | sf_hot tramp=1n vdd=1.8 |
-| bias_t_on_release | at most 5 us | 0.42 us | 3.53 us | sf_hot vdd=1.8 |
-| bias_iptat_peak | at most 1.85 | 1.00 | 1.16 | fs_cold tramp=1n vdd=3.6 |
-| bias_iptat_peak_release | at most 1.85 | 1.00 | 1.17 | fs_cold vdd=3.6 |
-| bias_ready_margin | at least 0 us | 6.48 us | 25.72 us | ff_hot tramp=100u vdd=1.8 |
-| bias_ready_margin_release | at least 0 us | 6.64 us | 25.76 us | ff_hot vdd=3.6 |
-| bias_peak (stretch) | at most 3 | 1.00 | 27.03 | fs_cold tramp=1n vdd=3.6, missed at 8 of 24 points |
+| bias_iref | 40 to 160 nA | 50.2 nA | 125.7 nA | ss_cold vdd=1.8 |
+| bias_startup | at least 40 nA | 50.2 nA | 125.7 nA | ss_cold tramp=100u vdd=1.8 |
+| bias_t_on | at most 5 us | 0.00 us | 3.50 us | sf_hot tramp=1n vdd=1.8 |
+| bias_t_on_release | at most 5 us | 0.44 us | 3.52 us | sf_hot vdd=1.8 |
+| bias_iptat_peak | at most 1.85 | 1.00 | 1.10 | fs_cold tramp=1n vdd=3.6 |
+| bias_iptat_peak_release | at most 1.85 | 1.01 | 1.10 | fs_cold vdd=3.6 |
+| bias_ready_margin | at least 0 us | 5.66 us | 27.78 us | ff_hot tramp=1n vdd=3.6 |
+| bias_ready_margin_release | at least 0 us | 5.82 us | 27.73 us | ff_hot vdd=3.6 |
+| bias_peak (stretch) | at most 3 | 1.01 | 27.36 | fs_cold tramp=1n vdd=3.6, missed at 9 of 24 points |
 
-The mismatch rows ran in 30 samples at the two points where their nominal figures lie nearest the limits, with `signoff sim signoff/stup.toml bias_release --samples 30 --corner sf_hot --at vdd=1.8 -j 1 --out build/sim/extracted_mc` and the same with `--corner ff_hot --at vdd=3.6`. The other four corners were not run in mismatch. bias_iref_mc was not run again, since the reference's DC circuit is unchanged.
+The mismatch rows come from the whole sign-off run, `signoff run signoff/stup.toml`, on the development machine, with 30 samples at each of the six corners and both supplies, 360 runs a row. It ran the release bench before its internal step was held to 100 ns, which moves these figures by about 1% (see Benches).
 
-| Row | Limit | Point | Least | Greatest |
-| --- | --- | --- | --- | --- |
-| bias_t_on_release_mc | at most 5 us in every sample | sf_hot vdd=1.8 | 3.20 us | 3.92 us (sample 18) |
-| bias_ready_margin_release_mc | at least 0 us in every sample | sf_hot vdd=1.8 | 8.68 us (sample 1) | 15.80 us |
-| bias_t_on_release_mc | at most 5 us in every sample | ff_hot vdd=3.6 | 1.05 us | 1.16 us (sample 18) |
-| bias_ready_margin_release_mc | at least 0 us in every sample | ff_hot vdd=3.6 | 5.95 us (sample 2) | 8.61 us |
-
+| Row | Limit | Least | Greatest |
+| --- | --- | --- | --- |
+| bias_iref_mc | 40 to 160 nA in every sample | 41.2 nA (ss_cold vdd=1.8 sample 28) | 135.1 nA (ff_hot vdd=3.6 sample 16) |
+| bias_t_on_release_mc | at most 5 us in every sample | 0.43 us | 3.91 us (sf_hot vdd=1.8 sample 15) |
+| bias_ready_margin_release_mc | at least 0 us in every sample | 5.15 us (ff_hot vdd=3.6 sample 11) | 45.2 us |
 
 | Corner | I_ref at 1.8 V (nA) | I_ref at 3.6 V (nA) | t_on, 1 ns to 1.8 V (us) | t_on, 1 ns to 3.6 V (us) | t_on after a release at 1.8 V (us) | t_on after a release at 3.6 V (us) | Peak over final, 1 ns to 1.8 V | Peak over final, 1 ns to 3.6 V |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 77.6 | 80.4 | 1.84 | 0.51 | 2.22 | 0.74 | 3.92 | 8.09 |
-| ss_cold | 50.2 | 52.9 | 1.90 | 0.43 | 2.40 | 0.59 | 6.99 | 20.82 |
-| ff_hot | 122.7 | 125.6 | 2.58 | 0.77 | 2.55 | 1.10 | 1.32 | 2.55 |
-| sf_cold | 50.5 | 53.1 | 1.31 | 0.46 | 1.62 | 0.64 | 8.28 | 17.69 |
-| sf_hot | 90.2 | 92.6 | 3.76 | 1.21 | 3.53 | 1.63 | 1.23 | 2.36 |
-| fs_cold | 50.6 | 53.3 | 1.79 | 0.30 | 2.30 | 0.42 | 7.16 | 27.03 |
-
+| tt | 77.6 | 80.4 | 1.76 | 0.51 | 2.42 | 0.79 | 4.14 | 8.15 |
+| ss_cold | 50.2 | 52.9 | 1.83 | 0.43 | 2.67 | 0.62 | 7.32 | 21.06 |
+| ff_hot | 122.7 | 125.7 | 2.39 | 0.76 | 2.49 | 1.13 | 1.79 | 3.17 |
+| sf_cold | 50.5 | 53.0 | 1.28 | 0.46 | 1.78 | 0.67 | 8.48 | 17.89 |
+| sf_hot | 90.3 | 92.7 | 3.50 | 1.19 | 3.52 | 1.68 | 1.65 | 2.96 |
+| fs_cold | 50.7 | 53.4 | 1.68 | 0.30 | 2.59 | 0.44 | 7.69 | 27.36 |
 | Corner | `ready` after a 1 ns edge to 1.8 V (us) | to 3.6 V (us) | ready_margin_us, 1.8 V | ready_margin_us, 3.6 V | iptat peak, 1 ns to 3.6 V | iptat peak after a release at 3.6 V |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 22.0 | 18.4 | 12.58 | 12.73 | 1.05 | 1.05 |
-| ss_cold | 33.1 | 29.8 | 20.48 | 22.63 | 1.05 | 1.05 |
-| ff_hot | 16.1 | 11.8 | 7.26 | 6.70 | 1.07 | 1.08 |
-| sf_cold | 34.3 | 37.9 | 19.78 | 25.72 | 1.06 | 1.06 |
-| sf_hot | 22.1 | 17.1 | 10.61 | 10.74 | 1.05 | 1.05 |
-| fs_cold | 32.1 | 23.5 | 20.05 | 15.16 | 1.16 | 1.17 |
+| tt | 22.2 | 20.3 | 13.20 | 14.38 | 1.05 | 1.06 |
+| ss_cold | 34.5 | 32.0 | 20.33 | 23.80 | 1.09 | 1.09 |
+| ff_hot | 13.8 | 10.7 | 6.21 | 5.66 | 1.05 | 1.04 |
+| sf_cold | 36.0 | 42.2 | 21.32 | 27.78 | 1.09 | 1.09 |
+| sf_hot | 19.1 | 15.4 | 9.45 | 9.15 | 1.03 | 1.02 |
+| fs_cold | 34.3 | 25.4 | 20.42 | 17.66 | 1.10 | 1.10 |
 
-`ready` rises 12 to 39 us after a restart on the extracted cell, against 8 to 21 us on the schematic. The margin is the comparator's own delay. Near its decision the sink leads the copy by a few nA, so vsurge falls from vdd over several microseconds (about 8 us at sf_cold and 3.6 V in a probe of the schematic), and on the extracted cell it also carries the drain diffusions and wiring of the cascode and the switches.
+`ready` rises 10.7 to 42.2 us after a 1 ns edge on the extracted cell, against 6.9 to 24.3 us on the schematic. The margin is the comparator's own delay. Near its decision the sink leads the copy by a few nA, so vsurge falls from vdd over several microseconds (about 8 us at sf_cold and 3.6 V in a probe of the schematic), and on the extracted cell it also carries the drain diffusions and wiring of the cascode and the switches.
 
-The same rows on the schematic come from `signoff sim signoff/stup.toml bias_startup bias_release --schematic --samples 0 -j 1 --out build/sim/schematic`.
+The same rows on the schematic come from `signoff sim signoff/stup.toml bias_startup bias_release --schematic --samples 0 -j 2`.
 
 | Row | Limit | Least | Greatest | Worst at |
 | --- | --- | --- | --- | --- |
-| bias_startup | at least 40 nA | 50.2 nA | 124.8 nA | ss_cold tramp=1n vdd=1.8 |
-| bias_t_on | at most 5 us | 0.00 us | 2.41 us | sf_hot tramp=1n vdd=1.8 |
-| bias_t_on_release | at most 5 us | 0.27 us | 2.33 us | sf_hot vdd=1.8 |
-| bias_iptat_peak | at most 1.85 | 1.00 | 1.23 | fs_cold tramp=1n vdd=3.6 |
-| bias_iptat_peak_release | at most 1.85 | 1.00 | 1.22 | fs_cold vdd=3.6 |
-| bias_ready_margin | at least 0 us | 3.16 us | 10.70 us | ff_hot tramp=1n vdd=3.6 |
-| bias_ready_margin_release | at least 0 us | 3.20 us | 10.74 us | ff_hot vdd=3.6 |
-| bias_peak (stretch) | at most 3 | 1.00 | 27.77 | fs_cold tramp=1n vdd=3.6, missed at 8 of 24 points |
+| bias_startup | at least 40 nA | 50.2 nA | 124.9 nA | ss_cold tramp=1n vdd=1.8 |
+| bias_t_on | at most 5 us | 0.00 us | 2.40 us | sf_hot tramp=1n vdd=1.8 |
+| bias_t_on_release | at most 5 us | 0.27 us | 2.28 us | sf_hot vdd=1.8 |
+| bias_iptat_peak | at most 1.85 | 1.00 | 1.10 | fs_cold tramp=1n vdd=3.6 |
+| bias_iptat_peak_release | at most 1.85 | 1.00 | 1.10 | fs_cold vdd=3.6 |
+| bias_ready_margin | at least 0 us | 2.62 us | 11.47 us | ff_hot tramp=1n vdd=3.6 |
+| bias_ready_margin_release | at least 0 us | 2.66 us | 10.81 us | ff_hot vdd=3.6 |
+| bias_peak (stretch) | at most 3 | 1.01 | 28.22 | fs_cold tramp=1n vdd=3.6, missed at 10 of 24 points |
 
 From 1.8 to 3.6 V, iptat moves at most 0.93% (ss_cold) and I_ref up to 5.2%, because the tail output is not cascoded. The first cell's iptat moved under 0.5%: its bypass device, whose drain sits at VDD, cancelled most of the core's own supply dependence, and in a probe on the schematic the bypass brought it back to 0.1 to 0.4%. The larger figure stands as a miss against the line regulation (DR8).
 
-The peak after a 1 ns edge stays within 3 times the final value only at the hot corners. At the cold corners the clamp sits at about 2.1 V, so at 3.6 V the kick's gate is driven about 0.5 V harder than the coupling capacitor can lift it at 1.8 V, and the mirror gate falls well below its working level for about a microsecond. With kick devices of 0.42/15 um the extracted cell took 5.10 us to start at sf_hot and 1.8 V, and 4.49 us with the mirror capacitor halved, because that capacitor loads the gate that the kick pulls down. The kick devices are therefore 0.42/12 um, which brings t_on to 3.76 us there and raises the peak at fs_cold and 3.6 V from 21.4 to 27.0 times the final value. iptat stays within 1.17 times its final value at every corner, because the filter averages the surge. The row is a stretch row and stands in `signoff/pending`. `ready` is low while the kick acts and until the outputs have settled, so the regulator can hold its pass gate through the surge.
+The peak after a 1 ns edge stays within 3 times the final value only at the hot corners. At the cold corners the clamp sits at about 2.1 V, so at 3.6 V the kick's gate is driven about 0.5 V harder than the coupling capacitor can lift it at 1.8 V, and the mirror gate falls well below its working level for about a microsecond. With kick devices of 0.42/15 um the extracted cell took 5.10 us to start at sf_hot and 1.8 V, and 4.49 us with the mirror capacitor halved, because that capacitor loads the gate that the kick pulls down. The kick devices are therefore 0.42/12 um. In the cell before the resistor capacitors that brought t_on to 3.76 us there and raised the peak at fs_cold and 3.6 V from 21.4 to 27.0 times the final value, and the cell as drawn gives 3.50 us and 27.4 times. iptat stays within 1.10 times its final value at every corner, because the filter averages the surge. The row is a stretch row and stands in `signoff/pending`. `ready` is low while the kick acts and until the outputs have settled, so the regulator can hold its pass gate through the surge.
 
 With the kick chain removed (fault `bias_startup_removed`), the cell stays without current at tt and at every cold corner, and the fault run fails bias_startup. On the schematic with the same patch, the keeper alone starts the cell 21 to 57 us after a 1 ns edge at ff_hot and sf_hot.
 
@@ -230,4 +264,4 @@ The cell turned on at every ramp. On slow ramps it wakes once the supply reaches
 
 ## Layout
 
-The layout measures 248.8 by 42.4 um (10555 um2). The native keeper sits on its own diffusion with the kit's native and low-threshold marks. The filter's four segments lie one a row above the reference resistor, both of its ends on the left beside the resistor's pin, where their pins rise past the NMOS row. The coupling capacitors stand beside the NMOS guard ring in an nwell of their own, which its own n-tap ring ties to pdb. It keeps at least the kit's 2.0 um between high-voltage nwells from the PMOS row's nwell. DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same sign-off run.
+The layout measures 498.7 by 42.0 um (20932 um2, the figure of `signoff run signoff/stup.toml --only drc,lvs,pex`), against 248.8 by 42.4 um before the 24 resistor capacitors. They stand in the NMOS row beside the filter capacitor, so the cell is long and low, and folding them into a second row or a MIM capacitor would shorten it. The native keeper sits on its own diffusion with the kit's native and low-threshold marks. The filter's four segments lie one a row above the reference resistor, both of its ends on the left beside the resistor's pin, where their pins rise past the NMOS row. The coupling capacitors stand beside the NMOS guard ring in an nwell of their own, which its own n-tap ring ties to pdb. It keeps at least the kit's 2.0 um between high-voltage nwells from the PMOS row's nwell. DRC in the kit's KLayout deck and in Magic's full rules, LVS and extraction pass in the same sign-off run.
