@@ -189,7 +189,7 @@ This section and the next describe the block before the supply-step protection, 
 | vout_pd_release | 1.2 to 1.8 V | 1.405 to 2.490 V | fs_cold, 3.6 V, 1 uA | 5, all at 3.6 V and 1 uA |
 | peak_pd_release | at most 2.0 V | 1.405 to 2.667 V | fs_cold, 3.6 V, 1 uA | 5, all at 3.6 V and 1 uA |
 
-With the resistor chain guard in the bench every run of these rows is voided, and the figures above are those that the runs print in their logs, unchanged from the runs before the guard (`signoff sim signoff/stup.toml ramp startup pd_release pd --schematic --samples 0 -j 2`). On the power-down edge at 500 us pdb falls in a few nanoseconds, the foot switch dumps its channel charge into the divider's foot, and the mirror gate's 1/1 um discharge kicks the bias resistor's top through M1's gate capacitance. At tt, 1.8 V and 1 uA the foot falls to -0.40 V and the resistor's top to -0.36 V, held there by junctions, beyond the guard's 0.1 V below vss. In probes of that run a 0.42/20 um pull-down in the OTA's power-down inverter and a 0.42/20 um discharge of M2's gate held both nodes within 0.08 V of vss. With the two devices in the cells the supply-gain run at tt, 1.8 V, 100 pF and 100 uA in `make size` found its operating point on a wrong root of res_xhigh_po, with vfb at -0.72 V, and voided, so the cells stay as drawn until the operating points of the small-signal benches hold on such a change.
+With the resistor chain guard in the bench every run of these rows was voided then, and the figures above are those that the runs print in their logs, unchanged from the runs before the guard (`signoff sim signoff/stup.toml ramp startup pd_release pd --schematic --samples 0 -j 2`). On the power-down edge at 500 us pdb falls in a few nanoseconds, the foot switch dumps its channel charge into the divider's foot, and the mirror gate's 1/1 um discharge kicks the bias resistor's top through M1's gate capacitance. At tt, 1.8 V and 1 uA the foot falls to -0.40 V and the resistor's top to -0.36 V, held there by junctions, beyond the guard's 0.1 V below vss. In probes of that run a 0.42/20 um pull-down in the OTA's power-down inverter and a 0.42/20 um discharge of M2's gate held both nodes within 0.08 V of vss. With the two devices in the cells the supply-gain run at tt, 1.8 V, 100 pF and 100 uA in `make size` found its operating point on a wrong root of res_xhigh_po, with vfb at -0.72 V, and voided, so the cells stay as drawn until the operating points of the small-signal benches hold on such a change.
 
 At 1.8 V and 1 uA the output rises to within 4 mV of the supply at tt and the three cold corners, which the limits do not catch only because the supply is 1.8 V. At 100 uA the load discharges the overshoot within the read time. In the waveforms at fs_cold, 3.6 V and 1 uA, the bias cell's start-up surge after the release drives iptat, which sinks current at the divider tap, far above its final value. The tap falls to about 0.02 V while vref overshoots to 1.02 V, the OTA pulls the pass gate down, and vout rises to 2.67 V, from which 1 uA discharges 1 nF at only 1 mV per us. The OTA tail and the push-pull mirror run while the kick acts. Holding them off until the bias cell's `ready` output is high, as the edge paths of DR11 call for, is the intended remedy and is not built yet. Smaller kicks were tried in the bias cell. With two of the four coupling capacitors and four sense devices the peak at fs_cold, 3.6 V and 1 uA fell to 2.17 V, still above the row, while the reference took up to 8.7 us to start after a release, beyond bias_t_on_release. Both rows stand in `signoff/pending` with these figures.
 
@@ -197,7 +197,7 @@ At 1.8 V and 1 uA the output rises to within 4 mV of the supply at tt and the th
 
 The rows peak_ramp, vout_after_ramp, vout_after_ramp_low, ramp_least, vout_startup and startup_t_settle run on the schematic at the six corners over their grids, in `signoff sim signoff/stup.toml ramp startup pd_release pd --schematic --samples 0 -j 2`. ramp_least and startup_t_settle are the project's own rows and print as stretch rows, since the locked pending list takes no new sign-off row. The figures from here to With the protection drawn come from the block before the supply-step protection was drawn into stup_ota.
 
-Every run of the ramp bench is voided by the resistor chain guard (see Benches). The 1 us interruption pulls the supply to 0 V in 1 ns, the PMOS mirror gate follows it to -0.41 V, and the cascode's drain capacitance kicks M1's drain and then the bias resistor's top to -0.20 V at tt, 100 pF and 100 uA, where the source junctions hold it. In a probe of that start a 1 pF capacitor from M1's drain to vss held the resistor's top at -0.02 V. At sf_cold, 100 pF and 1 uA the start below regulation also lands on a wrong root of res_xhigh_po and ends at 4.37 V. The guard voids a run on either, so the rows print no figure, and the table gives the figures that the same runs printed in their logs.
+Every run of the ramp bench was then voided by the resistor chain guard (see Benches). The 1 us interruption pulls the supply to 0 V in 1 ns, the PMOS mirror gate follows it to -0.41 V, and the cascode's drain capacitance kicks M1's drain and then the bias resistor's top to -0.20 V at tt, 100 pF and 100 uA, where the source junctions hold it. In a probe of that start a 1 pF capacitor from M1's drain to vss held the resistor's top at -0.02 V. At sf_cold, 100 pF and 1 uA the start below regulation also lands on a wrong root of res_xhigh_po and ends at 4.37 V. The guard voids a run on either, so the rows print no figure, and the table gives the figures that the same runs printed in their logs.
 
 | Row | Limit | Range in the run logs | Worst at | Points outside |
 | --- | --- | --- | --- | --- |
