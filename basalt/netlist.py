@@ -15,6 +15,7 @@ RAMP_US = 1
 HOLD_US = 60
 BLOCK_RAMP_US = 10
 BLOCK_MAX_STEP_NS = 100
+SETTLE_MAX_STEP_NS = 200
 BLOCK_STOP_US = 300
 BLOCK_CHECK_US = 240
 SETTLE_MV = 1
@@ -24,7 +25,7 @@ AC_START_HZ = 1
 AC_STOP_HZ = "100meg"
 OP_WINDOW_V = (1.0, 2.0)
 BALANCE_V = 0.01
-OP_STEP_US = 0.3
+OP_STEP_US = 0.5
 OP_STOP_US = 300
 RELEASE_HOLD_US = 200
 RELEASE_SLEEP_US = 20
@@ -229,7 +230,7 @@ def bench(name, sizes, sizes_path="build/stup/sizes.json", block_cells=None):
         block |= _chain_guard("supply" if name in ("ramp", "startup") else "vdd", block_cells or cells(sizes))
     if name in ("dc", "pd"):
         block |= dict(cload=_cload(template, sizes), ramp_us=BLOCK_RAMP_US, stop_us=BLOCK_STOP_US,
-                     check_us=BLOCK_CHECK_US, settle_mv=SETTLE_MV, held_v=HELD_V, max_step_ns=BLOCK_MAX_STEP_NS)
+                     check_us=BLOCK_CHECK_US, settle_mv=SETTLE_MV, held_v=HELD_V, max_step_ns=SETTLE_MAX_STEP_NS)
     if name == "bias_release":
         block |= dict(hold_us=RELEASE_HOLD_US, run_us=BIAS_RELEASE_RUN_US, sleep_us=RELEASE_SLEEP_US,
                       power_down=_releases(RELEASE_HOLD_US, BIAS_RELEASE_RUN_US, RELEASE_SLEEP_US, RAMP_US))

@@ -23,7 +23,7 @@ The table carries the findings of the plan's design reviews under their identifi
      - high
      - With the compensated diode divider the output moves 13 to 18 mV per mV of offset, and 30 samples leave the 1.2 to 1.8 V window at sf_cold and at fs, 125 C.
      - The resistive divider has an offset gain of 1.3, and the window budget counts every matched pair at its real gain.
-     - ``make size`` injects 1 mV at every matched pair and prints the gain, 1.350 for the input pair against 1 + R1/R2 = 1.333, and a window of 1.319 to 1.644 V with 3 sigma. ``tests/test_block.py`` holds the injected gain within 25% of 1 + R1/R2. The vout_mc row runs 30 samples at the six corners, both supplies and both loads on the schematic, 1.363 to 1.640 V in 720 runs.
+     - ``make size`` injects 1 mV at every matched pair and prints the gain, 1.340 for the input pair against 1 + R1/R2 = 1.333, and a window of 1.309 to 1.645 V with 3 sigma. ``tests/test_block.py`` holds the injected gain within 25% of 1 + R1/R2. The vout_mc row runs 30 samples at the six corners, both supplies and both loads on the schematic, 1.308 to 1.654 V in 714 of 720 runs, with 6 runs at sf_cold voided by the slow cold start of R6-6.
      - schematic done, layout open
    * - DR3
      - high
@@ -292,9 +292,9 @@ The table carries the findings of the plan's design reviews under their identifi
    * - R6-2
      - high
      - A change to the cells can move the operating point of a loop or supply-gain run onto a wrong root of res_xhigh_po. With the two power-down devices of R6-1 the supply-gain run at tt, 1.8 V, 100 pF and 100 uA landed at vfb = -0.72 V. With the bias cell's run latch and filtered PTAT sink, ``make size`` voided 6 runs of its grid at the cold corners, where the first Newton attempt fails and source stepping overflows a resistor body.
-     - Nodesets from a settling transient of each run were tried and fixed the first case, but not fs_cold, 3.6 V, 1 nF and 100 uA, and made ``make size`` five times slower. The benches now take the operating point from ngspice's transient operating point, 300 us from 0 V in steps of at most 0.3 us. With 1 us steps ``make size`` voided 1 to 3 runs of each CQ candidate, one with vout at 3.599 V and the bias resistor's top at -0.5 V.
-     - ``make size`` voids no run of the kept CQ, but 1 run at 125 fF and 2 at 200 fF. Listed under ``miss:models:res_xhigh_po_negative_root``.
-     - kept CQ clean, other candidates open
+     - Nodesets from a settling transient of each run were tried and fixed the first case, but not fs_cold, 3.6 V, 1 nF and 100 uA, and made ``make size`` five times slower. The benches now take the operating point from ngspice's transient operating point, 300 us from 0 V in steps of at most 0.5 us. With 1 us steps ``make size`` voided 1 to 3 runs of each CQ candidate, one with vout at 3.599 V and the bias resistor's top at -0.5 V. With 0.3 us it voided 1 run at 125 fF and 2 at 200 fF.
+     - ``make size`` voids no run of the three CQ candidates. A change of the cells can still reach a wrong root, as the lift variants of R6-5 did at 150 fF. Listed under ``miss:models:res_xhigh_po_negative_root``.
+     - candidates clean, open for changes of the cells
    * - R6-3
      - medium
      - The natives' gate-drain capacitance ties the clamp node to vdd. A supply step lifts it, the level shift lifts the replica's gate, and the replica holds the clamp at ground for about 20 us. At fs_cold, 1 nF and 1 uA the start below regulation then peaked at 2.22 V in probe runs.
@@ -310,7 +310,7 @@ The table carries the findings of the plan's design reviews under their identifi
    * - R6-5
      - high
      - With the run latch ``ready`` stays high through a running step, so the gate hold no longer turns the pass device off on the step from dropout. The start 50 mV below regulation at fs_cold, 100 pF and 1 uA peaks at 2.048 V, against 1.730 V before the latch. The pass gate starts at 5 mV and reaches 0.97 V in 20 ns, 1.66 V in 50 ns and 2.50 V in 100 ns, while vout passes 1.94 V at 50 ns.
-     - A faster first 50 ns of the gate on a step from dropout, from a stronger edge lift or a hold that acts on the step alone and not on running edges. Not built.
+     - A faster first 50 ns of the gate on a step from dropout. Four stronger edge lifts were run over the grid (the block's data sheet, With the run latch and the chain holds). Four mg sinks with an 8/4 um lift capacitor gave 1.723 V at most, but the operating point of a start then voided 1 of 24 runs with an ngspice error in dynamic gmin stepping, and the other variants either voided runs the same way or moved ``make size`` to 200 fF of CQ. Not built.
      - peak_ramp, 2 of 24 points at fs_cold and 100 pF, in ``signoff/pending``.
      - open
    * - R6-6

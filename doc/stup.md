@@ -54,17 +54,13 @@ The sizing step sets the parts in this order.
 3. CQ among the candidates of the specification file, each run over the whole grid with both benches. Among the candidates with PM of at least 30 degrees and a supply gain of at most -0.5 dB, the one with the greatest PM is kept. If none meets both, the step keeps the one that gives up the least of the room between each target and the sign-off limit behind it, 15 degrees of PM and 0 dB of supply gain, and the table says so.
 4. C_PSRR for a corner of 75 kHz with the back-gate resistor as the kit's model gives it. The step fails unless the corner lies above the greatest UGF of the grid and below the frequency of the greatest supply gain.
 
-| CQ | Least UGF | Least PM | Greatest supply gain |
-| --- | --- | --- | --- |
 | CQ | Least UGF | Least PM | Greatest supply gain | Runs voided |
 | --- | --- | --- | --- | --- |
-| 75 fF | 20.72 kHz | 39.56 degrees | +5.08 dB | 0 |
-| 100 fF | 20.30 kHz | 34.52 degrees | +1.65 dB | 0 |
-| 125 fF | 19.84 kHz | 30.51 degrees | +0.42 dB | 1 |
-| 150 fF (kept) | 19.22 kHz | 28.04 degrees | -0.50 dB | 0 |
-| 200 fF | 17.05 kHz | 24.28 degrees | -1.17 dB | 2 |
+| 100 fF | 20.30 kHz | 34.53 degrees | +1.66 dB | 0 |
+| 125 fF | 19.84 kHz | 30.51 degrees | +0.43 dB | 0 |
+| 150 fF (kept) | 19.22 kHz | 28.05 degrees | -0.50 dB | 0 |
 
-No candidate meets both targets with the supply-step protection and the bias cell's run latch in place. 125 fF keeps 30.5 degrees but passes 0 dB of supply gain, so 150 fF is kept, with 28.0 degrees and -0.50 dB. Three runs of the other candidates were voided by the operating-point check (see Benches). With Cc quartered, PM falls to between 2.4 and 12.4 degrees at ten of the twelve points at 1 nF and 1 uA, the run at ff_hot and 3.6 V there is voided, and ss_cold at 3.6 V keeps at least 15 degrees. Elsewhere on the grid only the run at fs_cold, 1.8 V, 1 nF and 100 uA is voided.
+No candidate meets both targets with the supply-step protection and the bias cell's run latch in place. 125 fF keeps 30.5 degrees but passes 0 dB of supply gain, so 150 fF is kept, with 28.1 degrees and -0.50 dB. In the CI run on a clean clone of commit 723eb21 the list also held 75 fF, which gave +5.08 dB of supply gain, and 200 fF, which gave 24.28 degrees of PM with 2 runs voided. Neither can be kept beside 150 fF, and leaving them out saves 192 runs of each `make size`. With Cc quartered, PM falls to between 2.4 and 12.4 degrees at ten of the twelve points at 1 nF and 1 uA, the run at ff_hot and 3.6 V there is voided, and ss_cold at 3.6 V keeps at least 15 degrees. Elsewhere on the grid only the run at fs_cold, 1.8 V, 1 nF and 100 uA is voided.
 
 ### Pass device
 
@@ -142,7 +138,7 @@ The figures come from the `make size` run that wrote the committed netlists and 
 | --- | --- | --- | --- |
 | Vout | tt, 2.7 V, 100 uA | 1.500 V | 1.2 to 1.8 V |
 | Vout | six corners, 1.8 and 3.6 V, 1 and 100 uA | 1.396 (sf_hot) to 1.559 V (fs_cold) | 1.2 to 1.8 V |
-| Vout, 30 mismatch samples | six corners, both supplies, both loads, 720 runs | 1.363 to 1.640 V | 1.2 to 1.8 V |
+| Vout, 30 mismatch samples | six corners, both supplies, both loads, 714 of 720 runs, 6 voided | 1.308 to 1.654 V | 1.2 to 1.8 V |
 | Vout sigma from mismatch | budget at tt | 28.9 mV | |
 | Vout window with 3 sigma | budget | 1.309 to 1.645 V | 1.2 to 1.8 V |
 | I_DDq | tt, 2.7 V, 100 uA | 0.710 uA | 1.5 uA |
@@ -153,10 +149,10 @@ The figures come from the `make size` run that wrote the committed netlists and 
 | line slope | tt, 1.8 to 3.6 V, 100 uA | 1.661 mV/V | |
 | power-down current with vout held at 1.8 V | six corners, 1.8 and 3.6 V | 0.091 to 1.453 nA (sf_hot, 3.6 V) | 10 nA |
 | UGF | six corners, 1.8 and 3.6 V, 100 pF and 1 nF, 1 and 100 uA | 19.22 (sf_hot, 1.8 V, 1 nF, 1 uA) to 44.8 kHz | at least 5 kHz |
-| phase margin | the same grid | 28.0 (ff_hot, 3.6 V, 1 nF, 1 uA) to 101.0 degrees | at least 15 degrees |
+| phase margin | the same grid | 28.1 (ff_hot, 3.6 V, 1 nF, 1 uA) to 101.0 degrees | at least 15 degrees |
 | supply-to-output gain | the same grid, 1 Hz to 100 MHz | -21.3 to -0.50 dB (fs_cold, 3.6 V, 100 pF, 100 uA) | at most 0 dB |
 
-The mismatch budget is dominated by the bias cell's PMOS mirror, whose error moves I_P and with it the drop I_P R1, at a gain of 11.4 mV per mV. The Monte Carlo of the sign-off run agrees with the budget. Its 30 samples give a sigma of 28.9 to 31.7 mV at each corner, supply and load.
+The mismatch budget is dominated by the bias cell's PMOS mirror, whose error moves I_P and with it the drop I_P R1, at a gain of 11.4 mV per mV. The Monte Carlo of the sign-off run is somewhat wider than the budget. Its 30 samples give a sigma of 32.4 to 40.3 mV at each corner, supply and load, up to 1.4 times the budget's 28.9 mV.
 
 The prediction beside each DC figure uses the device tables of `make char` for each device's ID, VGS, gm and region at tt, and Vref, I_P and the divider for Vout and I_DDq at each corner. Every DC figure lies within a factor of two of ngspice. Vout and I_DDq agree within 4%. The furthest is the input pair's VGS, predicted 1.23 times the simulated value, because the tables hold the pair with its body on its source while the block biases its well forward.
 
@@ -298,6 +294,18 @@ The bias cell now holds the run latch, the settling comparator and the filtered 
 
 The latch keeps `ready` high through a step of a running supply, so the gate hold no longer acts on the starts from dropout and from regulation. That removes the output's collapse after a running step (R6-4), but the start 50 mV below regulation at fs_cold and 100 pF now rises above 2.0 V, where with the cell before the latch the hold turned the pass device off and the start peaked at 1.730 V. In dropout the loop holds the pass gate at 5 mV. After the step to 3.6 V in 1 ns the gate reaches 0.97 V in 20 ns, 1.66 V in 50 ns and 2.50 V in 100 ns, carried by the edge lift and the push-pull stage, while the fully open pass device charges 100 pF from 1.51 V through 1.94 V at 50 ns to 2.048 V at 200 ns. The peak is set within the first 100 ns by how fast the gate passes the pass device's threshold, about 2.6 V below the new supply. At 1 nF the same start peaks at 1.842 V (fs_cold, 1 uA). The figures come from a probe of that run's deck at 0.999 to 5 us after the step.
 
+Four stronger lifts were run over the ramp bench's grid, each in a copy of the project with the lift's sizes changed in the specification file and `make size` run again, and with `signoff sim signoff/stup.toml ramp --schematic -j 3`. The mg sinks are xmlq_0 and its copies.
+
+| Lift | CQ kept by `make size` | Highest peak over the grid | Runs voided by an ngspice error |
+| --- | --- | --- | --- |
+| as drawn, 4/4 um capacitor, two mg sinks | 150 fF | 2.048 V | none |
+| 8/4 um capacitor, two mg sinks | 200 fF | 2.049 V | none |
+| 4/4 um capacitor, four mg sinks | 150 fF | 1.947 V | 1, ff_hot, 1 nF, 1 uA |
+| 8/4 um capacitor, three mg sinks | 150 fF | 1.798 V | 4 |
+| 8/4 um capacitor, four mg sinks | 150 fF | 1.723 V | 1, sf_cold, 1 nF, 1 uA |
+
+With the 8/4 um capacitor and two mg sinks the start peaked at 1.902 V with CQ at 150 fF, but `make size` voided that candidate's runs at ss_cold, 3.6 V, 1 nF and 1 uA, where the transient operating point reached a wrong root of the divider with vout at 4.28 V, so it kept 200 fF, whose larger kick on mg undoes the gain. The mg sinks are the stronger lever. In the other three the grid met peak_ramp with margin, but at one to four points the operating point of a start failed Newton's method, and ngspice's dynamic gmin stepping overflowed the exponent in the body of a res_xhigh_po piece of the bias resistor. ngspice reports that as an error before it falls back to another method, and any error voids a sign-off run. Going to source stepping at once avoided the error but put the start 50 mV below regulation at fs_cold into another state, with peaks near 1.31 V instead of 1.72 V, so that is no fix. The cells keep the lift as drawn until the starts take their operating points in a way that holds on such a change (R6-5, R6-7).
+
 The slow starts come from `ready`. After a start from zero or a release the latch waits until every bias output has settled, 10.7 to 42.2 us on the extracted bias cell, and only then does the hold let the pass gate go. At the cold corners the tail then slews Cc for about 75 us more, so vout is still under the window 100 us after a 1 ns ramp, and with 100 uA 100 us after a release. The start-up boost of DR14 and the large-signal boost of the push-pull stage belong to a later issue.
 
 At fs_cold and 1 uA, with 100 pF and with 1 nF, the operating point of the start at 1.8 V came out with the bias cell in its zero-current state and vout at 0.008 and 0.001 V, so that start began from zero instead of from regulation. Its ramp_least figure is that state's, and the start's own check does not catch it, since no node lies beyond the rails.
@@ -340,7 +348,7 @@ Every transient run of the block, in the dc, pd, pd_release, ramp and startup be
 
 The startup bench starts from every node at 0 V. `t_settle_us` is the time after the end of the ramp from which vout stays inside 1.2 to 1.8 V until the end of the run, 150 us after the ramp, and zero when vout entered during the ramp and stayed. An output that never enters the window, or that is outside it at the end of the run, makes the measure fail instead of printing a figure. Both benches use gear integration, since trapezoidal integration rings at nanoampere currents.
 
-The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. Newton's method, gmin stepping and source stepping each landed on roots far from the circuit's own in earlier runs, and nodesets at the typical levels held only until a cell changed (design review rows R6-1 and R6-2). Each bench therefore takes its operating point from ngspice's transient operating point (`optran`), with the first iteration, gmin stepping and source stepping left out. The supply steps on with every node at 0 V, the block starts up as on the startup bench, and the state after 300 us in steps of at most 0.3 us is the point about which the sweep is linearised. With steps of 1 us a few runs of each CQ candidate still reached a wrong root in the transient, and with 0.3 us the kept candidate reaches none (R6-2). A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. The loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep, so that both ratios share one operating point. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
+The loop and psrr benches need an operating point, which the kit's res_xhigh_po makes hard to find. Newton's method, gmin stepping and source stepping each landed on roots far from the circuit's own in earlier runs, and nodesets at the typical levels held only until a cell changed (design review rows R6-1 and R6-2). Each bench therefore takes its operating point from ngspice's transient operating point (`optran`), with the first iteration, gmin stepping and source stepping left out. The supply steps on with every node at 0 V, the block starts up as on the startup bench, and the state after 300 us in steps of at most 0.5 us is the point about which the sweep is linearised. With steps of 1 us a few runs of each CQ candidate still reached a wrong root in the transient. With 0.3 us the kept candidate reached none, and 0.5 us gave the same figures within 0.02 degrees and 0.01 dB over the grid in a third less time (R6-2). A sweep whose vout lies outside 1 to 2 V, or whose OTA inputs are more than 10 mV apart, voids the run. The loop bench holds two copies of the block, one for the voltage and one for the current injection of the Tian probe, and runs one sweep, so that both ratios share one operating point. The loop gain is (Tv Ti - 1) / (Tv + Ti + 2) from the two ratios. The UGF is the first downward crossing of unity, and a loop gain that never falls through one voids the run.
 
 ## Faults
 
@@ -376,7 +384,7 @@ A quartered tail current was tried first as the UGF fault. Cutting the tail devi
 - The load-step bench is not built yet.
 - The supply-step protection is drawn on the schematic only, apart from the bias cell. The start 50 mV below regulation peaks at 2.048 V at fs_cold and 100 pF, since with the run latch the gate hold no longer acts on a running step (R6-5).
 - The gate hold waits for the bias cell's `ready`, 10.7 to 42.2 us after a start or a release, and the push-pull stage has no large-signal boost. At the cold corners the output is still under the window 100 us after a 1 ns ramp and, with 100 uA, after a release, start-up settles in up to 125.8 us against the 50 us of startup_t_settle, and after the supply falls to 1.8 V the output drains to 0.001 to 0.114 V with 100 pF and 100 uA (R6-6).
-- No candidate of CQ meets both the PM target of 30 degrees and the supply-gain target of -0.5 dB with the protection in place. The grid keeps 28.0 degrees and -0.50 dB, inside the rows but with less margin than before.
+- No candidate of CQ meets both the PM target of 30 degrees and the supply-gain target of -0.5 dB with the protection in place. The grid keeps 28.1 degrees and -0.50 dB, inside the rows but with less margin than before.
 - The ramp bench's check of a start's operating point does not catch a bias cell in its zero-current state, which happened at fs_cold and 1 uA in the start at 1.8 V (R6-7).
 - The nine pass devices have L = 0.5 um and hold VDD against vout in power-down. Their leakage is inside the 1.45 nA measured at sf_hot, but they break the rule that such devices have L of 1 um or more, listed as `miss:design:pass_length_in_power_down`.
 - ngspice keeps res_xhigh_po flat over temperature. The I_DDq figure with the card's TC comes from a stand-in resistor (doc/resistor_tc.md).
