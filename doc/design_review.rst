@@ -23,7 +23,7 @@ The table carries the findings of the plan's design reviews under their identifi
      - high
      - With the compensated diode divider the output moves 13 to 18 mV per mV of offset, and 30 samples leave the 1.2 to 1.8 V window at sf_cold and at fs, 125 C.
      - The resistive divider has an offset gain of 1.3, and the window budget counts every matched pair at its real gain.
-     - ``make size`` injects 1 mV at every matched pair and prints the gain, 1.340 for the input pair against 1 + R1/R2 = 1.333, and a window of 1.309 to 1.645 V with 3 sigma. ``tests/test_block.py`` holds the injected gain within 25% of 1 + R1/R2. The vout_mc row runs 30 samples at the six corners, both supplies and both loads on the schematic, 1.308 to 1.654 V in 714 of 720 runs, with 6 runs at sf_cold voided by the slow cold start of R6-6.
+     - ``make size`` injects 1 mV at every matched pair and prints the gain, 1.350 for the input pair against 1 + R1/R2 = 1.333, and a window of 1.309 to 1.645 V with 3 sigma. ``tests/test_block.py`` holds the injected gain within 25% of 1 + R1/R2. The vout_mc row runs 30 samples at the six corners, both supplies and both loads on the schematic, 1.308 to 1.654 V in 714 of 720 runs, with 6 runs at sf_cold voided by the slow cold start of R6-6.
      - schematic done, layout open
    * - DR3
      - high
