@@ -150,7 +150,7 @@ The figures come from the `make size` run that wrote the committed netlists and 
 | power-down current with vout held at 1.8 V | six corners, 1.8 and 3.6 V | 0.091 to 1.453 nA (sf_hot, 3.6 V) | 10 nA |
 | UGF | six corners, 1.8 and 3.6 V, 100 pF and 1 nF, 1 and 100 uA | 19.22 (sf_hot, 1.8 V, 1 nF, 1 uA) to 44.8 kHz | at least 5 kHz |
 | phase margin | the same grid | 28.1 (ff_hot, 3.6 V, 1 nF, 1 uA) to 101.0 degrees | at least 15 degrees |
-| supply-to-output gain | the same grid, 1 Hz to 100 MHz | -21.3 to -0.50 dB (fs_cold, 3.6 V, 100 pF, 100 uA) | at most 0 dB |
+| supply-to-output gain | the same grid, 1 Hz to 100 MHz, resistor flat | -21.3 to -0.50 dB (fs_cold, 3.6 V, 100 pF, 100 uA) | at most 0 dB |
 
 The mismatch budget is dominated by the bias cell's PMOS mirror, whose error moves I_P and with it the drop I_P R1, at a gain of 11.4 mV per mV. The Monte Carlo of the sign-off run is somewhat wider than the budget. Its 30 samples give a sigma of 32.4 to 40.3 mV at each corner, supply and load, up to 1.4 times the budget's 28.9 mV.
 
@@ -381,10 +381,10 @@ A quartered tail current was tried first as the UGF fault. Cutting the tail devi
 - The loop's predicted PM takes the complex pole pair as two real poles at its frequency, since the analysis gives its Q only as proportional to gm4 / CQ. Where the pair comes near the UGF, at 1 nF and 1 uA, the prediction is far too high (90.0 against 32.5 degrees at ff_hot and 3.6 V). The zero and the pair's frequency are not read from ngspice.
 - The phase margin is taken at the first unity crossing only.
 - The predicted level of the discharge's node push takes a channel at a few millivolts to carry its saturation current times 1 - exp(-VDS / VT). The kit's model gives about 1.5 VT per e-fold of current there, and the tables put the pull-up copy up to 1.5 times low, so at ff_hot, 3.6 V and 1 uA the dc bench gives 4.90 mV against 1.83 mV predicted. The block's tests keep this case as the expected failure `miss:prediction:discharge_push`. xmdo's current moves only e-fold per n VT of push, so its idle current is still predicted at 0.80 to 0.95 times ngspice.
-- The load-step bench is not built yet.
+- The load-step bench is not built yet. A load step from 1 to 100 uA with an edge of 100 ns to 1 us pulls vout far below 1.2 V with 100 pF, and below 1.2 V with 1 nF at sf_cold, before the push-pull stage moves the pass gate.
 - The supply-step protection is drawn on the schematic only, apart from the bias cell. The start 50 mV below regulation peaks at 2.048 V at fs_cold and 100 pF, since with the run latch the gate hold no longer acts on a running step (R6-5).
 - The gate hold waits for the bias cell's `ready`, 10.7 to 42.2 us after a start or a release, and the push-pull stage has no large-signal boost. At the cold corners the output is still under the window 100 us after a 1 ns ramp and, with 100 uA, after a release, start-up settles in up to 125.8 us against the 50 us of startup_t_settle, and after the supply falls to 1.8 V the output drains to 0.001 to 0.114 V with 100 pF and 100 uA (R6-6).
 - No candidate of CQ meets both the PM target of 30 degrees and the supply-gain target of -0.5 dB with the protection in place. The grid keeps 28.1 degrees and -0.50 dB, inside the rows but with less margin than before.
 - The ramp bench's check of a start's operating point does not catch a bias cell in its zero-current state, which happened at fs_cold and 1 uA in the start at 1.8 V (R6-7).
 - The nine pass devices have L = 0.5 um and hold VDD against vout in power-down. Their leakage is inside the 1.45 nA measured at sf_hot, but they break the rule that such devices have L of 1 um or more, listed as `miss:design:pass_length_in_power_down`.
-- ngspice keeps res_xhigh_po flat over temperature. The I_DDq figure with the card's TC comes from a stand-in resistor (doc/resistor_tc.md).
+- ngspice keeps res_xhigh_po flat over temperature. The I_DDq figure with the card's TC comes from a stand-in resistor (doc/resistor_tc.md). With the card's TC the supply gain exceeds 0 dB at ss_cold, sf_cold and fs_cold at 3.6 V with 100 pF and 100 uA.
